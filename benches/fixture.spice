@@ -1,0 +1,30 @@
+.subckt detector in vss cdet=40p
+* 40 pF sensor with its 10 nA leakage as a reverse-biased diode, so the leakage
+* carries shot noise in .noise
+cdet in vss {cdet}
+ddark anode in dark temp=27
+vback anode vss -1
+.model dark d is=10n n=1 cjo=0
+.ends
+
+.subckt sar_load out vdd vss
+xswitch out vdd sample vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsample sample vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+.ends
+
+.subckt gate_load event vdd vss
+xn eventb event vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp eventb event vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+
+.subckt trim_pins trim3 trim2 trim1 trim0 vss code=8 level=1.8
+* static code pins, each behind the driver's 1 kohm
+vbit3 bit3 vss {level*(floor(code/8)-2*floor(code/16))}
+vbit2 bit2 vss {level*(floor(code/4)-2*floor(code/8))}
+vbit1 bit1 vss {level*(floor(code/2)-2*floor(code/4))}
+vbit0 bit0 vss {level*(code-2*floor(code/2))}
+rbit3 bit3 trim3 1k
+rbit2 bit2 trim2 1k
+rbit1 bit1 trim1 1k
+rbit0 bit0 trim0 1k
+.ends

@@ -1,0 +1,61 @@
+.subckt shaper_amp_n inn inp out vdd vss nbias
+
+* nmos lvt pair, 6 uA a side
+xm_tail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_inp first inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm_inn load inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm_loadd load load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_load first load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output stage, 36 uA
+* each amplifier runs at about 58 uA, over the 50 uA of the plan, to keep its delay near 3 ns at ss and -20 C
+xm_drive out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_sink out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* miller compensation
+xr_zero first comp vss sky130_fd_pr__res_high_po w=1.41 l=7.5
+xc_comp comp out sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+
+.ends shaper_amp_n
+
+.subckt shaper_s1 in out ret vref vdd vss nbias
+
+* bias diode for both stages
+xm_bias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* c1, 15 units of 66 fF
+xc1_1 in sum sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc1_2 in sum sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc1_3 in sum sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc1_4 in sum sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc1_5 in sum sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc1_6 in sum sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc1_7 in sum sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc1_8 in sum sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc1_9 in sum sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc1_10 in sum sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc1_11 in sum sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc1_12 in sum sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc1_13 in sum sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc1_14 in sum sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc1_15 in sum sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+
+* pole-zero resistor, r_pz c1 = rf cf
+xr_pz1 in pz vss sky130_fd_pr__res_high_po w=0.69 l=212.2
+xr_pz2 pz sum vss sky130_fd_pr__res_high_po w=0.69 l=212.2
+
+* c2, 4 units
+xc2_1 ret sum sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc2_2 ret sum sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc2_3 ret sum sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc2_4 ret sum sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+
+* r2, 4 x 85 kohm
+xr2_1 ret r2a vss sky130_fd_pr__res_high_po w=0.69 l=179.1
+xr2_2 r2a r2b vss sky130_fd_pr__res_high_po w=0.69 l=179.1
+xr2_3 r2b r2c vss sky130_fd_pr__res_high_po w=0.69 l=179.1
+xr2_4 r2c sum vss sky130_fd_pr__res_high_po w=0.69 l=179.1
+
+xamp sum vref out vdd vss nbias shaper_amp_n
+
+.ends shaper_s1

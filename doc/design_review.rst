@@ -1,0 +1,66 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases through it by hand, with the PDK's model parameters, and reported only faults that
+they could show. A second review of the plan later added one case (S1). Each row below gives the
+failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 10 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A trim bank on Cf cannot reach the capacitor corners. The MIM unit moves -22% to +26%
+       while Cf moves -12.8% to +13.8%, and trimming Cf detunes the pole-zero cancellation, so
+       the held peak moves only as Cf to the power -0.72.
+     - blocks gain_trimmed, trim_range
+     - Cf is fixed at 200 fF. The trim is a set of four binary res_high_po segments in the
+       input resistor R3 of the second shaper stage, shorted by static switches at VREF2.
+     - trim bench, every corner and supply and temperature end
+   * - R2
+     - With 100 ns RC products the slow_cold chain peaks at 172 to 184 ns at 80 C, past the
+       168.75 ns limit, because res_high_po and the MIM together move the RC product by 1.33x.
+     - blocks peaking_time
+     - Both RC products are near 90 ns and the chain is tuned to peak near 133 ns at tt. This
+       departs from the 100 ns time constant named for the shaper, which cannot hold together
+       with the peaking-time limit over the PDK's RC spread.
+     - pulse bench, every corner and end, and the passives-against-transistors crossings run
+       outside CI
+   * - R3
+     - A PMOS-lvt input pair in the peak detector stops near 0.85 V at ss, -20 C and 1.62 V,
+       below the 32 fC peak. A complementary pair with a plain nfet_01v8 half leaves a dead band.
+     - blocks inl, gain_trimmed
+     - Complementary input pairs with lvt devices in both halves, in the detector's amplifier
+       and in its buffer. The handover step is carried in the INL budget.
+     - trim bench (eight charges across the handover), and a sweep of the detector input at
+       ss, -20 C and 1.62 V run outside CI
+   * - R4
+     - A 10 kHz reference filter settles in 62 to 80 us, beyond the 20 us start-up limit.
+     - blocks startup
+     - The start-up limit is taken on the bias current. A switch bridges each filter resistor
+       while the start-up circuit acts and for a few microseconds after, and the reference
+       settling time is printed beside it.
+     - startup bench with 1 us and 1 ms supply ramps
+   * - R5
+     - A fixed 75 mV threshold sits 3.4 fC above the baseline at slow_cold and within 16 mV of
+       the 2 fC peak at fast_hot.
+     - blocks comparator_fires, comparator_quiet
+     - The channel bench first runs a 16 fC event at the same code and sets VTH to the baseline
+       plus 3/16 of that held peak, as a threshold of 3 fC means.
+     - channel bench, every corner and end, and the 30-sample mismatch rows
+   * - S1
+     - The two halves of the detector's input pair have independent offsets. A 6 mV difference
+       between them raises the best-fit slope over 4 to 32 fC by 1.1% while a 16 fC trim cannot
+       see it. Binary segments give equal steps in ohms, so the largest half step is 1.33%, not
+       1.2%. The sum reaches 3.6%, and no gain or INL run included mismatch.
+     - blocks gain_trimmed under mismatch
+     - The trim search injects 32 fC, clear of the handover. The largest half step of 1.33% is
+       carried in the budget. Fixed-seed mismatch rows for the trimmed gain and the INL at the
+       typical corner are added to the project's own configuration.
+     - trim bench, and the rows gain_trimmed_mismatch and inl_mismatch

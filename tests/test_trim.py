@@ -1,0 +1,85 @@
+from pathlib import Path
+
+import pytest
+
+from tsukra.fit import MeasurementError, nearest_code
+from tsukra.ngspice import override_header, parse_records
+from tsukra.trim import bits, deck, held_peaks_mv
+
+CASES = Path(__file__).parent / "cases"
+SEARCH = [(code, 32.0) for code in range(16)]
+HEADER = "* slow_cold\n.include models.spice\n.option seed=1\n.temp -20\n.param vdd=1.62\n"
+
+
+def test_search_log_gives_the_known_code():
+    peaks = held_peaks_mv((CASES / "search.log").read_text(), SEARCH)
+    assert peaks[0] == pytest.approx(640.0, abs=1e-6)
+    assert peaks[15] == pytest.approx(32.0 * 30.5, abs=1e-6)
+    gains = {code: peak / 32.0 for (code, _), peak in zip(SEARCH, peaks)}
+    assert gains[10] == pytest.approx(27.0)
+    assert nearest_code(gains, 25.0) == 7
+
+
+def test_garbled_search_log_fails():
+    with pytest.raises(MeasurementError):
+        held_peaks_mv((CASES / "search_garbled.log").read_text(), SEARCH)
+
+
+def test_missing_shot_fails():
+    text = (CASES / "search.log").read_text()
+    cut = "\n".join(line for line in text.splitlines() if "code=15 " not in line)
+    with pytest.raises(MeasurementError):
+        held_peaks_mv(cut, SEARCH)
+
+
+def test_shot_out_of_order_fails():
+    with pytest.raises(MeasurementError):
+        held_peaks_mv((CASES / "search.log").read_text(), list(reversed(SEARCH)))
+
+
+def test_held_minus_base_sign():
+    text = "shot: code=8 charge=16 base=0.700 held=0.300\n"
+    assert held_peaks_mv(text, [(8, 16.0)]) == [pytest.approx(-400.0)]
+
+
+def test_record_lacking_a_field_fails():
+    with pytest.raises(MeasurementError):
+        parse_records("shot: code=8 charge=16 base=0.3\n", "shot", ["code", "charge", "base", "held"])
+
+
+def test_record_with_nan_fails():
+    with pytest.raises(MeasurementError):
+        parse_records("shot: code=8 charge=16 base=nan held=0.3\n", "shot", ["code", "charge", "base", "held"])
+
+
+def test_bits_msb_first():
+    assert bits(15) == [1, 1, 1, 1]
+    assert bits(8) == [1, 0, 0, 0]
+    assert bits(1) == [0, 0, 0, 1]
+    with pytest.raises(MeasurementError):
+        bits(16)
+    with pytest.raises(MeasurementError):
+        bits(-1)
+
+
+def test_header_override():
+    text = override_header(HEADER, temp=27, vdd=1.8)
+    assert ".temp 27\n" in text and ".param vdd=1.8\n" in text
+    assert ".temp -20" not in text and "vdd=1.62" not in text
+    assert override_header(HEADER) == HEADER
+
+
+@pytest.mark.parametrize("broken", [
+    HEADER.replace(".temp -20\n", ""),
+    HEADER.replace(".param vdd=1.62\n", ""),
+])
+def test_header_without_corner_lines_fails(broken):
+    with pytest.raises(MeasurementError):
+        override_header(broken, temp=27, vdd=1.8)
+
+
+def test_deck_sets_the_code_bits():
+    text = deck(HEADER, "/tmp/cells.spice", "/project", [(5, 12.0)])
+    assert "alterparam bit3=0\nalterparam bit2=1\nalterparam bit1=0\nalterparam bit0=1\n" in text
+    assert "alterparam charge=12.0" in text
+    assert text.startswith("tsukra trim shots\n")

@@ -1,0 +1,44 @@
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def line_fit(charges_fc, peaks_mv):
+    """Least-squares line through the held peaks.
+
+    Returns the slope (mV/fC), the intercept (mV) and the integral nonlinearity, the largest
+    absolute deviation of a peak from that line (mV).
+    """
+    charges = np.asarray(charges_fc, dtype=float)
+    peaks = np.asarray(peaks_mv, dtype=float)
+    if charges.ndim != 1 or charges.shape != peaks.shape:
+        raise MeasurementError("charges and peaks must be equal-length lists")
+    if len(charges) < 3:
+        raise MeasurementError("a line fit with INL needs at least three points")
+    if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(peaks))):
+        raise MeasurementError("a charge or peak is not a finite number")
+    if np.ptp(charges) == 0:
+        raise MeasurementError("the charges must differ")
+
+    slope, intercept = np.polyfit(charges, peaks, 1)
+    residuals = peaks - (slope * charges + intercept)
+    return float(slope), float(intercept), float(np.max(np.abs(residuals)))
+
+
+def nearest_code(gains, target):
+    """The code whose gain lies nearest the target; on a tie the lower code wins."""
+    if not gains:
+        raise MeasurementError("no gain was measured")
+    best = None
+    for code in sorted(gains):
+        gain = gains[code]
+        if not isinstance(gain, (int, float)) or not math.isfinite(gain):
+            raise MeasurementError(f"gain at code {code} is not a finite number")
+        distance = abs(gain - target)
+        if best is None or distance < best[1]:
+            best = (code, distance)
+    return best[0]

@@ -1,0 +1,129 @@
+"""Trim search and gain sweep, run by signoff as a command bench at each corner."""
+
+import os
+import sys
+from pathlib import Path
+
+from tsukra.fit import MeasurementError, line_fit, nearest_code
+from tsukra.ngspice import override_header, parse_records, run
+
+TARGET_MV_FC = 25.0
+SEARCH_CHARGE_FC = 32.0
+SWEEP_CHARGES_FC = [4.0, 8.0, 12.0, 16.0, 20.0, 24.0, 28.0, 32.0]
+MID_CODE = 8
+SEARCH_TEMP = 27
+SEARCH_VDD = 1.8
+
+BENCH = """
+.param bit3=1 bit2=0 bit1=0 bit0=0 charge=16
+
+vdd vdd 0 {{vdd}}
+vtrim3 trim3_source 0 {{bit3*vdd}}
+vtrim2 trim2_source 0 {{bit2*vdd}}
+vtrim1 trim1_source 0 {{bit1*vdd}}
+vtrim0 trim0_source 0 {{bit0*vdd}}
+rtrim3 trim3_source trim3 1k
+rtrim2 trim2_source trim2 1k
+rtrim1 trim1_source trim1 1k
+rtrim0 trim0_source trim0 1k
+vreset reset_source 0 pulse({{vdd}} 0 300n 1n 1n 10u)
+rreset reset_source reset 1k
+vhold hold_source 0 pulse(0 {{vdd}} 1.6u 1n 1n 10u)
+rhold hold_source hold 1k
+vvth vth_source 0 {{0.45*vdd}}
+rvth vth_source vth 1k
+iq in 0 pulse(0 {{charge*1e-15/50e-9}} 1u 1n 1n 49n 10u)
+
+xdetector in 0 detector cdet=40p
+xdut in out event trim3 trim2 trim1 trim0 hold reset vth vdd 0 tsukra
+xsar out vdd 0 sar_load
+xgate event vdd 0 gate_load
+"""
+
+SHOT = """
+alterparam bit3={bits[0]}
+alterparam bit2={bits[1]}
+alterparam bit1={bits[2]}
+alterparam bit0={bits[3]}
+alterparam charge={charge}
+reset
+tran 1n 2u 0 2n
+meas tran base find v(out) at=0.98u
+meas tran held find v(out) at=1.9u
+echo "shot: code={code} charge={charge} base=$&base held=$&held"
+destroy all
+"""
+
+
+def bits(code):
+    if not 0 <= code <= 15:
+        raise MeasurementError(f"trim code {code} is outside 0 to 15")
+    return [(code >> shift) & 1 for shift in (3, 2, 1, 0)]
+
+
+def deck(header, netlist, root, shots):
+    control = "".join(SHOT.format(code=code, charge=charge, bits=bits(code)) for code, charge in shots)
+    return (
+        "tsukra trim shots\n"
+        + header
+        + f".include {netlist}\n"
+        + f".include {root}/benches/fixture.spice\n"
+        + f".include {root}/cells/csa.spice\n"
+        + f".include {root}/cells/tsukra.spice\n"
+        + BENCH.format()
+        + ".control\n" + control + ".endc\n.end\n"
+    )
+
+
+def held_peaks_mv(log, shots):
+    records = parse_records(log, "shot", ["code", "charge", "base", "held"])
+    if len(records) != len(shots):
+        raise MeasurementError(f"expected {len(shots)} shots, parsed {len(records)}")
+    peaks = []
+    for (code, charge), record in zip(shots, records):
+        if record["code"] != code or record["charge"] != charge:
+            raise MeasurementError(f"shot out of order: {record}")
+        peaks.append(1000.0 * (record["held"] - record["base"]))
+    return peaks
+
+
+def simulate(header, netlist, root, folder, name, shots):
+    return held_peaks_mv(run(deck(header, netlist, root, shots), folder, name), shots)
+
+
+def main():
+    root = Path.cwd()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+
+    search_header = override_header(header, temp=SEARCH_TEMP, vdd=SEARCH_VDD)
+    run_header = override_header(header)
+
+    search_shots = [(code, SEARCH_CHARGE_FC) for code in range(16)]
+    peaks = simulate(search_header, netlist, root, folder, "search", search_shots)
+    gains = {code: peak / SEARCH_CHARGE_FC for (code, _), peak in zip(search_shots, peaks)}
+    code = nearest_code(gains, TARGET_MV_FC)
+
+    sweep = [(code, charge) for charge in SWEEP_CHARGES_FC]
+    sweep += [(MID_CODE, charge) for charge in SWEEP_CHARGES_FC]
+    peaks = simulate(run_header, netlist, root, folder, "sweep", sweep)
+    count = len(SWEEP_CHARGES_FC)
+    slope, intercept, inl = line_fit(SWEEP_CHARGES_FC, peaks[:count])
+    untrimmed, _, _ = line_fit(SWEEP_CHARGES_FC, peaks[count:])
+
+    for charge, peak in zip(SWEEP_CHARGES_FC, peaks[:count]):
+        print(f"held at {charge:g} fC: {peak:.2f} mV")
+    print(f"code = {code}")
+    print(f"gain_mv_fc = {slope:.4f}")
+    print(f"gain_untrimmed_mv_fc = {untrimmed:.4f}")
+    print(f"inl_mv = {inl:.4f}")
+    print(f"intercept_mv = {intercept:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, OSError, KeyError) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

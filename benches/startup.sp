@@ -18,26 +18,27 @@ xbias vdd 0 ib_csa ib_shaper ib_pd ib_comp vin0 vref1 vref2 vrst bias
 vmeter_csa ib_csa csa_ib 0
 vmeter_shaper ib_shaper shaper_ib 0
 vmeter_pd ib_pd pd_ib 0
-vmeter_comp ib_comp comp_ib 0
 xcsa in outa vin0 vdd 0 csa_ib csa
 xshaper outa sh trim3 trim2 trim1 trim0 vref1 vref2 vdd 0 shaper_ib shaper
 xpeak sh out hold reset vrst vdd 0 pd_ib peak_detector
-xcomparator sh vth event vdd 0 comp_ib comparator
+* the comparator's hysteresis switches a current at its bias pin, so its input
+* current is no measure of the bias block
+xcomparator sh vth event vdd 0 ib_comp comparator
 xsar out vdd 0 sar_load
 xgate event vdd 0 gate_load
 
 * settling is the last time a signal stood outside its band, less the end of the ramp
 .control
-save i(vmeter_csa) i(vmeter_shaper) i(vmeter_pd) i(vmeter_comp) v(vin0) v(vref1) v(vref2) v(vrst)
+save i(vmeter_csa) i(vmeter_shaper) i(vmeter_pd) v(vin0) v(vref1) v(vref2) v(vrst)
 let worst_bias = 0
 let worst_reference = 0
 foreach ramp_s 1e-6 1e-3
   alterparam ramp = $ramp_s
   reset
-  let stop = $ramp_s + 40e-6
+  let stop = 1.15 * $ramp_s + 40e-6
   tran 10n $&stop 0 20n
   let ramp_end = $ramp_s
-  foreach meter vmeter_csa vmeter_shaper vmeter_pd vmeter_comp
+  foreach meter vmeter_csa vmeter_shaper vmeter_pd
     let current = i($meter)
     let final = current[length(current) - 1]
     let outside = abs(current - final) gt (0.02 * abs(final))

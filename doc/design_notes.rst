@@ -1,0 +1,90 @@
+Design notes
+============
+
+Each design failure met while the channel was built is kept here with its cause and its fix.
+Figures come from block testbenches at the named corner, on the schematic.
+
+Preamplifier
+------------
+
+PMOS threshold near 1 V
+   The first mirror node sat at 0.31 V and drove the input pair into triode. The PDK's
+   pfet_01v8 shows a threshold of 0.99 to 1.05 V in these models. Every PMOS in the
+   preamplifier is a pfet_01v8_lvt (about 0.47 V).
+
+Open-loop gain of 58 to 67 dB
+   The lvt pair in weak inversion has an intrinsic gain near 70, and the 200 kohm shaper
+   input caps the second stage near 30 dB. Both first-stage branches are cascoded, NMOS and
+   PMOS, which brings the gain to 89 dB or more at every corner.
+
+No tail headroom
+   With a plain nfet_01v8 pair the common source fell to about 0.28 V at tt and would reach
+   0.1 V at ss, 1.62 V and -20 C. The pair is nfet_01v8_lvt.
+
+Pair close to triode
+   A fixed cascode bias left the pair with 0.12 V of drain-source voltage because VIN0 moves
+   with the supply. The NMOS cascode gate is a diode standing on the tail node, so it follows
+   the common mode.
+
+Collapse at fast_hot
+   The lvt PMOS threshold falls to 0.27 V hot, so the first-stage output left the cascode
+   window and the gain fell to 76.7 dB. The output driver was made narrower (overdrive about
+   0.3 V) and the PMOS cascode gate was lowered.
+
+Phase margin of 52 to 54 degrees at fast_hot
+   The second stage had too little transconductance. It was raised from 60 to 90 uA and the
+   nulling resistor from 10 to 15 kohm.
+
+Shaper
+------
+
+S1 output stuck at 0 V
+   The pair gate on the mirror-diode side was wired as the inverting input, which made the
+   amplifier non-inverting. The pair drains were exchanged in both amplifiers.
+
+Amplifiers too slow
+   Loop crossovers of 21 MHz added about 15 ns to the peaking time. The compensation
+   capacitors were cut from 150 and 400 fF to 64 and 133 fF.
+
+Trim switches too resistive
+   At W = 10 um the closed switches were 1.3% of R3 and the trim span was only 1.36. The
+   switches are 20 um wide and R3 was re-spread (75.5 kohm fixed, 2.18 kohm a step).
+
+Low S2 loop gain at code 15
+   With SH near 0.15 V the output NMOS of S2 was near triode and the loop gain fell to 16 to
+   25 dB. The NMOS load and output devices were doubled in width.
+
+Bias and references
+-------------------
+
+References settling in 60 to 90 us
+   The 34 pF on the string's middle tap was slow, and the bypass ended first. VREF1 and VREF2
+   now have 2.8 pF filters, the string units are 20 kohm and the bypass timer is longer.
+
+Bypass time spread of 8.4 to 34 us
+   The long-L lvt timer current tracks the corner poorly, so VIN0 had not settled at
+   fast_hot. The timer capacitor is sized so that the shortest case (fast_hot) is 12.7 us.
+
+Peak detector and comparator
+----------------------------
+
+Charger overshoot
+   A charger mirror with a current gain of 2 slewed the hold capacitor faster than the buffer
+   could follow, and the held value ran up to 70 mV ahead. The mirror gain is 1 and the
+   buffer tails are 20 uA.
+
+Comparator offset
+   A first pair of W = 30 um, L = 2 um gave an offset sigma near 2.6 mV. The pair is
+   W = 40 um, L = 2.5 um, which doubles the delay to about 70 ns, still under 100 ns.
+
+Testbenches
+-----------
+
+Detector leakage growing with temperature
+   The leakage diode of the detector model followed the simulation temperature, so at 80 C it
+   drew about 1 uA and pulled IN to -1 V. The diode is held at 27 C, so the leakage is 10 nA
+   at every corner as the detector model requires.
+
+Charge pulse never fired
+   ngspice reads an eighth PULSE argument as the number of pulses, and a value of 20u gave
+   none. The pulse sources take seven arguments.

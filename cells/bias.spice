@@ -47,8 +47,8 @@ xrs7 tap_half tap_ref2 vss sky130_fd_pr__res_high_po w=0.69 l=41.5
 xrs8 tap_ref2 tap8 vss sky130_fd_pr__res_high_po w=0.69 l=41.5
 xrs9 tap8 tap9 vss sky130_fd_pr__res_high_po w=0.69 l=41.5
 xrs10 tap9 tap10 vss sky130_fd_pr__res_high_po w=0.69 l=41.5
-xrs11 tap10 tap_rst vss sky130_fd_pr__res_high_po w=0.69 l=41.5
-xrs12 tap_rst vss vss sky130_fd_pr__res_high_po w=0.69 l=41.5
+xrs11 tap10 tap11 vss sky130_fd_pr__res_high_po w=0.69 l=41.5
+xrs12 tap11 vss vss sky130_fd_pr__res_high_po w=0.69 l=41.5
 
 * vin0 filter, 1 Mohm and 17 pF
 xrf_vin0a tap_half fvin0 vss sky130_fd_pr__res_high_po w=0.35 l=500
@@ -72,11 +72,12 @@ xcf_vref2 vss vref2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=10 m=2 ad=5.8 as=
 xmb_vref2n tap_ref2 bypass vref2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb_vref2p tap_ref2 bypass_b vref2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* vrst filter
-* the pmos capacitor sits against vdd because vrst is too low to invert an nmos one
-xrf_vrst tap_rst vrst vss sky130_fd_pr__res_high_po w=0.35 l=500
+* vrst divider
+* vrst has a divider of its own, because every reset of the hold capacitor dumps
+* its charge here and the kick must not reach the filtered references
+xrv_top1 vdd vrst_top vss sky130_fd_pr__res_high_po w=0.35 l=220
+xrv_top2 vrst_top vrst vss sky130_fd_pr__res_high_po w=0.35 l=220
+xrv_bottom vrst vss vss sky130_fd_pr__res_high_po w=0.35 l=40
 xcf_vrst vdd vrst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmb_vrstn tap_rst bypass vrst vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb_vrstp tap_rst bypass_b vrst vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends bias

@@ -50,11 +50,11 @@ xc2_2 ret sum sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xc2_3 ret sum sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xc2_4 ret sum sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 
-* r2, 4 x 85 kohm
-xr2_1 ret r2a vss sky130_fd_pr__res_high_po w=0.69 l=179.1
-xr2_2 r2a r2b vss sky130_fd_pr__res_high_po w=0.69 l=179.1
-xr2_3 r2b r2c vss sky130_fd_pr__res_high_po w=0.69 l=179.1
-xr2_4 r2c sum vss sky130_fd_pr__res_high_po w=0.69 l=179.1
+* r2, 4 x 75 kohm
+xr2_1 ret r2a vss sky130_fd_pr__res_high_po w=0.69 l=158.0
+xr2_2 r2a r2b vss sky130_fd_pr__res_high_po w=0.69 l=158.0
+xr2_3 r2b r2c vss sky130_fd_pr__res_high_po w=0.69 l=158.0
+xr2_4 r2c sum vss sky130_fd_pr__res_high_po w=0.69 l=158.0
 
 xamp sum vref out vdd vss nbias shaper_amp_n
 

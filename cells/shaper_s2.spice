@@ -24,11 +24,11 @@ xc_comp comp out sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 .subckt shaper_s2 in out ret vref select3 select2 select1 select0 vdd vss nbias
 
 * r3, fixed part then binary trim segments toward the summing node
-xr3 in r3_8 vss sky130_fd_pr__res_high_po w=0.69 l=158.94
-xr3_8 r3_8 r3_4 vss sky130_fd_pr__res_high_po w=0.69 l=35.86
-xr3_4 r3_4 r3_2 vss sky130_fd_pr__res_high_po w=0.69 l=17.37
-xr3_2 r3_2 r3_1 vss sky130_fd_pr__res_high_po w=0.69 l=8.13
-xr3_1 r3_1 sum vss sky130_fd_pr__res_high_po w=0.69 l=3.51
+xr3 in r3_8 vss sky130_fd_pr__res_high_po w=0.69 l=149.6
+xr3_8 r3_8 r3_4 vss sky130_fd_pr__res_high_po w=0.69 l=34.75
+xr3_4 r3_4 r3_2 vss sky130_fd_pr__res_high_po w=0.69 l=16.82
+xr3_2 r3_2 r3_1 vss sky130_fd_pr__res_high_po w=0.69 l=7.85
+xr3_1 r3_1 sum vss sky130_fd_pr__res_high_po w=0.69 l=3.36
 
 * trim switches, closed for a high trim bit
 xs3 r3_8 select3 r3_4 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -42,11 +42,11 @@ xc4_2 ret sum sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xc4_3 ret sum sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xc4_4 ret sum sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 
-* r4, 4 x 85 kohm
-xr4_1 ret r4a vss sky130_fd_pr__res_high_po w=0.69 l=179.1
-xr4_2 r4a r4b vss sky130_fd_pr__res_high_po w=0.69 l=179.1
-xr4_3 r4b r4c vss sky130_fd_pr__res_high_po w=0.69 l=179.1
-xr4_4 r4c sum vss sky130_fd_pr__res_high_po w=0.69 l=179.1
+* r4, 4 x 75 kohm
+xr4_1 ret r4a vss sky130_fd_pr__res_high_po w=0.69 l=158.0
+xr4_2 r4a r4b vss sky130_fd_pr__res_high_po w=0.69 l=158.0
+xr4_3 r4b r4c vss sky130_fd_pr__res_high_po w=0.69 l=158.0
+xr4_4 r4c sum vss sky130_fd_pr__res_high_po w=0.69 l=158.0
 
 xamp sum vref out vdd vss nbias shaper_amp_p
 

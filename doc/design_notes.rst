@@ -88,3 +88,9 @@ Detector leakage growing with temperature
 Charge pulse never fired
    ngspice reads an eighth PULSE argument as the number of pulses, and a value of 20u gave
    none. The pulse sources take seven arguments.
+
+Reset kick on the references
+   The first reset level came from the reference string behind a 500 kohm filter. Every
+   reset dumped the 2 pF hold capacitor onto it, the kick ran up the string into VREF1 and
+   VREF2, and the SH baseline then carried a tail of about 70 mV for microseconds, which
+   halved the held 16 fC peak. VRST now has a divider of its own.

@@ -94,3 +94,17 @@ Reset kick on the references
    reset dumped the 2 pF hold capacitor onto it, the kick ran up the string into VREF1 and
    VREF2, and the SH baseline then carried a tail of about 70 mV for microseconds, which
    halved the held 16 fC peak. VRST now has a divider of its own.
+
+Noise of the preamplifier
+   The pair's white noise set the noise charge near 3800 e- at fast_hot, so the tail was
+   raised from 300 to 470 uA and each PMOS mirror device got a 1 kohm res_high_po under its
+   source. The kit's thermal-noise model of the pair depends on bias and not on length, so a
+   longer pair did not help. The noise charge at fast_hot then rose to 4060 e- instead of
+   falling, because the tail mirrors the 10 uA bias current 47 times and carried the noise of
+   the bias diode and of the bias block with it (a third of the output noise, read from the
+   device contributions of .noise). A 1 Mohm and 30 pF filter on the mirror gates brought the
+   worst corner to 3100 e-, with the input pair now 81% of the output noise.
+
+Poly resistor noise
+   res_high_po was checked once for thermal noise in .noise: a w = 0.69 um, l = 100 um
+   resistor gives 28.1 nV/rtHz, which is the 4kTR of its resistance.

@@ -1,27 +1,31 @@
 .subckt shaper_amp_n inn inp out vdd vss nbias
 
-* nmos lvt pair, 6 uA a side
-xm_tail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_inp first inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm_inn load inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm_loadd load load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_load first load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* standard-vt pair, 8 uA a side
+* the standard nfet is used because it matches better than lvt for its area
+xm_tail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_inp first inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm_inn load inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* long loads, low gm against the pair
+xm_loadd load load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_load first load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output stage, 36 uA
-* each amplifier runs at about 58 uA, over the 50 uA of the plan, to keep its delay near 3 ns at ss and -20 C
-xm_drive out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_sink out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the drive has the loads' length and 4.5 times their width, so the systematic offset stays near zero at every corner
+* the amplifier runs at 52 uA, over the 50 uA of the plan, and its slower loop adds about 2.7 ns to the peaking time at ss and -20 C
+xm_drive out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xm_sink out nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * miller compensation
-xr_zero first comp vss sky130_fd_pr__res_high_po w=1.41 l=7.5
-xc_comp comp out sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xr_zero first comp vss sky130_fd_pr__res_high_po w=1.41 l=25
+xc_comp comp out sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 .ends shaper_amp_n
 
 .subckt shaper_s1 in out ret vref vdd vss nbias
 
 * bias diode for both stages
-xm_bias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wide mirror, so the s1 sink stays linear down to 0.15 V
+xm_bias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * c1, 15 units of 66 fF
 xc1_1 in sum sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6

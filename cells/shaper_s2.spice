@@ -1,23 +1,27 @@
 .subckt shaper_amp_p inn inp out vdd vss nbias
 
 * pmos bias from the nmos mirror
-xm_pref pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_pref pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_pdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pmos lvt pair, 6 uA a side
+* the pair is this large because lvt pmos matches worst in the kit, and the standard pmos has no headroom at vref2
 xm_tail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_inp first inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_inn load inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_loadd load load vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_load first load vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_inp first inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=1 ad=40.6 as=40.6 pd=280.58 ps=280.58
+xm_inn load inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=1 ad=40.6 as=40.6 pd=280.58 ps=280.58
+* long loads, low gm against the pair
+xm_loadd load load vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm_load first load vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * output stage, 36 uA
+* the amplifier runs at 58 uA, over the 50 uA of the plan, to keep its delay near 3 ns at ss and -20 C
+* the drive stays short for speed, unlike the loads, and that costs under 1 mV of systematic offset
 xm_drive out first vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_source out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * miller compensation
-xr_zero first comp vss sky130_fd_pr__res_high_po w=1.41 l=7.5
-xc_comp comp out sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xr_zero first comp vss sky130_fd_pr__res_high_po w=1.41 l=15
+xc_comp comp out sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 .ends shaper_amp_p
 

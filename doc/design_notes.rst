@@ -73,12 +73,29 @@ Charger overshoot
    could follow, and the held value ran up to 70 mV ahead. The mirror gain is 1 and the
    buffer tails are 20 uA.
 
+Detector slew at slow_cold
+   At ss, -20 C and 1.62 V the PMOS half of the comparing amplifier runs out of tail headroom
+   between 0.6 and 0.8 V before the NMOS half takes over, so the charger, which mirrors the
+   amplifier's output current, gives at most about 20 uA (10 mV/ns on 2 pF) while the SH edge
+   of a full-scale pulse rises at 12 to 14 mV/ns. The held value then depends on the pulse
+   height, and the INL at slow_cold reaches 19 mV. A voltage-mode drive of the charger gate and
+   1:2 charger mirrors were tried and rejected: the first wound up and overshot by 30 to 350 mV,
+   the second lost phase margin and doubled the offset. This failure is open.
+
 Comparator offset
    A first pair of W = 30 um, L = 2 um gave an offset sigma near 2.6 mV. The pair is
    W = 40 um, L = 2.5 um, which doubles the delay to about 70 ns, still under 100 ns.
 
 Testbenches
 -----------
+
+Stage subcircuits in files of their own
+   The stability testbench opens each loop between an amplifier's output and its feedback
+   return, so it instantiates the shaper stages and the detector loop directly. signoff brings a
+   cell file into a deck only when the deck names that cell, so the stages live in cells of
+   their own (shaper_s1, shaper_s2, peak_detector_loop) and the shaper and the detector are
+   thin parents. The shaper's bias diode sits in shaper_s1, which is why the stage takes the
+   block's bias pin directly.
 
 Detector leakage growing with temperature
    The leakage diode of the detector model followed the simulation temperature, so at 80 C it

@@ -64,3 +64,17 @@ failing case, its severity, the fix or the reason for none, and the test or run 
        carried in the budget. Fixed-seed mismatch rows for the trimmed gain and the INL at the
        typical corner are added to the project's own configuration.
      - trim bench, and the rows gain_trimmed_mismatch and inl_mismatch
+
+Runs outside CI
+---------------
+
+The detector input sweep asked for by R3 was run once on the peak detector alone, in track mode,
+at ss, -20 C and 1.62 V, with a slow ramp from 0.25 to 1.17 V (20 mV below to 900 mV above a
+0.27 V baseline). OUT - SH stayed between 4.71 and 5.16 mV over the whole range, and no 20 mV
+stretch of the input moved it by more than 0.12 mV, so the handover of the two input halves
+leaves no visible step there. The sweep does not show the slew limit that the same handover
+region sets on fast edges, which is what the INL row at slow_cold meets (see the design notes).
+
+The largest half step of the trim, which S1 asks to be carried in the budget, is 1.49%: the
+segments are equal steps of 2.12 kohm above a fixed 71.1 kohm, and the gain step is largest at
+the top code.

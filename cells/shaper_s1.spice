@@ -11,12 +11,12 @@ xm_load first load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58
 
 * output stage, 36 uA
 * the drive has the loads' length and 4.5 times their width, so the systematic offset stays near zero at every corner
-* the amplifier runs at 52 uA, over the 50 uA of the plan, and its slower loop adds about 2.7 ns to the peaking time at ss and -20 C
+* the amplifier runs at 52 uA, over the 50 uA of the plan, and its slower loop adds about 3 ns to the peaking time at ss and -20 C
 xm_drive out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xm_sink out nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * miller compensation
-xr_zero first comp vss sky130_fd_pr__res_high_po w=1.41 l=25
+xr_zero first comp vss sky130_fd_pr__res_high_po w=1.41 l=60
 xc_comp comp out sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 .ends shaper_amp_n

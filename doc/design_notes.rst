@@ -125,3 +125,13 @@ Noise of the preamplifier
 Poly resistor noise
    res_high_po was checked once for thermal noise in .noise: a w = 0.69 um, l = 100 um
    resistor gives 28.1 nV/rtHz, which is the 4kTR of its resistance.
+
+Shaper offsets and the SH baseline
+   The chain is DC coupled, so S1's offset reaches SH about nine times over and S2's about
+   4.6 times. With 5 mV of offset in each amplifier the SH baseline spread with a sigma near
+   50 mV under mismatch, and in some samples it fell below the peak detector's floor near
+   0.19 V, where the detector no longer tracked it. Larger pairs and longer loads cut both
+   offsets to about 1.4 mV (sigma), and the baseline sigma of the channel to 16 mV. A large lvt
+   pair with long loads and a short driver first gave S1 a 35 degree margin and a 5 to 9 mV
+   systematic offset, because the lvt PMOS threshold depends strongly on length. S1 now uses a
+   standard-threshold pair and a driver of the loads' length.

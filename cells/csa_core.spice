@@ -1,7 +1,7 @@
 .subckt csa_core inn inp out vdd vss ib
 
 * bias mirror, 10 uA in
-* the tail runs at 470 uA, not 300 uA, because the pair's white noise sets the 4000 e- row at fast_hot.
+* the tail runs at 400 uA, not 300 uA, because the pair's white noise sets the noise charge at fast_hot.
 xbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * bias filter, 1 Mohm and about 30 pF
@@ -11,7 +11,7 @@ xquiet_1 ib quiet_mid vss sky130_fd_pr__res_high_po w=0.35 l=500
 xquiet_2 quiet_mid quiet vss sky130_fd_pr__res_high_po w=0.35 l=500
 xquiet_cap vss quiet vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=10 m=18 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-xtail tail quiet vss vss sky130_fd_pr__nfet_01v8 w=470 l=1 nf=47 ad=136.3 as=136.3 pd=940.58 ps=940.58
+xtail tail quiet vss vss sky130_fd_pr__nfet_01v8 w=400 l=1 nf=40 ad=116 as=116 pd=800.58 ps=800.58
 xsink out quiet vss vss sky130_fd_pr__nfet_01v8 w=58 l=1 nf=2 ad=16.82 as=16.82 pd=116.58 ps=116.58
 xbias_leg pcascode quiet vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
@@ -24,7 +24,7 @@ xnsource ncascode pcascode degen_bias vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf
 xncascode ncascode ncascode tail vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * input pair, two halves a side for abba
-* weak inversion, about 5.6 mS a side at tt
+* weak inversion, about 5 mS a side at tt
 * lvt devices, because a plain nfet_01v8 pair leaves the tail without headroom at 1.62 V, ss and -20 C.
 xinn_a drain_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.5 nf=100 ad=290 as=290 pd=2000.58 ps=2000.58
 xinp_a drain_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.5 nf=100 ad=290 as=290 pd=2000.58 ps=2000.58
@@ -52,5 +52,11 @@ xdriver out stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1.25 nf=2 ad=4.64 
 * miller compensation, cc 0.24 pF, rz about 25 kohm
 xnulling stage1 zero vss sky130_fd_pr__res_high_po w=0.35 l=26
 xmiller zero out sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9
+
+* estimated wire loads until the core is drawn
+cw_tail tail vss 20f
+cw_stage1 stage1 vss 10f
+cw_mirror mirror vss 10f
+cw_out out vss 15f
 
 .ends csa_core

@@ -41,7 +41,7 @@ xmn_block block release vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 * the nmos tail sets the charger current near the top of the range, so it is raised until
 * the hold capacitor keeps up with the fastest sh edge at ss and -20 C
 * both amplifiers draw more than the planned 40 + 40 uA because slewing set the channel inl
-xcompare ret sh gate vdd vss ib pbias peak_detector_amplifier n_width=8 n_length=1 p_width=16 p_length=1 tail_n=3 tail_p=2 fold_width=4 fold_length=2 sum_width=8 sum_length=1
+xcompare ret sh gate vdd vss ib pbias peak_detector_amplifier n_width=8 n_length=1 p_width=16 p_length=1 tail_n=4 tail_p=2 fold_width=4 fold_length=2 sum_width=8 sum_length=1
 
 * charger
 * the series switch sits in the charger source so its channel charge does not land on the hold capacitor
@@ -62,5 +62,5 @@ xmn_reset_bottom reset_mid reset vrst vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.5
 
 * output buffer inside the loop
 * its lag during the rise adds straight to the held overshoot, hence the raised nmos tail
-xbuffer held follow out vdd vss ib pbias peak_detector_amplifier n_width=10 n_length=0.5 p_width=20 p_length=0.5 tail_n=3.5 tail_p=2 fold_width=4 fold_length=1 sum_width=8 sum_length=0.5
+xbuffer held follow out vdd vss ib pbias peak_detector_amplifier n_width=10 n_length=0.5 p_width=20 p_length=0.5 tail_n=4.5 tail_p=2 fold_width=4 fold_length=1 sum_width=8 sum_length=0.5
 .ends peak_detector_loop

@@ -28,7 +28,7 @@ xc_comp comp out sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 .subckt shaper_s2 in out ret vref select3 select2 select1 select0 vdd vss nbias
 
 * r3, fixed part then binary trim segments toward the summing node
-xr3 in r3_8 vss sky130_fd_pr__res_high_po w=0.69 l=154.3
+xr3 in r3_8 vss sky130_fd_pr__res_high_po w=0.69 l=159.7
 xr3_8 r3_8 r3_4 vss sky130_fd_pr__res_high_po w=0.69 l=34.75
 xr3_4 r3_4 r3_2 vss sky130_fd_pr__res_high_po w=0.69 l=16.82
 xr3_2 r3_2 r3_1 vss sky130_fd_pr__res_high_po w=0.69 l=7.85

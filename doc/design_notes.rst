@@ -78,9 +78,13 @@ Detector slew at slow_cold
    between 0.6 and 0.8 V before the NMOS half takes over, so the charger, which mirrors the
    amplifier's output current, gives at most about 20 uA (10 mV/ns on 2 pF) while the SH edge
    of a full-scale pulse rises at 12 to 14 mV/ns. The held value then depends on the pulse
-   height, and the INL at slow_cold reaches 19 mV. A voltage-mode drive of the charger gate and
+   height, and the INL at slow_cold reached 19 mV. A voltage-mode drive of the charger gate and
    1:2 charger mirrors were tried and rejected: the first wound up and overshot by 30 to 350 mV,
-   the second lost phase margin and doubled the offset. This failure is open.
+   the second lost phase margin and doubled the offset. A smaller hold capacitor (1.5 or 1 pF)
+   overcharged in mid range, because the buffer lags by 40 to 60 mV on the rise. The fix was
+   more current in the NMOS halves, which carry the top of the range: 40 uA in the comparing
+   amplifier and 45 uA in the buffer, paid for by a smaller preamplifier tail. The INL at
+   slow_cold is now under 5 mV.
 
 Comparator offset
    A first pair of W = 30 um, L = 2 um gave an offset sigma near 2.6 mV. The pair is
@@ -120,7 +124,9 @@ Noise of the preamplifier
    falling, because the tail mirrors the 10 uA bias current 47 times and carried the noise of
    the bias diode and of the bias block with it (a third of the output noise, read from the
    device contributions of .noise). A 1 Mohm and 30 pF filter on the mirror gates brought the
-   worst corner to 3100 e-, with the input pair now 81% of the output noise.
+   worst corner to 3100 e-, with the input pair now 81% of the output noise. The tail was
+   then brought back to 400 uA, which costs about 200 e- at fast_hot, to free power for the
+   peak detector.
 
 Poly resistor noise
    res_high_po was checked once for thermal noise in .noise: a w = 0.69 um, l = 100 um

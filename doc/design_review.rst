@@ -75,6 +75,54 @@ stretch of the input moved it by more than 0.12 mV, so the handover of the two i
 leaves no visible step there. The sweep does not show the slew limit that the same handover
 region sets on fast edges, which is what the INL row at slow_cold meets (see the design notes).
 
-The largest half step of the trim, which S1 asks to be carried in the budget, is 1.49%: the
-segments are equal steps of 2.12 kohm above a fixed 71.1 kohm, and the gain step is largest at
+The largest half step of the trim, which S1 asks to be carried in the budget, is 1.39%. The
+segments make equal steps of 2.12 kohm above a fixed 75.9 kohm, and the gain step is largest at
 the top code.
+
+Departures from the plan
+------------------------
+
+Each departure is also given in one line in the cell that makes it. Currents are at tt, 1.8 V
+and 27 C, from block testbenches on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Block
+     - Departure
+     - Reason
+   * - csa_core
+     - lvt input pair, both first-stage branches cascoded, tail of 400 uA instead of 300 uA,
+       1 kohm res_high_po under each PMOS mirror device, and a 1 Mohm and 30 pF filter on the
+       mirror gates. The core draws about 450 uA instead of 360 uA.
+     - Headroom at ss, -20 C and 1.62 V, 86 dB with the shaper's 200 kohm load, and the noise
+       charge at fast_hot, which the pair's white noise and the bias noise mirrored into the
+       tail set.
+   * - shaper
+     - Both RC products near 80 ns instead of 90 ns. The amplifiers draw about 52 and 58 uA
+       instead of 50 uA, and S1 has a standard-threshold pair.
+     - The chain's own delays put the peak at 143 ns at tt with 90 ns. The currents keep each
+       amplifier's delay near 3 ns at slow_cold, and the larger pairs keep the SH baseline
+       above the detector's floor under mismatch.
+   * - shaper, peak_detector
+     - The stages (shaper_s1, shaper_s2, peak_detector_loop) are cells of their own, and the
+       shaper's bias diode sits in shaper_s1.
+     - The stability testbench opens each loop at a stage's output, and signoff brings a cell
+       file into a deck only by the cell's name.
+   * - peak_detector
+     - The amplifiers draw more than 40 + 40 uA (the NMOS halves run at 40 and 45 uA), and the
+       hold switch sits in the charger's source.
+     - The charge current must follow the SH edge through the handover at slow_cold, and the
+       switch's channel charge then stays off the hold capacitor.
+   * - bias
+     - About 59 uA instead of 50 uA, 2.8 pF filters on VREF1 and VREF2, and VRST on a divider
+       of its own with no filter.
+     - The references settle within the bypass time, VREF1 and VREF2 reach SH with little
+       gain, and a reset dumps the hold capacitor's charge on VRST.
+   * - trim
+     - The search injects 32 fC instead of 16 fC. R3 is 75.9 kohm plus four binary segments of
+       2.12 kohm steps, so R3 spans 1.42 and the largest half step is 1.39%.
+     - Case S1, and the untrimmed spread of the channel, which is 1.35 from slow_cold to
+       fast_hot, wider than the 1.31 of the plan. The trim therefore spans the spread with
+       exactly one code to spare at each end (slow_cold chooses 14, fast_hot chooses 1).

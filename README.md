@@ -22,7 +22,40 @@ The channel runs from 1.62 to 1.98 V and from -20 to 80 C.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+All figures come from one run of `signoff run signoff/tsukra.toml` on 2026-12-22, on the
+schematic, since no block is drawn yet. The tt column gives the range over the four supply and
+temperature ends at the typical process (1.62 and 1.98 V, -20 and 80 C), or the single typical
+point where the row names only tt. The worst column is taken over tt, slow_cold (ss, res and cap
+high) and fast_hot (ff, res and cap low) at those ends. The noise charge is an estimate from
+.noise, because ngspice devices are silent in a transient.
+
+| row | limit | tt | worst over the corners | status |
+|---|---|---|---|---|
+| gain_trimmed | 24.25 to 25.75 mV/fC | 24.67 to 25.08 | 24.41 (slow_cold, -20 C, 1.62 V) | met |
+| trim_range | code 1 to 14 | 8 | 14 (slow_cold), 1 (fast_hot) | met |
+| inl | at most 8 mV | 0.50 to 2.60 | 4.85 (slow_cold, -20 C, 1.62 V) | met |
+| enc | at most 4000 e- rms | 2606 to 3172 | 3303 (fast_hot, 80 C, 1.62 V) | met |
+| enc_stretch | at most 3000 e- rms | 2606 to 3172 | 3303 (fast_hot, 80 C, 1.62 V) | missed, stretch |
+| peaking_time | 101.25 to 168.75 ns | 130.3 to 139.3 | 108.8 (fast_hot), 165.3 (slow_cold, 80 C, 1.62 V) | met |
+| droop (80 C) | at most 3 mV | 0.62 to 0.68 | 0.69 (slow_cold, 1.62 V) | met |
+| csa_phase_margin (36 and 44 pF) | at least 55 deg | 61.9 to 66.3 | 56.5 (fast_hot, 36 pF, 80 C, 1.98 V) | met |
+| loops_phase_margin | at least 45 deg | 56.5 to 60.3 | 52.6 (fast_hot, 80 C, 1.98 V) | met |
+| power | at most 1.5 mW | 1.410 | tt only | met |
+| startup | at most 20 us | 0 to 0.12 | 0.16 (slow_cold, -20 C, 1.62 V) | met |
+| function_tt | 320 to 480 mV | 400.2 | tt only | met |
+| function | 320 to 480 mV | 393.2 to 402.0 | 340.3 (slow_cold), 463.8 (fast_hot, -20 C, 1.62 V) | met |
+| comparator_fires | 1 event | 1 | 1 | met |
+| comparator_quiet | 0 events | 0 | 0 | met |
+| comparator_fires_mismatch | 1 event, 30 samples | 1 in every sample | tt only | met |
+| comparator_quiet_mismatch | 0 events, 30 samples | 0 in every sample | tt only | met |
+| gain_trimmed_mismatch | 24.25 to 25.75 mV/fC, 30 samples | 24.69 to 25.33 | tt only | met |
+| inl_mismatch | at most 8 mV, 30 samples | 0.70 to 3.98 | tt only | met |
+| model_agreement | -2 to 2% | not built | not built | pending |
+
+The verdict of that run is SIGNOFF OPEN: everything that failed stands in signoff/pending, which
+also lists the parts of the specification that are not built yet (the drawn preamplifier core,
+the model, the datasheet). The rows gain_trimmed_mismatch and inl_mismatch belong to the
+project's own configuration and cover the mismatch of the peak detector's two input halves.
 
 ## Ports
 

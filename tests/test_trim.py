@@ -4,7 +4,7 @@ import pytest
 
 from tsukra.fit import MeasurementError, nearest_code
 from tsukra.ngspice import override_header, parse_records
-from tsukra.trim import bits, deck, held_peaks_mv
+from tsukra.trim import deck, held_peaks_mv
 
 CASES = Path(__file__).parent / "cases"
 SEARCH = [(code, 32.0) for code in range(16)]
@@ -52,16 +52,6 @@ def test_record_with_nan_fails():
         parse_records("shot: code=8 charge=16 base=nan held=0.3\n", "shot", ["code", "charge", "base", "held"])
 
 
-def test_bits_msb_first():
-    assert bits(15) == [1, 1, 1, 1]
-    assert bits(8) == [1, 0, 0, 0]
-    assert bits(1) == [0, 0, 0, 1]
-    with pytest.raises(MeasurementError):
-        bits(16)
-    with pytest.raises(MeasurementError):
-        bits(-1)
-
-
 def test_header_override():
     text = override_header(HEADER, temp=27, vdd=1.8)
     assert ".temp 27\n" in text and ".param vdd=1.8\n" in text
@@ -78,8 +68,14 @@ def test_header_without_corner_lines_fails(broken):
         override_header(broken, temp=27, vdd=1.8)
 
 
-def test_deck_sets_the_code_bits():
+def test_deck_sets_code_and_charge():
     text = deck(HEADER, "/tmp/cells.spice", "/project", [(5, 12.0)])
-    assert "alterparam bit3=0\nalterparam bit2=1\nalterparam bit1=0\nalterparam bit0=1\n" in text
-    assert "alterparam charge=12.0" in text
+    assert "alterparam code=5\nalterparam charge=12.0\n" in text
     assert text.startswith("tsukra trim shots\n")
+    assert "{vdd}" in text and "{{" not in text
+
+
+@pytest.mark.parametrize("code", [16, -1])
+def test_deck_refuses_a_code_outside_four_bits(code):
+    with pytest.raises(MeasurementError):
+        deck(HEADER, "/tmp/cells.spice", "/project", [(code, 12.0)])

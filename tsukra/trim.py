@@ -15,24 +15,17 @@ SEARCH_TEMP = 27
 SEARCH_VDD = 1.8
 
 BENCH = """
-.param bit3=1 bit2=0 bit1=0 bit0=0 charge=16
+.param code=8 charge=16
 
-vdd vdd 0 {{vdd}}
-vtrim3 trim3_source 0 {{bit3*vdd}}
-vtrim2 trim2_source 0 {{bit2*vdd}}
-vtrim1 trim1_source 0 {{bit1*vdd}}
-vtrim0 trim0_source 0 {{bit0*vdd}}
-rtrim3 trim3_source trim3 1k
-rtrim2 trim2_source trim2 1k
-rtrim1 trim1_source trim1 1k
-rtrim0 trim0_source trim0 1k
-vreset reset_source 0 pulse({{vdd}} 0 300n 1n 1n 10u)
+vdd vdd 0 {vdd}
+xpins trim3 trim2 trim1 trim0 0 trim_pins code={code} level={vdd}
+vreset reset_source 0 pulse({vdd} 0 300n 1n 1n 10u)
 rreset reset_source reset 1k
-vhold hold_source 0 pulse(0 {{vdd}} 1.6u 1n 1n 10u)
+vhold hold_source 0 pulse(0 {vdd} 1.6u 1n 1n 10u)
 rhold hold_source hold 1k
-vvth vth_source 0 {{0.45*vdd}}
+vvth vth_source 0 {0.45*vdd}
 rvth vth_source vth 1k
-iq in 0 pulse(0 {{charge*1e-15/50e-9}} 1u 1n 1n 49n 10u)
+iq in 0 pulse(0 {charge*1e-15/50e-9} 1u 1n 1n 49n 10u)
 
 xdetector in 0 detector cdet=40p
 xdut in out event trim3 trim2 trim1 trim0 hold reset vth vdd 0 tsukra
@@ -41,10 +34,7 @@ xgate event vdd 0 gate_load
 """
 
 SHOT = """
-alterparam bit3={bits[0]}
-alterparam bit2={bits[1]}
-alterparam bit1={bits[2]}
-alterparam bit0={bits[3]}
+alterparam code={code}
 alterparam charge={charge}
 reset
 tran 1n 2u 0 2n
@@ -55,14 +45,11 @@ destroy all
 """
 
 
-def bits(code):
-    if not 0 <= code <= 15:
-        raise MeasurementError(f"trim code {code} is outside 0 to 15")
-    return [(code >> shift) & 1 for shift in (3, 2, 1, 0)]
-
-
 def deck(header, netlist, root, shots):
-    control = "".join(SHOT.format(code=code, charge=charge, bits=bits(code)) for code, charge in shots)
+    for code, _ in shots:
+        if code not in range(16):
+            raise MeasurementError(f"trim code {code} is outside 0 to 15")
+    control = "".join(SHOT.format(code=code, charge=charge) for code, charge in shots)
     return (
         "tsukra trim shots\n"
         + header
@@ -70,7 +57,7 @@ def deck(header, netlist, root, shots):
         + f".include {root}/benches/fixture.spice\n"
         + f".include {root}/cells/csa.spice\n"
         + f".include {root}/cells/tsukra.spice\n"
-        + BENCH.format()
+        + BENCH
         + ".control\n" + control + ".endc\n.end\n"
     )
 

@@ -29,122 +29,60 @@ vprobe_s2 s2_return s2_amp dc 0 ac 0
 iprobe_s2 0 s2_amp dc 0 ac 0
 
 * detector loop opened at its buffer output, with 2 uA drawn from the hold
-* capacitor so that the charger conducts as it does on a rising edge. For the
-* buffer's own loop the return path is kept at DC only: lret and cret are
-* altered from a short and an open to an AC open and an AC ground.
-xpeak s2_return pd_out pd_return pd_follow pd_held hold reset vrst vdd 0 ib_pd peak_detector_loop
+* capacitor so that the charger conducts as it does on a rising edge. The
+* buffer's own loop is opened at the same output, reached through a 0 V link.
+xpeak s2_return pd_amp pd_minus buffer_return pd_held hold reset vrst vdd 0 ib_pd peak_detector_loop
 idraw pd_held 0 dc 2u
-vprobe_pd pd_probe pd_out dc 0 ac 0
-iprobe_pd 0 pd_out dc 0 ac 0
-lret pd_probe pd_return 1e-15
-cret pd_return 0 1e-18
-vprobe_buffer pd_follow pd_out dc 0 ac 0
-iprobe_buffer 0 pd_out dc 0 ac 0
-xsar pd_out vdd 0 sar_load
+vprobe_pd pd_return pd_amp dc 0 ac 0
+iprobe_pd 0 pd_amp dc 0 ac 0
+lret pd_return pd_minus 1e-15
+cret pd_minus 0 1e-18
+vlink buffer_amp pd_amp dc 0
+vprobe_buffer buffer_return buffer_amp dc 0 ac 0
+iprobe_buffer 0 buffer_amp dc 0 ac 0
+xsar pd_amp vdd 0 sar_load
 
 xcomparator s2_return vth event vdd 0 ib_comp comparator
 xgate event vdd 0 gate_load
 
 * Middlebrook's double injection: a voltage run, then a current run at the same
-* break, combined as T = (Tv Ti - 1) / (Tv + Ti + 2). The runs are named ac1,
-* ac2 and onward in the order below.
+* break, combined as T = (Tv Ti - 1) / (Tv + Ti + 2). The preamplifier comes
+* first and stays out of loops_pm_deg. After the detector loop, lret and cret
+* turn from a short and an open into an AC open and an AC ground, so the detector
+* loop stays closed at DC only while its buffer is measured. The detector loads
+* SH with a gate alone, so the shaper loops do not see the change.
 .control
-alter vprobe_csa acmag = 1
-ac dec 20 1k 1G
-let voltage_ratio = -v(csa_amp) / v(csa_return)
-alter vprobe_csa acmag = 0
-alter iprobe_csa acmag = 1
-ac dec 20 1k 1G
-alter iprobe_csa acmag = 0
-let current_ratio = (1 + i(vprobe_csa)) / (-i(vprobe_csa))
-let loop_gain = (ac1.voltage_ratio * current_ratio - 1) / (ac1.voltage_ratio + current_ratio + 2)
-let gain_db = db(loop_gain)
-let phase_deg = 180 / pi * cph(loop_gain)
-let phase_deg = phase_deg - 360 * floor((phase_deg[0] + 180) / 360)
-meas ac csa_crossover when gain_db = 0 fall = 1
-meas ac csa_phase find phase_deg at = csa_crossover
-let csa_pm_deg = 180 + csa_phase
-echo "csa_pm_deg = $&csa_pm_deg"
-
-alter vprobe_s1 acmag = 1
-ac dec 20 1k 1G
-let voltage_ratio = -v(s1_amp) / v(s1_return)
-alter vprobe_s1 acmag = 0
-alter iprobe_s1 acmag = 1
-ac dec 20 1k 1G
-alter iprobe_s1 acmag = 0
-let current_ratio = (1 + i(vprobe_s1)) / (-i(vprobe_s1))
-let loop_gain = (ac3.voltage_ratio * current_ratio - 1) / (ac3.voltage_ratio + current_ratio + 2)
-let gain_db = db(loop_gain)
-let phase_deg = 180 / pi * cph(loop_gain)
-let phase_deg = phase_deg - 360 * floor((phase_deg[0] + 180) / 360)
-meas ac s1_crossover when gain_db = 0 fall = 1
-meas ac s1_phase find phase_deg at = s1_crossover
-let s1_pm_deg = 180 + s1_phase
-echo "s1_pm_deg = $&s1_pm_deg"
-
-alter vprobe_s2 acmag = 1
-ac dec 20 1k 1G
-let voltage_ratio = -v(s2_amp) / v(s2_return)
-alter vprobe_s2 acmag = 0
-alter iprobe_s2 acmag = 1
-ac dec 20 1k 1G
-alter iprobe_s2 acmag = 0
-let current_ratio = (1 + i(vprobe_s2)) / (-i(vprobe_s2))
-let loop_gain = (ac5.voltage_ratio * current_ratio - 1) / (ac5.voltage_ratio + current_ratio + 2)
-let gain_db = db(loop_gain)
-let phase_deg = 180 / pi * cph(loop_gain)
-let phase_deg = phase_deg - 360 * floor((phase_deg[0] + 180) / 360)
-meas ac s2_crossover when gain_db = 0 fall = 1
-meas ac s2_phase find phase_deg at = s2_crossover
-let s2_pm_deg = 180 + s2_phase
-echo "s2_pm_deg = $&s2_pm_deg"
-
-alter vprobe_pd acmag = 1
-ac dec 20 1k 1G
-let voltage_ratio = -v(pd_out) / v(pd_probe)
-alter vprobe_pd acmag = 0
-alter iprobe_pd acmag = 1
-ac dec 20 1k 1G
-alter iprobe_pd acmag = 0
-let current_ratio = (1 + i(vprobe_pd)) / (-i(vprobe_pd))
-let loop_gain = (ac7.voltage_ratio * current_ratio - 1) / (ac7.voltage_ratio + current_ratio + 2)
-let gain_db = db(loop_gain)
-let phase_deg = 180 / pi * cph(loop_gain)
-let phase_deg = phase_deg - 360 * floor((phase_deg[0] + 180) / 360)
-meas ac pd_crossover when gain_db = 0 fall = 1
-meas ac pd_phase find phase_deg at = pd_crossover
-let pd_pm_deg = 180 + pd_phase
-echo "pd_pm_deg = $&pd_pm_deg"
-
-alter lret = 1e6
-alter cret = 1
-alter vprobe_buffer acmag = 1
-ac dec 20 1k 1G
-let voltage_ratio = -v(pd_out) / v(pd_follow)
-alter vprobe_buffer acmag = 0
-alter iprobe_buffer acmag = 1
-ac dec 20 1k 1G
-alter iprobe_buffer acmag = 0
-let current_ratio = (1 + i(vprobe_buffer)) / (-i(vprobe_buffer))
-let loop_gain = (ac9.voltage_ratio * current_ratio - 1) / (ac9.voltage_ratio + current_ratio + 2)
-let gain_db = db(loop_gain)
-let phase_deg = 180 / pi * cph(loop_gain)
-let phase_deg = phase_deg - 360 * floor((phase_deg[0] + 180) / 360)
-meas ac buffer_crossover when gain_db = 0 fall = 1
-meas ac buffer_phase find phase_deg at = buffer_crossover
-let buffer_pm_deg = 180 + buffer_phase
-echo "buffer_pm_deg = $&buffer_pm_deg"
-
-let loops_pm_deg = ac4.s1_pm_deg
-if ac6.s2_pm_deg lt loops_pm_deg
-  let loops_pm_deg = ac6.s2_pm_deg
-end
-if ac8.pd_pm_deg lt loops_pm_deg
-  let loops_pm_deg = ac8.pd_pm_deg
-end
-if buffer_pm_deg lt loops_pm_deg
-  let loops_pm_deg = buffer_pm_deg
+let index = 0
+let loops_pm_deg = 360
+foreach loop csa pd buffer s1 s2
+  let index = index + 1
+  alter vprobe_$loop acmag = 1
+  ac dec 20 1k 1G
+  set voltage_plot = $curplot
+  let voltage_ratio = -v({$loop}_amp) / v({$loop}_return)
+  alter vprobe_$loop acmag = 0
+  alter iprobe_$loop acmag = 1
+  ac dec 20 1k 1G
+  alter iprobe_$loop acmag = 0
+  let current_ratio = (1 + i(vprobe_$loop)) / (-i(vprobe_$loop))
+  let tv = {$voltage_plot}.voltage_ratio
+  let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
+  let gain_db = db(loop_gain)
+  let phase_deg = 180 / pi * cph(loop_gain)
+  let phase_deg = phase_deg - 360 * floor((phase_deg[0] + 180) / 360)
+  meas ac crossover when gain_db = 0 fall = 1
+  meas ac phase_at_crossover find phase_deg at = crossover
+  let margin = 180 + phase_at_crossover
+  echo "{$loop}_pm_deg = $&margin"
+  if index gt 1
+    if margin lt loops_pm_deg
+      let loops_pm_deg = margin
+    end
+  end
+  if index eq 2
+    alter lret = 1e6
+    alter cret = 1
+  end
 end
 echo "loops_pm_deg = $&loops_pm_deg"
 .endc

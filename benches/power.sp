@@ -1,6 +1,8 @@
 tsukra idle power
 .include benches/fixture.spice
 .include cells/csa.spice
+.include cells/shaper.spice
+.include cells/peak_detector.spice
 .include cells/tsukra.spice
 .param code=8 cdet=40p
 

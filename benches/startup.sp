@@ -1,6 +1,8 @@
 tsukra start-up
 .include benches/fixture.spice
 .include cells/csa.spice
+.include cells/shaper.spice
+.include cells/peak_detector.spice
 .param code=8 cdet=40p ramp=1u
 
 vdd vdd 0 pwl(0 0 {ramp} {vdd})

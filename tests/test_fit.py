@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from tsukra.fit import MeasurementError, line_fit, nearest_code
+from tsukra.fit import MeasurementError, bisect_code, line_fit, nearest_code
 
 CHARGES = [4, 8, 12, 16, 20, 24, 28, 32]
 
@@ -78,3 +78,56 @@ def test_nearest_code_at_the_ends():
 def test_nearest_code_refuses_bad_input(gains):
     with pytest.raises(MeasurementError):
         nearest_code(gains, 25.0)
+
+
+def full_scan(table, target):
+    return nearest_code(table, target)
+
+
+@pytest.mark.parametrize("sense", [1.0, -1.0])
+def test_bisection_agrees_with_the_full_scan(sense):
+    # unequal steps, so a bisection that drifts by one code is seen
+    steps = [0.55, 0.61, 0.58, 0.66, 0.52, 0.7, 0.6, 0.63, 0.57, 0.68, 0.54, 0.62, 0.59, 0.65, 0.6]
+    rising = [21.0]
+    for step in steps:
+        rising.append(rising[-1] + step)
+    table = {code: (gain if sense > 0 else rising[15 - code]) for code, gain in enumerate(rising)}
+    targets = [value / 100.0 for value in range(1900, 3200, 7)]
+    for target in targets:
+        calls = []
+
+        def gain_of(code):
+            calls.append(code)
+            return table[code]
+
+        code, measured = bisect_code(gain_of, target)
+        assert code == full_scan(table, target), target
+        assert len(calls) == len(set(calls)) <= 6
+        assert measured == {code: table[code] for code in calls}
+
+
+def test_bisection_known_answer():
+    table = {code: 20.0 + 0.7 * code for code in range(16)}
+    code, measured = bisect_code(table.__getitem__, 25.0)
+    assert code == 7
+    assert set(measured) == {0, 15, 7, 11, 9, 8}
+
+
+def test_bisection_beyond_either_end():
+    table = {code: 20.0 + 0.7 * code for code in range(16)}
+    assert bisect_code(table.__getitem__, 15.0)[0] == 0
+    assert bisect_code(table.__getitem__, 40.0)[0] == 15
+    falling = {code: 30.0 - 0.7 * code for code in range(16)}
+    assert bisect_code(falling.__getitem__, 15.0)[0] == 15
+    assert bisect_code(falling.__getitem__, 40.0)[0] == 0
+
+
+@pytest.mark.parametrize("table", [
+    {code: 25.0 for code in range(16)},
+    {code: (20.0 + code if code != 7 else 40.0) for code in range(16)},
+    {code: (20.0 + code if code != 7 else math.nan) for code in range(16)},
+    {code: (20.0 + code if code != 3 else None) for code in range(16)},
+])
+def test_bisection_refuses_a_flat_broken_or_garbled_gain(table):
+    with pytest.raises(MeasurementError):
+        bisect_code(table.__getitem__, 25.0)

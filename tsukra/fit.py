@@ -42,3 +42,43 @@ def nearest_code(gains, target):
         if best is None or distance < best[1]:
             best = (code, distance)
     return best[0]
+
+
+def bisect_code(gain_of, target, lowest=0, highest=15):
+    """The code nearest the target on a gain that is monotonic in the code, either way round.
+
+    gain_of(code) is called for the two end codes and then for about four codes between them,
+    never twice for one code. Returns the code and the gains that were measured.
+    """
+    gains = {}
+
+    def gain(code):
+        if code not in gains:
+            value = gain_of(code)
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise MeasurementError(f"gain at code {code} is not a finite number")
+            gains[code] = float(value)
+        return gains[code]
+
+    if highest <= lowest:
+        raise MeasurementError("the code range is empty")
+    low, high = lowest, highest
+    if gain(high) == gain(low):
+        raise MeasurementError("the gain does not move with the code")
+    sense = 1.0 if gain(high) > gain(low) else -1.0
+    if sense * target <= sense * gain(low):
+        return low, gains
+    if sense * target >= sense * gain(high):
+        return high, gains
+
+    while high - low > 1:
+        middle = (low + high) // 2
+        if sense * gain(middle) <= sense * target:
+            low = middle
+        else:
+            high = middle
+
+    ordered = [gains[code] for code in sorted(gains)]
+    if any(sense * (later - earlier) <= 0 for earlier, later in zip(ordered, ordered[1:])):
+        raise MeasurementError(f"the gain is not monotonic in the code: {gains}")
+    return nearest_code({low: gains[low], high: gains[high]}, target), gains

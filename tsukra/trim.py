@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from tsukra.fit import MeasurementError, line_fit, nearest_code
+from tsukra.fit import MeasurementError, bisect_code, line_fit
 from tsukra.ngspice import override_header, parse_records, run
 
 TARGET_MV_FC = 25.0
@@ -56,6 +56,8 @@ def deck(header, netlist, root, shots):
         + f".include {netlist}\n"
         + f".include {root}/benches/fixture.spice\n"
         + f".include {root}/cells/csa.spice\n"
+        + f".include {root}/cells/shaper.spice\n"
+        + f".include {root}/cells/peak_detector.spice\n"
         + f".include {root}/cells/tsukra.spice\n"
         + BENCH
         + ".control\n" + control + ".endc\n.end\n"
@@ -87,18 +89,25 @@ def main():
     search_header = override_header(header, temp=SEARCH_TEMP, vdd=SEARCH_VDD)
     run_header = override_header(header)
 
-    search_shots = [(code, SEARCH_CHARGE_FC) for code in range(16)]
-    peaks = simulate(search_header, netlist, root, folder, "search", search_shots)
-    gains = {code: peak / SEARCH_CHARGE_FC for (code, _), peak in zip(search_shots, peaks)}
-    code = nearest_code(gains, TARGET_MV_FC)
+    def search_gain(code):
+        shot = [(code, SEARCH_CHARGE_FC)]
+        peak, = simulate(search_header, netlist, root, folder, f"search_{code}", shot)
+        return peak / SEARCH_CHARGE_FC
 
+    # one run a code, so that each shot can choose the next
+    code, gains = bisect_code(search_gain, TARGET_MV_FC)
+
+    # the untrimmed sweep repeats the trimmed one when the search lands on the mid code
     sweep = [(code, charge) for charge in SWEEP_CHARGES_FC]
-    sweep += [(MID_CODE, charge) for charge in SWEEP_CHARGES_FC]
+    if code != MID_CODE:
+        sweep += [(MID_CODE, charge) for charge in SWEEP_CHARGES_FC]
     peaks = simulate(run_header, netlist, root, folder, "sweep", sweep)
     count = len(SWEEP_CHARGES_FC)
     slope, intercept, inl = line_fit(SWEEP_CHARGES_FC, peaks[:count])
-    untrimmed, _, _ = line_fit(SWEEP_CHARGES_FC, peaks[count:])
+    untrimmed, _, _ = line_fit(SWEEP_CHARGES_FC, peaks[count:] or peaks[:count])
 
+    for searched in sorted(gains):
+        print(f"search at code {searched}: {gains[searched]:.4f} mV/fC")
     for charge, peak in zip(SWEEP_CHARGES_FC, peaks[:count]):
         print(f"held at {charge:g} fC: {peak:.2f} mV")
     print(f"code = {code}")

@@ -65,7 +65,7 @@ project's own configuration and cover the mismatch of the peak detector's two in
 | out | output | held peak, drives the SAR's sample capacitor (about 1 pF) |
 | event | output | high while SH is above VTH |
 | trim3..trim0 | input | static gain code, code 15 gives the most gain |
-| hold | input | high opens the charge path of the peak detector |
+| hold | input | high cuts the charger off, so the peak detector holds its peak |
 | reset | input | high resets the hold capacitor to VRST |
 | vth | input | comparator threshold |
 | vdd, vss | supply | 1.62 to 1.98 V |

@@ -12,7 +12,7 @@ xquiet_2 quiet_mid quiet vss sky130_fd_pr__res_high_po w=0.35 l=500
 xquiet_cap vss quiet vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=10 m=18 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 xtail tail quiet vss vss sky130_fd_pr__nfet_01v8 w=400 l=1 nf=40 ad=116 as=116 pd=800.58 ps=800.58
-xsink out quiet vss vss sky130_fd_pr__nfet_01v8 w=58 l=1 nf=2 ad=16.82 as=16.82 pd=116.58 ps=116.58
+xsink out quiet vss vss sky130_fd_pr__nfet_01v8 w=72 l=1 nf=2 ad=20.88 as=20.88 pd=144.58 ps=144.58
 xbias_leg pcascode quiet vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * cascode gate biases
@@ -47,10 +47,12 @@ xload_cascode_p stage1 pcascode top_p vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 
 
 * output stage
 * overdrive near 0.5 V at ff hot keeps stage1 below the load cascode's saturation edge
-xdriver out stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1.25 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* driver widened with the 72 uA sink, so stage1 keeps its level while the second pole moves up
+xdriver out stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1.25 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* miller compensation, cc 0.24 pF, rz about 25 kohm
-xnulling stage1 zero vss sky130_fd_pr__res_high_po w=0.35 l=26
+* miller compensation, cc 0.24 pF, rz about 33 kohm
+* rz puts the zero near twice the loop crossover, for phase margin with a 36 pF detector at ff and 80 C
+xnulling stage1 zero vss sky130_fd_pr__res_high_po w=0.35 l=32
 xmiller zero out sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9
 
 * estimated wire loads until the core is drawn

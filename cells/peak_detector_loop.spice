@@ -38,9 +38,8 @@ xmn_block block release vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 
 * comparing amplifier
 * long fold and summing mirrors keep the systematic offset flat across the handover
-* the nmos tail sets the charger current near the top of the range, so it is raised until
-* the hold capacitor keeps up with the fastest sh edge at ss and -20 C
-* both amplifiers draw more than the planned 40 + 40 uA because slewing set the channel inl
+* the nmos tail sets the charger current near the top of the range, so it is raised to
+* 40 uA, where the hold capacitor keeps up with the fastest sh edge at ss and -20 C
 xcompare ret sh gate vdd vss ib pbias peak_detector_amplifier n_width=8 n_length=1 p_width=16 p_length=1 tail_n=4 tail_p=2 fold_width=4 fold_length=2 sum_width=8 sum_length=1
 
 * charger

@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/tsukra.toml
 
-.PHONY: sim test signoff lock clean
+.PHONY: sim test signoff lock clean layout extract layout-image
 
 sim:
 	signoff sim $(CONFIG) channel --corner tt
@@ -17,3 +17,9 @@ lock:
 
 clean:
 	rm -rf build
+
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/csa_core.tcl </dev/null

@@ -53,10 +53,4 @@ xdriver out stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1.25 nf=2 ad=4.64 
 xnulling stage1 zero vss sky130_fd_pr__res_high_po w=0.35 l=26
 xmiller zero out sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9
 
-* estimated wire loads until the core is drawn
-cw_tail tail vss 20f
-cw_stage1 stage1 vss 10f
-cw_mirror mirror vss 10f
-cw_out out vss 15f
-
 .ends csa_core

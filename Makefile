@@ -23,3 +23,6 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/csa_core.tcl </dev/null
+
+extract: layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl </dev/null

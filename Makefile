@@ -1,7 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/tsukra.toml
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test signoff lock clean layout extract layout-image
+.PHONY: sim test signoff lock clean layout extract layout-image crossings
 
 sim:
 	signoff sim $(CONFIG) channel --corner tt
@@ -18,11 +20,27 @@ lock:
 clean:
 	rm -rf build
 
-MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-
+# the drawn preamplifier core: GDS from the Magic script
 layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/csa_core.tcl </dev/null
 
+# its merged C-only extraction, the netlist that the channel's benches simulate
 extract: layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl </dev/null
+
+layout-image: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/csa_core.gds doc/csa_core_layout.png
+
+# runs outside CI: each block's shortest bench at the crossings that the specification's
+# ranges allow; every command runs, and the target fails if any row missed
+CROSSINGS := benches/crossings.toml
+CROSSING_BENCHES := stability pulse hold trim channel startup noise
+JOBS ?= 3
+
+crossings: extract
+	status=0; \
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner ss_nominal_passives --at temp=-20 --at vdd=1.62 --samples 0 -j $(JOBS) --out build/signoff/crossings.ss_nominal || status=1; \
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner ff_nominal_passives --at temp=80 --at vdd=1.62 --samples 0 -j $(JOBS) --out build/signoff/crossings.ff_nominal || status=1; \
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner ss_passives_low,ff_passives_high --samples 0 -j $(JOBS) --out build/signoff/crossings.passives || status=1; \
+	exit $$status

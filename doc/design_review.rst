@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it by hand, with the PDK's model parameters, and reported only faults that
-they could show. A second review of the plan later added one case (S1). Each row below gives the
+they could show. A second review of the plan later added one case (S1), and a review of the plan
+for the drawn preamplifier core and the model added L1 to L5. Each row below gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
@@ -64,6 +65,42 @@ failing case, its severity, the fix or the reason for none, and the test or run 
        carried in the budget. Fixed-seed mismatch rows for the trimmed gain and the INL at the
        typical corner are added to the project's own configuration.
      - trim bench, and the rows gain_trimmed_mismatch and inl_mismatch
+   * - L1
+     - The Miller MIM's top plate is reached only through via3 and metal4, so a core wired on
+       metal1 to metal3 leaves the compensation node open in LVS.
+     - blocks the core's LVS
+     - The core is wired on metal1 to metal4, with one metal4 strap and its via3 from the top
+       plate to the nulling resistor, kept away from IN.
+     - lvs of the core's own configuration
+   * - L2
+     - Magic extracts one device a gate finger, about 580 in the core, which would multiply the
+       channel's simulation time and push CI past its 30 minutes.
+     - blocks the CI time
+     - The channel simulates Magic's extraction with parallel devices merged, given as the core's
+       extracted netlist, and the trim search bisects its monotonic code (six shots instead of 16).
+       The device counts and the time of one trim run are in the design notes.
+     - the wall time that CI prints, and the device counts in the design notes
+   * - L3
+     - At slow_cold, 27 C and 1.8 V, code 14 sat 0.34% from the point where the search moves to
+       code 15, about 0.7 fF of IN-to-OUT coupling.
+     - blocks trim_range
+     - The trim is re-centred so that slow_cold and fast_hot each keep at least 0.5% to both
+       flip points, and the IN-to-OUT coupling of the drawn core has a budget in fF.
+     - trim_range at every corner, and the 10-sample mismatch rows at slow_cold and fast_hot
+   * - L4
+     - A linear model with a static peak-detector curve cannot see the detector's slew error,
+       which sets the INL at slow_cold and bends the best-fit slope by more than 2%.
+     - blocks model_agreement at slow_cold
+     - Not built yet. The model will take the held value for each bench charge from a short
+       transient of the shaper stages and the peak detector.
+     - not built yet, listed in signoff/pending
+   * - L5
+     - A model whose parameters come from the corner's own supply and temperature picks code 15
+       at slow_cold where the transistors, searching at 27 C and 1.8 V, pick 14.
+     - breaks the trim procedure of the model
+     - Not built yet. The model bench will run its block simulations at 27 C and 1.8 V for the
+       search and at the run's own supply and temperature for the gain.
+     - not built yet, listed in signoff/pending
 
 Runs outside CI
 ---------------

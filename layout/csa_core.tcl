@@ -2,12 +2,12 @@
 
 # sizes that the compensation work may move
 set miller_side 10.9
-set nulling_length 26
-set driver_width 8
+set nulling_length 32
+set driver_width 10
 set driver_length 1.25
 set driver_fingers 2
-set sink_width 9.67
-set sink_fingers 6
+set sink_width 9
+set sink_fingers 8
 
 set out_file build/layout/csa_core.gds
 if {[info exists ::env(CSA_CORE_GDS)]} {set out_file $::env(CSA_CORE_GDS)}

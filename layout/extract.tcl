@@ -22,7 +22,7 @@ ext2spice cthresh 0
 ext2spice merge conservative
 ext2spice hierarchy off
 ext2spice subcircuit top on
-ext2spice -o csa_core.spice
+ext2spice -d -o csa_core.spice
 cd [file join {*}[lrepeat [llength [file split $work]] ..]]
 
 # the labelled nets become the ports, in the schematic's order
@@ -30,8 +30,25 @@ set in [open [file join $work csa_core.spice]]
 set text [read $in]
 close $in
 regsub -line {^\.subckt csa_core.*$} $text ".subckt csa_core $ports" text
+
+# A merged transistor comes out as one finger times M. ngspice applies M outside the kit's
+# model, whose mismatch term reads w and mult, so M fingers would draw one finger's
+# mismatch. Write it as the schematic does: the total width over nf fingers, with the
+# junction areas and perimeters (shared out by width over each node, -d) summed.
+proc unmerge_m {line} {
+    if {![regexp {^X.* M=(\d+)$} $line -> m] || ![string match *fet* $line]} {return $line}
+    set line [regsub { M=\d+$} $line {}]
+    foreach key {w ad as pd ps} {
+        regexp " $key=(\[0-9.eE+-\]+)(k?)" $line -> value kilo
+        if {$kilo eq "k"} {set value [expr {$value * 1000.0}]}
+        set line [regsub " $key=\[0-9.eE+-\]+k?" $line " $key=[format %.6g [expr {$value * $m}]]"]
+    }
+    return "$line nf=$m"
+}
+set lines {}
+foreach line [split $text \n] {lappend lines [unmerge_m $line]}
 set out [open $out_file w]
-puts -nonewline $out $text
+puts -nonewline $out [join $lines \n]
 close $out
 puts "wrote $out_file"
 quit -noprompt

@@ -35,6 +35,13 @@ Phase margin of 52 to 54 degrees at fast_hot
    The second stage had too little transconductance. It was raised from 60 to 90 uA and the
    nulling resistor from 10 to 15 kohm.
 
+Phase margin of 56.5 degrees before drawing
+   With a 36 pF detector at fast_hot, 80 C and 1.98 V the margin was 56.5 degrees, too little
+   for the parasitics of a drawn core. The sink was raised from 58 to 72 um and the driver from
+   16 to 20 um, which moves the second pole up while stage1 keeps its level, and the nulling
+   resistor from 26 to 32 um of length (about 33 kohm) puts the zero near twice the crossover.
+   The worst margin on the schematic became 61.3 degrees, for 27 uW more at tt.
+
 Shaper
 ------
 
@@ -141,3 +148,52 @@ Shaper offsets and the SH baseline
    pair with long loads and a short driver first gave S1 a 35 degree margin and a 5 to 9 mV
    systematic offset, because the lvt PMOS threshold depends strongly on length. S1 now uses a
    standard-threshold pair and a driver of the loads' length.
+
+Drawn preamplifier core
+-----------------------
+
+The figures here come from `signoff run signoff/csa_core.toml` and from single trim runs at tt,
+27 C and 1.8 V, on one thread each (`signoff sim signoff/tsukra.toml trim --corner tt --samples 0
+--at temp=27 --at vdd=1.8 -j 1`), made while other simulations shared the machine.
+
+Wire loads fail LVS
+   The estimated wire loads of the schematic (cw_tail, cw_stage1, cw_mirror, cw_out) are ideal
+   capacitors, which LVS refuses. They left cells/csa_core.spice when the core was drawn, and the
+   extraction now carries the real loads.
+
+Sink against the pair row
+   The sink widened for phase margin (12 um a finger) reached into the guard ring of the lower
+   pair row, and both DRC decks reported diffusion, contact and local-interconnect spacing
+   (difftap.3, licon.2, li.3). The sink is drawn as 8 fingers of 9 um.
+
+Extracted subcircuit without ports
+   Magic reads the GDS with its labels as plain nets, so ext2spice wrote the core with an empty
+   port list. The extraction script writes the schematic's port order on the subcircuit line,
+   which is right because the labelled nets keep their names in the netlist.
+
+Merged devices with a node's whole junction area
+   ext2spice with merging gives the whole diffusion area of a node to one device and writes the
+   merged fingers as M, which ngspice multiplies once more. The input pair then carried about
+   203,000 um2 of junction instead of 1,320 um2, and the peaking time at tt came out at 564 ns.
+   The extraction now shares each node's area among its devices by width (ext2spice -d), and
+   the merged totals fall within 1% of the unmerged ones.
+
+Merged devices with one finger's mismatch
+   The kit's models draw mismatch from w and mult, and an M on the instance multiplies outside
+   the model, so a merged pair of 200 fingers would have had the mismatch of one finger. The
+   extraction script writes every merged transistor as the schematic does, with its total width
+   over nf fingers and the summed areas and perimeters.
+
+Simulation time of the extracted core (review L2)
+   Magic's flat extraction holds 605 transistors, the merged one 20 transistors beside six
+   resistors and the Miller MIM. One trim run took 18.4 s on the schematic, 23.5 s on the merged
+   extraction and 122 s on the flat one. The merged and the flat extraction chose code 8 and gave
+   24.933 and 24.931 mV/fC, against 25.029 on the schematic. The merged netlist keeps 1,257 fF of
+   wiring capacitance, 55% of the 2,289 fF that signoff extracts.
+
+IN-to-OUT coupling (review L3)
+   Every 2 fF between IN and OUT adds 1% to the 200 fF of Cf. The budget is 0.5 fF, a quarter of
+   the 0.5% margin that the trim keeps to its flip points. The extraction gives 0.14 fF between
+   inn and out and no coupling from inn to stage1 or to the Miller node, because the pair's gates
+   are led out on the left, away from the output stage on the right.
+

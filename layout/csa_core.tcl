@@ -197,6 +197,33 @@ proc snake_end {x y1 y2} {
     via1 $x [expr {($y1 + $y2) / 2.0}]
 }
 
+# a pmos row of finger groups in the given order, a two-finger dummy at each end
+proc interdigitated {row prefix w nf group order x0 y} {
+    set pfet sky130_fd_pr__pfet_01v8_lvt
+    mos ${row}_dummy_left $pfet $w 1 2 [expr {$x0 + 1.86}] $y
+    set x [expr {$x0 + 3.72}]
+    set i 0
+    foreach side $order {
+        mos ${prefix}_${side}_$i $pfet $w 1 $nf [expr {$x + $group / 2.0}] $y
+        lappend groups($side) ${prefix}_${side}_$i
+        set x [expr {$x + $group}]
+        incr i
+    }
+    mos ${row}_dummy_right $pfet $w 1 2 [expr {$x + 1.86}] $y
+    dummy ${row}_dummy_left
+    dummy ${row}_dummy_right
+    ring_fill ${row}_dummy_left ${row}_dummy_right
+    return [array get groups]
+}
+
+# sources and drains of a row's groups to their two buses
+proc row_tracks {names source drain} {
+    foreach name $names {
+        track $name 0 $source
+        track $name 1 $drain
+    }
+}
+
 # rows of the NMOS block
 
 set row_pitch 11.57
@@ -394,33 +421,15 @@ hwire metal2 $ncascode_link [strip_x nsource 1] -21.0 0.6
 
 set group_w 6.3
 set x0 [expr {-4 * $group_w - 3.72}]
-mos l_dummy_left $pfet 15 1 2 [expr {$x0 + 1.86}] $y_l
-set x [expr {$x0 + 3.72}]
-set i 0
-foreach side {n p p n n p p n} {
-    mos load_${side}_$i $pfet 15 1 4 [expr {$x + $group_w / 2.0}] $y_l
-    lappend load_groups($side) load_${side}_$i
-    set x [expr {$x + $group_w}]
-    incr i
-}
-mos l_dummy_right $pfet 15 1 2 [expr {$x + 1.86}] $y_l
-dummy l_dummy_left
-dummy l_dummy_right
-ring_fill l_dummy_left l_dummy_right
+array set load_groups [interdigitated l load 15 4 $group_w {n p p n n p p n} $x0 $y_l]
 
 set degen_n_y [expr {$y_l - 5.5}]
 set degen_p_y [expr {$y_l - 4.2}]
 set top_n_y [expr {$y_l + 4.2}]
 set top_p_y [expr {$y_l + 5.5}]
 set l_edge [expr {-$x0}]
-foreach name $load_groups(n) {
-    track $name 0 $degen_n_y
-    track $name 1 $top_n_y
-}
-foreach name $load_groups(p) {
-    track $name 0 $degen_p_y
-    track $name 1 $top_p_y
-}
+row_tracks $load_groups(n) $degen_n_y $top_n_y
+row_tracks $load_groups(p) $degen_p_y $top_p_y
 hwire metal2 $degen_n_y -32.0 [expr {$l_edge - 4.0}]
 hwire metal2 $degen_p_y [expr {-$l_edge + 4.0}] 32.0
 hwire metal2 $top_n_y [expr {-$l_edge + 4.0}] [expr {$l_edge - 4.0}]
@@ -433,33 +442,15 @@ rect metal2 [expr {-$l_edge + 3.72}] [expr {$mirror_y - 0.13}] [expr {$l_edge - 
 
 set group_k 14.04
 set xk0 [expr {-2 * $group_k - 3.72}]
-mos k_dummy_left $pfet 20 1 2 [expr {$xk0 + 1.86}] $y_k
-set x [expr {$xk0 + 3.72}]
-set i 0
-foreach side {n p p n} {
-    mos cascode_${side}_$i $pfet 20 1 10 [expr {$x + $group_k / 2.0}] $y_k
-    lappend pc_groups($side) cascode_${side}_$i
-    set x [expr {$x + $group_k}]
-    incr i
-}
-mos k_dummy_right $pfet 20 1 2 [expr {$x + 1.86}] $y_k
-dummy k_dummy_left
-dummy k_dummy_right
-ring_fill k_dummy_left k_dummy_right
+array set pc_groups [interdigitated k cascode 20 10 $group_k {n p p n} $xk0 $y_k]
 
 set k_top_n [expr {$y_k - 7.5}]
 set k_top_p [expr {$y_k - 6.2}]
 set mirror_k [expr {$y_k + 6.2}]
 set stage1_k [expr {$y_k + 7.5}]
 set k_edge [expr {-$xk0}]
-foreach name $pc_groups(n) {
-    track $name 0 $k_top_n
-    track $name 1 $mirror_k
-}
-foreach name $pc_groups(p) {
-    track $name 0 $k_top_p
-    track $name 1 $stage1_k
-}
+row_tracks $pc_groups(n) $k_top_n $mirror_k
+row_tracks $pc_groups(p) $k_top_p $stage1_k
 foreach y [list $k_top_n $k_top_p $mirror_k] {
     hwire metal2 $y [expr {-$k_edge + 4.0}] [expr {$k_edge - 4.0}]
 }

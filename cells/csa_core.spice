@@ -47,8 +47,8 @@ xload_cascode_p stage1 pcascode top_p vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 
 
 * output stage
 * overdrive near 0.5 V at ff hot keeps stage1 below the load cascode's saturation edge
-* driver widened with the 72 uA sink, so stage1 keeps its level while the second pole moves up
-xdriver out stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1.25 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* the length keeps 86 dB open loop at ff, 80 C and 1.62 V, and the width follows the 72 uA sink
+xdriver out stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * miller compensation, cc 0.24 pF, rz about 33 kohm
 * rz puts the zero near twice the loop crossover, for phase margin with a 36 pF detector at ff and 80 C

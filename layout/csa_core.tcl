@@ -3,9 +3,9 @@
 # sizes that the compensation work may move
 set miller_side 10.9
 set nulling_length 32
-set driver_width 10
-set driver_length 1.25
-set driver_fingers 2
+set driver_width 8
+set driver_length 1.5
+set driver_fingers 3
 set sink_width 9
 set sink_fingers 8
 

@@ -42,6 +42,14 @@ Phase margin of 56.5 degrees before drawing
    resistor from 26 to 32 um of length (about 33 kohm) puts the zero near twice the crossover.
    The worst margin on the schematic became 61.3 degrees, for 27 uW more at tt.
 
+Open-loop gain of 85.8 dB at ff, 80 C and 1.62 V
+   The core's own row first took each corner at its own supply, and the low end of the supply
+   was not run. There the PMOS load cascode sits 70 mV above its saturation edge, and the open
+   loop gave 85.8 dB. The driver was lengthened from 1.25 to 1.5 um (24 um wide), which raises
+   stage 2's gain and lowers stage1 by its larger gate voltage. The drawn core reaches 86.3 dB
+   there and the worst phase margin on the schematic is 60.2 degrees. The row now covers both
+   ends of the supply and temperature range at every corner.
+
 Shaper
 ------
 
@@ -165,6 +173,11 @@ Sink against the pair row
    The sink widened for phase margin (12 um a finger) reached into the guard ring of the lower
    pair row, and both DRC decks reported diffusion, contact and local-interconnect spacing
    (difftap.3, licon.2, li.3). The sink is drawn as 8 fingers of 9 um.
+
+Driver against the stage1 bus
+   The driver drawn as two 12 um fingers of 1.5 um put its guard-ring tie on metal2 within
+   0.11 um of the stage1 bus (met2.2), and LVS found stage1 joined to vdd. The driver is drawn
+   as three fingers of 8 um, which keeps the height of the earlier 10 um fingers.
 
 Extracted subcircuit without ports
    Magic reads the GDS with its labels as plain nets, so ext2spice wrote the core with an empty

@@ -5,13 +5,13 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: sim test signoff lock clean layout extract layout-image crossings
 
-sim:
+sim: extract
 	signoff sim $(CONFIG) channel --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: extract
 	signoff run $(CONFIG)
 
 lock:

@@ -69,6 +69,36 @@ Low S2 loop gain at code 15
    With SH near 0.15 V the output NMOS of S2 was near triode and the loop gain fell to 16 to
    25 dB. The NMOS load and output devices were doubled in width.
 
+Peaking time near its upper limit
+   On the schematic the peaking time reached 165.25 ns at slow_cold, 80 C and 1.62 V, 2% inside
+   its 168.75 ns limit, while fast_hot kept 7% above 101.25 ns. R2 and R4 went from 4 x 75 to
+   4 x 71.5 kohm, which puts both RC products near 75 ns at tt. The schematic then gave 105.75
+   and 161.75 ns, 4.4% and 4.1% inside the limits. The drawn core later added about 2 ns at
+   every corner.
+
+Trim drift after the search
+   The search reads one 32 fC shot at 27 C and 1.8 V, and the gain is then fitted at the
+   corner's own supply and temperature. At fast_hot the gain rose 2.0% after the search, and
+   at slow_cold it fell 1.6%, so under mismatch a sample could leave the 3% window with half a
+   step of about 1% already spent. Probes on the extracted core at nominal placed the causes.
+   At fast_hot the detector sits 23 mV above SH at the baseline but only 16 mV at the peak, so
+   the single search shot reads 0.9% low against the fitted slope. VIN0, behind its 1 Mohm and
+   17 pF filter, dips 85 to 110 uV during an event through the pair's gate capacitance, and the
+   preamplifier returns that with its noise gain of about 250, which moves the gain at 80 C by
+   2.3% between 1.62 and 1.98 V. At slow_cold the closed 20 um trim switches add about 0.45% of
+   the fall, and the shaper amplifiers 0.34%. Three attempts were recorded: three and five times
+   the VIN0 filter capacitance halved the supply spread at fast_hot but moved the search gain
+   with it, and was rejected; 60 um trim switches halved the slow_cold fall but added 4 ns of
+   peaking time where the crossings already stood at 167.75 ns, and were rejected; R3 was
+   re-centred (kept). The causes themselves are not removed yet.
+
+Trim centring (review L3)
+   R3 was re-spread three times. The margins work set 69.9 kohm fixed and 1.95 kohm steps on
+   the schematic. On the extracted core fast_hot stood 0.15% from flipping to code 2, and R3
+   became 69.5 kohm and 1.955 kohm. The longer output driver then raised every search gain by
+   about 0.6%, and slow_cold's code 14 moved to within 0.52% of flipping to code 13, so every
+   segment of R3 was lengthened by 0.3% (69.7 kohm fixed, 1.96 kohm steps).
+
 Bias and references
 -------------------
 

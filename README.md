@@ -13,12 +13,16 @@ The channel runs from 1.62 to 1.98 V and from -20 to 80 C.
  detector                 bias: beta multiplier, start-up, filtered VIN0 VREF1 VREF2, VRST
  40 pF, 10 nA,                 |                                  TRIM[3:0]    HOLD  RESET
  50 ns pulse                   v                                      |          |     |
-     IN --> csa_core ==== csa_feedback --> OUTA --> shaper S1 (CR, PZC) --> S2 (RC, R3 trim) --> SH
+     IN --> [csa_core] === csa_feedback --> OUTA --> shaper S1 (CR, PZC) --> S2 (RC, R3 trim) --> SH
             (2-stage Miller,  (Cf 200 fF, Rf 1 Mohm)                                           |
              NMOS pair)                   +-------------------------------------------------+
                                           +--> peak_detector --> OUT (held peak, to the SAR)
                                           +--> comparator (VTH) --> EVENT
+
+ [csa_core] is drawn in Magic (layout/csa_core.tcl) and simulated as its extraction
 ```
+
+![The drawn preamplifier core](doc/csa_core_layout.png)
 
 ## Results
 
@@ -74,26 +78,31 @@ project's own configuration and cover the mismatch of the peak detector's two in
 
 | folder | contents |
 |---|---|
-| cells/ | one subcircuit a file, hand-written SPICE on sky130_fd_pr devices; csa.spice and tsukra.spice are the parents |
-| benches/ | ngspice testbenches, run as they are by `signoff sim` and `signoff run` |
+| cells/ | one subcircuit a file, hand-written SPICE on sky130_fd_pr devices; csa.spice, shaper.spice, peak_detector.spice and tsukra.spice are the parents |
+| layout/ | the Magic script that draws the preamplifier core, its extraction script, and the script that draws doc/csa_core_layout.png |
+| benches/ | ngspice testbenches, run as they are by `signoff sim` and `signoff run`, and crossings.toml, the corners of the runs outside CI |
 | tsukra/ | the trim search and its line fit, a command bench |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the channel, and the drawn core alone), the locked limits and the pending list |
 | tests/ | pytest cases for the measurement code, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review table, the design notes and the layout image |
 
 ## Use
 
-The project needs ngspice 45, the SKY130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest,
-and `signoff`, the sign-off command of this machine. Only a run whose last line reads
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending.
+The project needs ngspice 45, Magic, netgen and KLayout, the SKY130A PDK under `$PDK_ROOT`,
+Python 3 with numpy and pytest, and `signoff`, the sign-off command of this machine. Only a run
+whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in signoff/pending.
 
 | command | what it runs |
 |---|---|
-| `make sim` | the channel testbench at the typical corner |
+| `make sim` | `make extract`, then the channel testbench at the typical corner |
 | `make test` | the pytest cases of the measurement code (the README's test command) |
-| `make signoff` | `signoff run signoff/tsukra.toml`, every bench at every corner |
-| `.ci/run` | what CI runs: installs the Python packages, `make test`, then `signoff run` on every configuration in signoff/ |
+| `make layout` | draws the preamplifier core into build/layout/csa_core.gds |
+| `make extract` | the layout, then its merged C-only extraction build/layout/csa_core.spice, which every bench of the channel simulates |
+| `make signoff` | `make extract`, then `signoff run signoff/tsukra.toml`, every bench at every corner |
+| `make crossings` | the runs outside CI at the crossings of the specification's ranges (about 4 minutes on 7 cores) |
+| `make layout-image` | redraws doc/csa_core_layout.png from the GDS with KLayout's Python module (`PYTHON_EXE`) |
+| `.ci/run` | what CI runs: installs the Python packages, `make test`, `make extract`, then `signoff run` on every configuration in signoff/ |
 
 ## References
 

@@ -40,7 +40,10 @@ xmn_block block release vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 * long fold and summing mirrors keep the systematic offset flat across the handover
 * the nmos tail sets the charger current near the top of the range, so it is raised to
 * 40 uA, where the hold capacitor keeps up with the fastest sh edge at ss and -20 C
-xcompare ret sh gate vdd vss ib pbias peak_detector_amplifier n_width=8 n_length=1 p_width=16 p_length=1 tail_n=4 tail_p=2 fold_width=4 fold_length=2 sum_width=8 sum_length=1
+* the pmos half alone charges the hold below the handover, and a 2x tail gave it only
+* 8 uA at ss and -20 C, so the held value lagged the sh peak by up to 15 mV there
+* a 4x tail overshot the baseline after reset by 6 mV more and moved fast_hot trim codes
+xcompare ret sh gate vdd vss ib pbias peak_detector_amplifier n_width=8 n_length=1 p_width=16 p_length=1 tail_n=4 tail_p=3 fold_width=4 fold_length=2 sum_width=8 sum_length=1
 
 * charger
 * the series switch sits in the charger source so its channel charge does not land on the hold capacitor
@@ -61,5 +64,7 @@ xmn_reset_bottom reset_mid reset vrst vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.5
 
 * output buffer inside the loop
 * its lag during the rise adds straight to the held overshoot, hence the raised nmos tail
-xbuffer held follow out vdd vss ib pbias peak_detector_amplifier n_width=10 n_length=0.5 p_width=20 p_length=0.5 tail_n=4.5 tail_p=2 fold_width=4 fold_length=1 sum_width=8 sum_length=0.5
+* the pmos tail runs ahead of the comparing amplifier's, because a slower buffer below
+* the handover let the charger run up to 10 mV past the sh peak
+xbuffer held follow out vdd vss ib pbias peak_detector_amplifier n_width=10 n_length=0.5 p_width=20 p_length=0.5 tail_n=4.5 tail_p=4 fold_width=4 fold_length=1 sum_width=8 sum_length=0.5
 .ends peak_detector_loop

@@ -116,20 +116,36 @@ Peak detector and comparator
 Charger overshoot
    A charger mirror with a current gain of 2 slewed the hold capacitor faster than the buffer
    could follow, and the held value ran up to 70 mV ahead. The mirror gain is 1 and the
-   buffer tails are 20 uA.
+   buffer's NMOS tail was raised.
 
 Detector slew at slow_cold
    At ss, -20 C and 1.62 V the PMOS half of the comparing amplifier runs out of tail headroom
    between 0.6 and 0.8 V before the NMOS half takes over, so the charger, which mirrors the
-   amplifier's output current, gives at most about 20 uA (10 mV/ns on 2 pF) while the SH edge
-   of a full-scale pulse rises at 12 to 14 mV/ns. The held value then depends on the pulse
+   amplifier's output current, falls behind while the SH edge of a full-scale pulse rises at
+   12 to 14 mV/ns. The held value then depends on the pulse
    height, and the INL at slow_cold reached 19 mV. A voltage-mode drive of the charger gate and
    1:2 charger mirrors were tried and rejected: the first wound up and overshot by 30 to 350 mV,
    the second lost phase margin and doubled the offset. A smaller hold capacitor (1.5 or 1 pF)
    overcharged in mid range, because the buffer lags by 40 to 60 mV on the rise. The fix was
    more current in the NMOS halves, which carry the top of the range: 40 uA in the comparing
    amplifier and 45 uA in the buffer, paid for by a smaller preamplifier tail. The INL at
-   slow_cold is now under 5 mV.
+   slow_cold came under 5 mV at nominal, but not under mismatch (next note).
+
+Detector handover step under mismatch
+   With 10 mismatch samples at slow_cold, two samples reached an INL of 9.45 and 9.73 mV, with
+   a step of about 20 mV between 12 and 16 fC. Below about 0.55 V only the PMOS half charges the
+   hold, and its 2x tail gave it 8.4 uA at ss and -20 C (13.5 uA at tt), because the pbias
+   branch carries only 1.3 uA there. The charger then moved the 2.2 pF hold at about 3.4 mV/ns
+   against an SH edge of 5 mV/ns at 12 fC, and the held value ended 14 mV under the peak until
+   the NMOS half took over. Mismatch added an offset step of 5.6 mV sigma between the two
+   halves. A 4x tail in the comparing amplifier alone made it worse (12.2 mV), because the
+   buffer's PMOS half was as slow and the charger ran 6 to 10 mV past the SH peak. A 4x tail in
+   both moved the baseline overshoot after reset by 6 mV, which lowered the 32 fC search gain
+   and flipped fast_hot samples to code 2 at 25.8 mV/fC. The comparing amplifier's PMOS tail is
+   3x and the buffer's 4x, so the buffer stays ahead of the charger. Slow_cold's worst sample
+   is now 5.92 mV over 30 samples, for 28 uW more at tt. A detector deck that loaded OUT with
+   200 fF instead of the SAR's sample capacitor hid the buffer's slew, so detector decks load
+   OUT with sar_load.
 
 Comparator offset
    A first pair of W = 30 um, L = 2 um gave an offset sigma near 2.6 mV. The pair is
@@ -150,6 +166,11 @@ Detector leakage growing with temperature
    The leakage diode of the detector model followed the simulation temperature, so at 80 C it
    drew about 1 uA and pulled IN to -1 V. The diode is held at 27 C, so the leakage is 10 nA
    at every corner as the detector model requires.
+
+Start-up figure taken for a unit slip
+   At ff, 80 C and 1.62 V the bias settles 14 ns after the supply ramp, and signoff refused the
+   printed 0.014 us as a figure that seemed to lack its unit's prefix. The value is right in us,
+   so the startup bench lists settle_us and ref_settle_us as printed.
 
 Charge pulse never fired
    ngspice reads an eighth PULSE argument as the number of pulses, and a value of 20u gave
@@ -190,9 +211,10 @@ Shaper offsets and the SH baseline
 Drawn preamplifier core
 -----------------------
 
-The figures here come from `signoff run signoff/csa_core.toml` and from single trim runs at tt,
-27 C and 1.8 V, on one thread each (`signoff sim signoff/tsukra.toml trim --corner tt --samples 0
---at temp=27 --at vdd=1.8 -j 1`), made while other simulations shared the machine.
+The figures here come from `signoff run signoff/csa_core.toml` and from single trim runs of
+commit 4ad90e3 at tt, 27 C and 1.8 V, on one thread each (`signoff sim signoff/tsukra.toml trim
+--corner tt --samples 0 --at temp=27 --at vdd=1.8 -j 1`), made while other simulations shared the
+machine.
 
 Wire loads fail LVS
    The estimated wire loads of the schematic (cw_tail, cw_stage1, cw_mirror, cw_out) are ideal
@@ -218,8 +240,9 @@ Merged devices with a node's whole junction area
    ext2spice with merging gives the whole diffusion area of a node to one device and writes the
    merged fingers as M, which ngspice multiplies once more. The input pair then carried about
    203,000 um2 of junction instead of 1,320 um2, and the peaking time at tt came out at 564 ns.
-   The extraction now shares each node's area among its devices by width (ext2spice -d), and
-   the merged totals fall within 1% of the unmerged ones.
+   The extraction now shares each node's area among its devices by width (ext2spice -d). The
+   input pair's merged total falls within 1% of the unmerged one, and the PMOS rows' within 17%,
+   because the dummies on a node take their share too.
 
 Merged devices with one finger's mismatch
    The kit's models draw mismatch from w and mult, and an M on the instance multiplies outside

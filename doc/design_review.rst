@@ -78,15 +78,19 @@ failing case, its severity, the fix or the reason for none, and the test or run 
      - blocks the CI time
      - The channel simulates Magic's extraction with parallel devices merged, given as the core's
        extracted netlist, and the trim search bisects its monotonic code (six shots instead of 16).
-       The device counts and the time of one trim run are in the design notes.
-     - the wall time that CI prints, and the device counts in the design notes
+       The flat extraction holds 605 transistors and the merged one 20. One trim run at tt took
+       18.4 s on the schematic, 23.5 s on the merged and 122 s on the flat extraction.
+     - the timing runs in the design notes, and the wall time that CI prints
    * - L3
      - At slow_cold, 27 C and 1.8 V, code 14 sat 0.34% from the point where the search moves to
        code 15, about 0.7 fF of IN-to-OUT coupling.
      - blocks trim_range
-     - The trim is re-centred so that slow_cold and fast_hot each keep at least 0.5% to both
-       flip points, and the IN-to-OUT coupling of the drawn core has a budget in fF.
-     - trim_range at every corner, and the 10-sample mismatch rows at slow_cold and fast_hot
+     - R3 is re-centred (69.7 kohm fixed, 1.96 kohm steps), so that slow_cold keeps 0.89% and
+       1.67% and fast_hot 1.14% and 0.83% to the flip points of their codes 14 and 1 at the
+       search gains of the extracted core. The IN-to-OUT coupling has a budget of 0.5 fF and
+       the extraction gives 0.14 fF. The trim budget is given below.
+     - trim_range at every corner, and the 10-sample rows trim_range_corner_mismatch and
+       gain_trimmed_corner_mismatch at slow_cold and fast_hot
    * - L4
      - A linear model with a static peak-detector curve cannot see the detector's slew error,
        which sets the INL at slow_cold and bends the best-fit slope by more than 2%.
@@ -112,9 +116,158 @@ stretch of the input moved it by more than 0.12 mV, so the handover of the two i
 leaves no visible step there. The sweep does not show the slew limit that the same handover
 region sets on fast edges, which is what the INL row at slow_cold meets (see the design notes).
 
-The largest half step of the trim, which S1 asks to be carried in the budget, is 1.39%. The
-segments make equal steps of 2.12 kohm above a fixed 75.9 kohm, and the gain step is largest at
-the top code.
+Each block's shortest testbenches were run once at the crossings of the specification's ranges
+that the three corners leave out, with `make crossings` (benches/crossings.toml, which adds these
+corners to the channel's own configuration) on commit c202791, with the extracted core. The
+passives crossings run at both supply ends and at -20 and 80 C, and the table gives the range
+over those four points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 12 13 13 14 14
+
+   * - Block
+     - Figure
+     - Limit
+     - ss, -20 C, 1.62 V
+     - ff, 80 C, 1.62 V
+     - ss, res and cap low
+     - ff, res and cap high
+   * - channel
+     - trimmed gain (mV/fC)
+     - 24.25 to 25.75
+     - 24.8
+     - 25.1
+     - 24.5 to 25.2
+     - 25.2 to 25.5
+   * - shaper S2
+     - trim code
+     - 1 to 14
+     - 8
+     - 8
+     - 1
+     - 14
+   * - peak detector
+     - INL (mV)
+     - at most 8
+     - 3.05
+     - 1.84
+     - 0.35 to 2.48
+     - 0.61 to 2.42
+   * - preamplifier
+     - ENC (e- rms)
+     - at most 4000
+     - 2752
+     - 3216
+     - 2851 to 3410
+     - 2509 to 3072
+   * - shaper
+     - peaking time (ns)
+     - 101.25 to 168.75
+     - 133.2
+     - 139.8
+     - 105.2 to 115.8
+     - 157.2 to 167.2
+   * - peak detector
+     - droop at 80 C (mV)
+     - at most 3
+     - 0.54
+     - 0.61
+     - 0.72 to 0.79
+     - 0.47 to 0.53
+   * - preamplifier
+     - phase margin (deg)
+     - at least 55
+     - 70.6 to 72.1
+     - 68.7 to 70.4
+     - 66.5 to 70.6
+     - 63.9 to 74.5
+   * - shaper, detector
+     - least loop margin (deg)
+     - at least 45
+     - 60.0
+     - 57.4
+     - 49.7 to 54.4
+     - 59.2 to 62.9
+   * - bias
+     - start-up (us)
+     - at most 20
+     - 0.16
+     - 0.01
+     - 0 to 0.15
+     - 0 to 0.09
+   * - channel
+     - held 16 fC at code 8 (mV)
+     - 320 to 480
+     - 402.5
+     - 368.6
+     - 453.0 to 463.6
+     - 308.5 to 341.5
+   * - comparator
+     - events for 4 fC
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - comparator
+     - events for 2 fC
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+Every row holds at every crossing but one. At ff with res and cap high, 80 C and 1.62 V the
+held 16 fC peak at the mid code is 308.5 mV, under the 320 mV of the function row. That row reads
+the untrimmed channel. The same point with nominal passives gives 368.6 mV, so the high res and
+cap corner takes 16% of the peak, and the trim brings this crossing to code 14 and 25.18 to
+25.50 mV/fC. The miss is listed in signoff/pending with its figure. The stretch row for the noise charge misses at the
+hot crossings as it does at fast_hot.
+
+Trim budget
+-----------
+
+The trimmed gain must stay within 3% of 25 mV/fC. Three terms spend it: where the chosen code
+lands against 25 mV/fC at the search (27 C, 1.8 V, 32 fC), the drift of the gain from the search
+point to the corner's supply and temperature ends, and mismatch, which the search absorbs only
+as far as the code lands. The figures below come from the full sign-off run of commit c202791,
+with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Term
+     - slow_cold (code 14)
+     - tt (code 8)
+     - fast_hot (code 1)
+   * - code's gain at the search against 25 mV/fC
+     - +0.40%
+     - +0.19%
+     - -0.16%
+   * - half of the steps to the codes below and above
+     - 1.31% and 1.30%
+     - 0.91% and 1.37%
+     - 0.99% and 1.00%
+   * - drift from the search to the supply and temperature ends
+     - -1.15% to +0.54%
+     - -0.22% to +1.19%
+     - -0.65% to +1.88%
+   * - trimmed gain at the ends, nominal
+     - -0.76% to +0.93%
+     - -0.03% to +1.38%
+     - -0.81% to +1.72%
+   * - trimmed gain under mismatch at the corner's own point
+     - -1.87% to -0.36% (10 samples)
+     - -0.51% to +1.38% (30 samples)
+     - +1.05% to +2.64% (10 samples)
+
+A code that landed at its flip point would spend half a step, up to 1.31% at the corner codes,
+and with the fast_hot drift of 1.88% that would reach 3.19%. The trim therefore keeps slow_cold
+and fast_hot clear of their flip points (review L3). The margin left against mismatch is 0.36%
+at fast_hot (sample 8 at 25.659 mV/fC). The causes of the drift are given in the design notes
+under "Trim drift after the search".
 
 Departures from the plan
 ------------------------
@@ -132,14 +285,16 @@ and 27 C, from block testbenches on the schematic.
    * - csa_core
      - lvt input pair, both first-stage branches cascoded, tail of 400 uA instead of 300 uA,
        1 kohm res_high_po under each PMOS mirror device, and a 1 Mohm and 30 pF filter on the
-       mirror gates. The core draws about 450 uA instead of 360 uA.
-     - Headroom at ss, -20 C and 1.62 V, 86 dB with the shaper's 200 kohm load, and the noise
-       charge at fast_hot, which the pair's white noise and the bias noise mirrored into the
-       tail set.
+       mirror gates. The output stage runs at 72 uA with a 24/1.5 um driver. The core draws
+       about 465 uA instead of 360 uA.
+     - Headroom at ss, -20 C and 1.62 V, 86 dB with the shaper's 200 kohm load at both supply
+       ends, 58 degrees of phase margin before drawing, and the noise charge at fast_hot, which
+       the pair's white noise and the bias noise mirrored into the tail set.
    * - shaper
-     - Both RC products near 80 ns instead of 90 ns. The amplifiers draw about 52 and 58 uA
+     - Both RC products near 75 ns instead of 90 ns. The amplifiers draw about 52 and 58 uA
        instead of 50 uA, and S1 has a standard-threshold pair.
-     - The chain's own delays put the peak at 143 ns at tt with 90 ns. The currents keep each
+     - The chain's own delays put the peak at 143 ns at tt with 90 ns, and 75 ns centres the
+       peaking time between its limits at slow_cold and fast_hot. The currents keep each
        amplifier's delay near 3 ns at slow_cold, and the larger pairs keep the SH baseline
        above the detector's floor under mismatch.
    * - shaper, peak_detector
@@ -148,18 +303,19 @@ and 27 C, from block testbenches on the schematic.
      - The stability testbench opens each loop at a stage's output, and signoff brings a cell
        file into a deck only by the cell's name.
    * - peak_detector
-     - The amplifiers draw more than 40 + 40 uA (the NMOS halves run at 40 and 45 uA), and the
-       hold switch sits in the charger's source.
-     - The charge current must follow the SH edge through the handover at slow_cold, and the
-       switch's channel charge then stays off the hold capacitor.
+     - The amplifiers draw more than 40 + 40 uA (the NMOS halves run at 40 and 45 uA, the PMOS
+       halves have 3x and 4x tails), and the hold switch sits in the charger's source.
+     - The charge current must follow the SH edge on both sides of the handover at slow_cold,
+       under mismatch too, the buffer must stay ahead of the charger, and the switch's channel
+       charge then stays off the hold capacitor.
    * - bias
      - About 59 uA instead of 50 uA, 2.8 pF filters on VREF1 and VREF2, and VRST on a divider
        of its own with no filter.
      - The references settle within the bypass time, VREF1 and VREF2 reach SH with little
        gain, and a reset dumps the hold capacitor's charge on VRST.
    * - trim
-     - The search injects 32 fC instead of 16 fC. R3 is 75.9 kohm plus four binary segments of
-       2.12 kohm steps, so R3 spans 1.42 and the largest half step is 1.39%.
-     - Case S1, and the untrimmed spread of the channel, which is 1.35 from slow_cold to
-       fast_hot, wider than the 1.31 of the plan. The trim therefore spans the spread with
-       exactly one code to spare at each end (slow_cold chooses 14, fast_hot chooses 1).
+     - The search injects 32 fC instead of 16 fC. R3 is 69.7 kohm plus four binary segments of
+       1.96 kohm steps, so R3 spans 1.42 and the largest half step is 1.33%.
+     - Case S1, and the untrimmed spread of the channel, which is 1.34 from slow_cold to
+       fast_hot, wider than the 1.31 of the plan. Slow_cold chooses code 14 and fast_hot code 1,
+       each clear of its flip points (case L3).

@@ -26,40 +26,53 @@ The channel runs from 1.62 to 1.98 V and from -20 to 80 C.
 
 ## Results
 
-All figures come from one run of `signoff run signoff/tsukra.toml` on 2026-12-22, on the
-schematic, since no block is drawn yet. The tt column gives the range over the four supply and
-temperature ends at the typical process (1.62 and 1.98 V, -20 and 80 C), or the single typical
-point where the row names only tt. The worst column is taken over tt, slow_cold (ss, res and cap
-high) and fast_hot (ff, res and cap low) at those ends. The noise charge is an estimate from
-.noise, because ngspice devices are silent in a transient.
+The channel's figures come from one run of `signoff run signoff/tsukra.toml` of commit c202791
+on 2026-12-22. In that run the preamplifier core is the merged C-only extraction of its drawn
+layout, and every other block is its schematic, so the source column reads "extracted core". The
+open-loop gain of the core alone comes from `signoff run signoff/csa_core.toml` of the same
+commit, on the extraction. The tt column gives the range over the four supply and temperature
+ends at the typical process (1.62 and 1.98 V, -20 and 80 C), or the single typical point where
+the row names only tt. The worst column is taken over tt, slow_cold (ss, res and cap high) and
+fast_hot (ff, res and cap low) at those ends. The noise charge is an estimate from .noise,
+because ngspice devices are silent in a transient.
 
-| row | limit | tt | worst over the corners | status |
-|---|---|---|---|---|
-| gain_trimmed | 24.25 to 25.75 mV/fC | 24.67 to 25.08 | 24.41 (slow_cold, -20 C, 1.62 V) | met |
-| trim_range | code 1 to 14 | 8 | 14 (slow_cold), 1 (fast_hot) | met |
-| inl | at most 8 mV | 0.50 to 2.60 | 4.85 (slow_cold, -20 C, 1.62 V) | met |
-| enc | at most 4000 e- rms | 2606 to 3172 | 3303 (fast_hot, 80 C, 1.62 V) | met |
-| enc_stretch | at most 3000 e- rms | 2606 to 3172 | 3303 (fast_hot, 80 C, 1.62 V) | missed, stretch |
-| peaking_time | 101.25 to 168.75 ns | 130.3 to 139.3 | 108.8 (fast_hot), 165.3 (slow_cold, 80 C, 1.62 V) | met |
-| droop (80 C) | at most 3 mV | 0.62 to 0.68 | 0.69 (slow_cold, 1.62 V) | met |
-| csa_phase_margin (36 and 44 pF) | at least 55 deg | 61.9 to 66.3 | 56.5 (fast_hot, 36 pF, 80 C, 1.98 V) | met |
-| loops_phase_margin | at least 45 deg | 56.5 to 60.3 | 52.6 (fast_hot, 80 C, 1.98 V) | met |
-| power | at most 1.5 mW | 1.410 | tt only | met |
-| startup | at most 20 us | 0 to 0.12 | 0.16 (slow_cold, -20 C, 1.62 V) | met |
-| function_tt | 320 to 480 mV | 400.2 | tt only | met |
-| function | 320 to 480 mV | 393.2 to 402.0 | 340.3 (slow_cold), 463.8 (fast_hot, -20 C, 1.62 V) | met |
-| comparator_fires | 1 event | 1 | 1 | met |
-| comparator_quiet | 0 events | 0 | 0 | met |
-| comparator_fires_mismatch | 1 event, 30 samples | 1 in every sample | tt only | met |
-| comparator_quiet_mismatch | 0 events, 30 samples | 0 in every sample | tt only | met |
-| gain_trimmed_mismatch | 24.25 to 25.75 mV/fC, 30 samples | 24.69 to 25.33 | tt only | met |
-| inl_mismatch | at most 8 mV, 30 samples | 0.70 to 3.98 | tt only | met |
-| model_agreement | -2 to 2% | not built | not built | pending |
+| row | limit | tt | worst over the corners | source | status |
+|---|---|---|---|---|---|
+| gain_trimmed | 24.25 to 25.75 mV/fC | 24.99 to 25.34 | 24.80 (fast_hot, 80 C, 1.62 V), 25.43 (fast_hot, 80 C, 1.98 V) | extracted core | met |
+| trim_range | code 1 to 14 | 8 | 14 (slow_cold), 1 (fast_hot) | extracted core | met |
+| inl | at most 8 mV | 0.36 to 1.45 | 3.19 (slow_cold, -20 C, 1.62 V) | extracted core | met |
+| enc | at most 4000 e- rms | 2663 to 3244 | 3383 (fast_hot, 80 C, 1.62 V) | extracted core | met |
+| enc_stretch | at most 3000 e- rms | 2663 to 3244 | 3383 (fast_hot, 80 C, 1.62 V) | extracted core | missed, stretch |
+| peaking_time | 101.25 to 168.75 ns | 129.3 to 137.8 | 107.8 (fast_hot, -20 C, 1.98 V), 163.8 (slow_cold, 80 C, 1.62 V) | extracted core | met |
+| droop (80 C) | at most 3 mV | 0.61 to 0.67 | 0.67 (slow_cold, 1.62 V) | extracted core | met |
+| csa_phase_margin (36 and 44 pF) | at least 55 deg | 68.2 to 72.6 | 62.3 (fast_hot, 36 pF, 80 C, 1.98 V) | extracted core | met |
+| loops_phase_margin | at least 45 deg | 55.4 to 59.4 | 51.4 (fast_hot, 80 C, 1.98 V) | extracted core | met |
+| power | at most 1.5 mW | 1.463 | tt only | extracted core | met |
+| startup | at most 20 us | 0 to 0.11 | 0.15 (slow_cold, -20 C, 1.62 V) | extracted core | met |
+| function_tt | 320 to 480 mV | 402.0 | tt only | extracted core | met |
+| function | 320 to 480 mV | 384.4 to 402.6 | 328.2 (slow_cold, 80 C, 1.62 V), 466.2 (fast_hot, -20 C, 1.98 V) | extracted core | met |
+| comparator_fires | 1 event | 1 | 1 | extracted core | met |
+| comparator_quiet | 0 events | 0 | 0 | extracted core | met |
+| comparator_fires_mismatch | 1 event, 30 samples | 1 in every sample | tt only | extracted core | met |
+| comparator_quiet_mismatch | 0 events, 30 samples | 0 in every sample | tt only | extracted core | met |
+| gain_trimmed_mismatch | 24.25 to 25.75 mV/fC, 30 samples | 24.87 to 25.35 | tt only | extracted core | met |
+| inl_mismatch | at most 8 mV, 30 samples | 0.54 to 2.87 | tt only | extracted core | met |
+| gain_trimmed_corner_mismatch | 24.25 to 25.75 mV/fC, 10 samples | - | 24.53 (slow_cold), 25.66 (fast_hot) | extracted core | met |
+| trim_range_corner_mismatch | code 1 to 14, 10 samples | - | 14 (slow_cold), 1 (fast_hot) | extracted core | met |
+| inl_corner_mismatch | at most 8 mV, 10 samples | - | 5.92 (slow_cold, sample 10) | extracted core | met |
+| comparator_fires_corner_mismatch | 1 event, 10 samples | - | 1 in every sample | extracted core | met |
+| comparator_quiet_corner_mismatch | 0 events, 10 samples | - | 0 in every sample | extracted core | met |
+| open_loop_gain (core alone) | at least 86 dB | 89.4 to 95.9 | 86.3 (fast_hot, 80 C, 1.62 V) | extracted core | met |
+| model_agreement | -2 to 2% | not built | not built | model | pending |
 
-The verdict of that run is SIGNOFF OPEN: everything that failed stands in signoff/pending, which
-also lists the parts of the specification that are not built yet (the drawn preamplifier core,
-the model, the datasheet). The rows gain_trimmed_mismatch and inl_mismatch belong to the
-project's own configuration and cover the mismatch of the peak detector's two input halves.
+The channel's verdict is SIGNOFF OPEN: everything that failed stands in signoff/pending, which
+also lists the parts of the specification that are not built yet (the model, its agreement row
+and its fault, the long sweeps, the datasheet) and the one miss of the runs outside CI, the
+untrimmed 16 fC peak at ff with res and cap high, 80 C and 1.62 V (the design review, "Runs
+outside CI"). The drawn core's own configuration gives SIGNOFF
+PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, its row at
+every corner, and the layout fault (a missing via3 on the Miller capacitor's top plate) caught
+by LVS. The rows named mismatch and corner_mismatch belong to the project's own configuration.
 
 ## Ports
 

@@ -31,11 +31,10 @@ set text [read $in]
 close $in
 regsub -line {^\.subckt csa_core.*$} $text ".subckt csa_core $ports" text
 
-# A merged transistor comes out as one finger times M. ngspice applies M outside the kit's
-# model, whose mismatch term reads w and mult, so M fingers would draw one finger's
-# mismatch. Write it as the schematic does: the total width over nf fingers, with the
-# junction areas and perimeters (shared out by width over each node, -d) summed.
-proc unmerge_m {line} {
+# merged fingers come out as one finger times M, which ngspice applies outside the kit's
+# model, so the mismatch term (w and mult) would see one finger; the total width goes over
+# nf fingers instead, as in the schematic, with the areas and perimeters summed
+proc m_to_fingers {line} {
     if {![regexp {^X.* M=(\d+)$} $line -> m] || ![string match *fet* $line]} {return $line}
     set line [regsub { M=\d+$} $line {}]
     foreach key {w ad as pd ps} {
@@ -46,7 +45,7 @@ proc unmerge_m {line} {
     return "$line nf=$m"
 }
 set lines {}
-foreach line [split $text \n] {lappend lines [unmerge_m $line]}
+foreach line [split $text \n] {lappend lines [m_to_fingers $line]}
 set out [open $out_file w]
 puts -nonewline $out [join $lines \n]
 close $out

@@ -4,6 +4,7 @@ set gds_file build/layout/csa_core.gds
 set out_file build/layout/csa_core.spice
 set ports {inn inp out vdd vss ib}
 set work build/layout/extract
+set top [pwd]
 file mkdir $work
 
 drc off
@@ -23,7 +24,7 @@ ext2spice merge conservative
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice -d -o csa_core.spice
-cd [file join {*}[lrepeat [llength [file split $work]] ..]]
+cd $top
 
 # the labelled nets become the ports, in the schematic's order
 set in [open [file join $work csa_core.spice]]

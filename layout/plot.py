@@ -13,7 +13,8 @@ import klayout.lay as lay
 WIDTH = 900
 HEIGHT = 420
 
-# layers that show the devices and the wiring; implants and markers would hide them
+# layers that show the devices and the wiring, by the property names ("met1.drawing - 68/20");
+# implants and markers would hide them
 SHOWN = {
     "nwell.drawing", "diff.drawing", "tap.drawing", "poly.drawing", "li1.drawing",
     "met1.drawing", "met2.drawing", "met3.drawing", "met4.drawing", "capm.drawing",
@@ -30,7 +31,7 @@ def main(gds, png):
     view.load_layout(gds, True)
     view.load_layer_props(properties)
     for layer in view.each_layer():
-        layer.visible = layer.source_name in SHOWN or layer.name.split()[0] in SHOWN
+        layer.visible = layer.name.partition(" ")[0] in SHOWN
     view.max_hier()
     cell = view.active_cellview().cell
     margin = 0.04 * cell.dbbox().width()

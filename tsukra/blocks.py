@@ -165,8 +165,8 @@ def transient_deck(header, netlist, root, outa_op, times_s, volts_per_fc, shots)
 
 
 def parse_table(text, columns):
-    """A wrdata table with one scale column and a header line of names."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
+    """A wrdata table with one scale column and a header line of names; '*' lines are comments."""
+    lines = [line.split() for line in text.splitlines() if line.strip() and not line.startswith("*")]
     if len(lines) < 2:
         raise MeasurementError("the simulation table is empty")
     header, rows = lines[0], lines[1:]

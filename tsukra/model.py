@@ -24,10 +24,9 @@ DETECTOR_F = 40e-12
 PULSE_EDGE_S = 1e-9
 PULSE_LENGTH_S = 50e-9
 
-# fit bands: the chain passes little above 20 MHz, and the reference filter's own
-# corner near 8 kHz sits under the noise band
+# fit bands: the chain passes little above 20 MHz
 FIT_STOP_HZ = 20e6
-NOISE_FIT_HZ = (30e3, 20e6)
+NOISE_FIT_HZ = (1e3, 20e6)
 FIT_LIMIT = 0.05
 
 TIME_UNIT_S = 1e-9
@@ -182,14 +181,16 @@ class SecondStage:
 
 @dataclass
 class SeriesNoise:
-    """Input-referred voltage noise of the preamplifier, V^2/Hz: white, 1/f and the VIN0 filter's tail."""
+    """Input-referred voltage noise of the preamplifier in V^2/Hz: white, 1/f, and the VIN0
+    filter's resistor noise, flat up to the filter's corner and falling as 1/f^2 above it."""
     white: float
     flicker: float
-    tail: float
+    filter: float
+    corner_hz: float
 
     def density(self, frequency_hz):
         frequency_hz = np.asarray(frequency_hz, dtype=float)
-        return self.white + self.flicker / frequency_hz + self.tail / frequency_hz ** 2
+        return self.white + self.flicker / frequency_hz + self.filter / (frequency_hz ** 2 + self.corner_hz ** 2)
 
 
 # fits
@@ -256,8 +257,8 @@ def fit_second_stage(frequency_hz, transfer):
 
 
 def fit_series_noise(frequency_hz, input_noise, output_noise, transimpedance, temperature_c, rf):
-    """White, 1/f and 1/f^2 terms of the input-referred voltage noise, after the parallel noise
-    of Rf and the leakage, referred to the same input, is taken off."""
+    """Input-referred voltage noise of the preamplifier, after the parallel noise of Rf and the
+    leakage, referred to the same input, is taken off. ngspice gives spectra in V/rtHz."""
     noise_gain = output_noise / input_noise
     parallel = parallel_density(temperature_c, rf) * np.abs(transimpedance) ** 2 / noise_gain ** 2
     series = input_noise ** 2 - parallel
@@ -265,12 +266,21 @@ def fit_series_noise(frequency_hz, input_noise, output_noise, transimpedance, te
     if np.any(series[band] <= 0):
         raise MeasurementError("the parallel noise exceeds the preamplifier's input noise")
     f = frequency_hz[band]
-    # relative error, so every decade counts alike
-    rows = np.stack([np.ones_like(f), 1 / f, 1 / f ** 2], axis=1) / series[band][:, None]
-    terms, _ = optimize.nnls(rows, np.ones_like(f))
-    fitted = SeriesNoise(*terms)
+
+    # linear in the three densities for a given filter corner, so only the corner is searched;
+    # relative errors, so every decade counts alike
+    def solve(log_corner):
+        columns = [np.ones_like(f), 1 / f, 1 / (f ** 2 + np.exp(log_corner) ** 2)]
+        rows = np.stack(columns, axis=1) / series[band][:, None]
+        return optimize.nnls(rows, np.ones_like(f))
+
+    search = optimize.minimize_scalar(lambda log_corner: solve(log_corner)[1],
+                                      bounds=(math.log(NOISE_FIT_HZ[0] / 10), math.log(NOISE_FIT_HZ[1])),
+                                      method="bounded")
+    terms, _ = solve(search.x)
+    fitted = SeriesNoise(*terms, math.exp(search.x))
     worst = np.max(np.abs(fitted.density(f) / series[band] - 1))
-    if not np.isfinite(worst) or worst > 2 * FIT_LIMIT:
+    if not np.isfinite(worst) or worst > FIT_LIMIT:
         raise MeasurementError(f"fitted input noise is off by {100 * worst:.1f}% in its band")
     return fitted
 
@@ -461,7 +471,8 @@ def main():
     print(f"shaper s2 at code {model.code}: gain {second.gain:.4f}, pole {second.pole_s * 1e9:.1f} ns, "
           f"amplifier {second.amplifier_hz / 1e6:.1f} MHz")
     print(f"series noise: white {math.sqrt(own.noise.white) * 1e9:.3f} nV/rtHz, "
-          f"1/f {own.noise.flicker:.3g} V^2, filter tail {own.noise.tail:.3g} V^2 Hz")
+          f"1/f {own.noise.flicker:.3g} V^2, VIN0 filter {math.sqrt(own.noise.filter) / own.noise.corner_hz * 1e9:.1f} "
+          f"nV/rtHz up to {own.noise.corner_hz / 1e3:.2f} kHz")
     for searched in sorted(model.search_gains):
         print(f"model search at code {searched}: {model.search_gains[searched]:.4f} mV/fC")
     for charge, held, transistor in zip(SWEEP_CHARGES_FC, model.held_mv(SWEEP_CHARGES_FC), peaks):

@@ -59,15 +59,6 @@ class Transfer:
 
     __radd__ = __add__
 
-    def __neg__(self):
-        return Transfer(-self.numerator, self.denominator)
-
-    def __sub__(self, other):
-        return self + (-Transfer.lift(other))
-
-    def __rsub__(self, other):
-        return Transfer.lift(other) - self
-
     def __mul__(self, other):
         other = Transfer.lift(other)
         return Transfer(np.polymul(self.numerator, other.numerator),
@@ -396,11 +387,9 @@ class ChannelModel:
         self.search = search
         self.own = own
         self.held = {}
-        self.search_gains = {}
 
-        # a block transient for every code that the bisection asks for, because the
-        # detector's slew error moves with the peak height and slow_cold keeps under 1%
-        # to its flip point, which the .ac transfers with one code's error would not hold
+        # a block transient for each code that the bisection asks for, because the detector's
+        # error moves with the peak height and slow_cold sits 0.9% from its flip point
         def search_gain(code):
             peak, = search.held_mv([(code, SEARCH_CHARGE_FC)])
             return peak / SEARCH_CHARGE_FC

@@ -263,3 +263,144 @@ IN-to-OUT coupling (review L3)
    inn and out and no coupling from inn to stage1 or to the Miller node, because the pair's gates
    are led out on the left, away from the output stage on the right.
 
+
+Model
+-----
+
+The channel model (tsukra/model.py, with its block simulations in tsukra/blocks.py) is written in
+numpy and scipy. The model bench (`python3 -m tsukra.model`) builds it at each corner from block
+simulations of that corner. Every block simulation runs twice, once at the corner's process with
+27 C and 1.8 V, where the model runs its trim search, and once at the corner's own supply and
+temperature, where it gives its gain, INL and noise charge (review L5).
+
+The preamplifier is Rf || Cf closed by its core,
+Z(s) = Rf / (1 + s Rf Cf) T / (1 + T), with T = A beta, a core gain A = w_u / (s (1 + s / w_2))
+and a feedback factor beta = (1 + s Rf Cf) / (1 + s Rf Ctot). The same loop gives the noise gain
+from the core's input, (1 / beta) T / (1 + T). S1 is -(R2 / R_pz) (1 + s R_pz C1) / (1 + s R2 C2)
+and S2 is -(R4 / R3) / (1 + s R4 C4), each with a second-order term for its amplifier. S2 is
+fitted at every code, so R3 follows the code.
+
+The held value does not come from these transfers. For each charge, a transient of the two shaper
+stages, the peak detector, the comparator and the bias, with the SAR sample load and the channel's
+wire loads, is driven through 50 ohm on OUTA by a PWL of the modelled preamplifier pulse on top of
+OUTA's operating point. A static curve of the detector would miss its slew error (review L4). The
+model's gain is the best-fit slope of the held peaks over 4 to 32 fC and its INL the largest
+residual, from the trim bench's line fit. The trim search bisects the code as the transistors'
+search does, with one block transient at 32 fC for each code that it tries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 42 30
+
+   * - Parameters
+     - Block simulation
+     - Fit
+   * - Rf, Cf, Ctot, the core's unity-gain frequency and second pole
+     - .ac of the channel from the charge source's current to OUTA, with the detector, the
+       shaper's input and the wire loads, and the noise gain of the .noise below
+     - least squares on the log of the complex transimpedance and of the noise gain's magnitude,
+       1 kHz to 20 MHz, the transimpedance weighted three times
+   * - S1 gain, zero, pole, amplifier frequency and Q
+     - .ac from OUTA to S1, in place
+     - least squares on the log of the complex transfer, 1 kHz to 20 MHz
+   * - S2 gain, pole, amplifier frequency and Q at each of the 16 codes
+     - .ac from S1 to SH, in place
+     - as S1
+   * - white, 1/f and VIN0 filter noise with the filter's corner
+     - .noise at OUTA, referred to a source in series with the core's non-inverting input, with
+       the parallel noise of Rf (4kT/Rf) and of the leakage (2qI, 10 nA) taken off
+     - linear least squares on the relative error for each trial corner, 1 kHz to 20 MHz
+   * - OUTA operating point
+     - operating point of the channel
+     -
+
+The noise charge is the output noise at SH, integrated from 1 Hz to 10 GHz through the fitted
+transfers, over the fitted chain's peak for the bench's 50 ns pulse, which is how the noise bench
+divides its .noise result by its transient's peak. It leaves out the noise of the shaper, the peak
+detector and every reference except VIN0. At another detector capacitance, Ctot moves with the
+detector, and beta, the noise gain and the rise follow.
+
+Agreement
+~~~~~~~~~
+
+The model figures come from `signoff sim signoff/tsukra.toml model --corner CORNER -j 1` of
+commit 907fbb9 on 2026-12-23, at each corner's own point, with the merged extraction of the drawn
+core. The transistor gain and INL are printed by the same bench, which simulates the channel at the
+model's code. The trim bench's code comes from `signoff sim signoff/tsukra.toml trim --corner CORNER
+--samples 0 --at temp=T --at vdd=V -j 1` and the noise bench's ENC from the same command with the
+noise bench, both of commit 907fbb9 at the same points, with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt (27 C, 1.8 V)
+     - slow_cold (-20 C, 1.62 V)
+     - fast_hot (80 C, 1.98 V)
+   * - code, model and trim bench
+     - 8 and 8
+     - 14 and 14
+     - 1 and 1
+   * - gain (mV/fC), model and transistors
+     - 25.220 and 25.126
+     - 24.827 and 24.809
+     - 25.480 and 25.429
+   * - gain_error_pct
+     - +0.37
+     - +0.07
+     - +0.20
+   * - INL (mV), model and transistors
+     - 0.48 and 2.10
+     - 3.00 and 3.19
+     - 1.39 and 1.14
+   * - ENC at 40 pF (e- rms), model and noise bench
+     - 2966 and 2961
+     - 2628 and 2626
+     - 3354 and 3336
+   * - wall time of the model bench
+     - 69 s
+     - 68 s
+     - 72 s
+
+The model's search gains at 27 C and 1.8 V are 24.47, 25.11 and 25.76 mV/fC for codes 13 to 15 at
+slow_cold and 24.48, 24.97 and 25.47 for codes 0 to 2 at fast_hot. The wall times were taken with
+the three corners running side by side on one thread each. At tt the transistors hold 1.8 mV less
+than the model at 24 fC and 3.5 mV less at 32 fC, and the model does not reproduce that INL. Its
+cause has not been traced.
+
+The row model_gain_trimmed holds the model's gain to the same 24.25 to 25.75 mV/fC as the
+transistors, because a fault inside a block moves the model and the transistors alike and leaves
+gain_error_pct near zero. The planted fault c2_unit_missing drops one of the four C2 units of S1.
+On a copy of commit 907fbb9 with the patch applied, the model bench gives code 0 and 28.65 mV/fC
+at fast_hot, against a transistor gain of 28.66 mV/fC, so model_gain_trimmed fails while
+gain_error_pct stays at -0.04%. At tt the trim absorbs the fault (code 1, 25.14 mV/fC).
+
+Design failures
+~~~~~~~~~~~~~~~
+
+Effective Cf of 177 fF
+   A preamplifier with a fixed second-order rise fitted the transimpedance within 1.1%, but gave
+   an effective Cf of 177 fF. A fixed rise leaves out the feedback factor, which falls from 1 to
+   Cf/Ctot across the band. The model now holds the core's gain and beta, and fits Ctot together
+   with the noise gain, because the transimpedance alone cannot tell Ctot from the core's
+   unity-gain frequency. Cf comes out at 197.5 fF at tt. A residual of up to 0.8% near 1 to 2 MHz remains in
+   both fits, and its cause has not been traced.
+
+Shaper fits past 20 MHz
+   Fitted to 30 MHz, S2 was 6% off near 18 MHz at codes 0 and 8, beyond the 5% that the fit
+   check allows, which its second-order amplifier term could not follow. The fits end at 20 MHz,
+   where the chain passes little.
+
+Noise charge 9% high
+   The model first gave 3239 e- at tt against 2961 e- from the noise bench. The VIN0 filter's
+   resistor noise had been fitted as a 1/f^2 term, which grows without bound below the filter's
+   corner near 8 kHz, and the DC-coupled chain carries it to SH. The term is now flat up to a
+   fitted corner (8.4 kHz at tt), and the model gives 2966 e-.
+
+Slow block transients
+   The model's held-peak transients first took more time points than the whole channel's (1752
+   against 1049), because each corner of the PWL is a breakpoint. The pulse is written every 2 ns up to
+   300 ns and every 10 ns after, which cut eight shots from 23 to 16 s. The 16 ac sweeps first
+   changed the code with alterparam and a new parse of the circuit for each, and now change the
+   code pins' sources with alter.

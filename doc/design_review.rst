@@ -95,16 +95,21 @@ failing case, its severity, the fix or the reason for none, and the test or run 
      - A linear model with a static peak-detector curve cannot see the detector's slew error,
        which sets the INL at slow_cold and bends the best-fit slope by more than 2%.
      - blocks model_agreement at slow_cold
-     - Not built yet. The model will take the held value for each bench charge from a short
-       transient of the shaper stages and the peak detector.
-     - not built yet, listed in signoff/pending
+     - The model takes the held value for each of the eight bench charges from a transient of
+       the shaper stages, the peak detector, the comparator and the bias with their loads, driven
+       on OUTA by the modelled preamplifier pulse, and fits the same slope over 4 to 32 fC. At
+       slow_cold, -20 C and 1.62 V its INL is 3.00 mV against the transistors' 3.19 mV, and its
+       gain is 0.07% from theirs.
+     - model_agreement at every corner, from the model bench
+       (`signoff sim signoff/tsukra.toml model --corner slow_cold -j 1`, commit 907fbb9)
    * - L5
      - A model whose parameters come from the corner's own supply and temperature picks code 15
        at slow_cold where the transistors, searching at 27 C and 1.8 V, pick 14.
      - breaks the trim procedure of the model
-     - Not built yet. The model bench will run its block simulations at 27 C and 1.8 V for the
-       search and at the run's own supply and temperature for the gain.
-     - not built yet, listed in signoff/pending
+     - The model bench runs its block simulations at the corner's process with 27 C and 1.8 V
+       for the search, and again at the corner's own supply and temperature for the gain.
+     - the model bench's printed code against the trim bench's code, both at commit 907fbb9: tt
+       8 and 8, slow_cold 14 and 14, fast_hot 1 and 1, and model_agreement at every corner
 
 Runs outside CI
 ---------------

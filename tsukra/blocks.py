@@ -20,8 +20,8 @@ BASE_TIME_S = 0.98e-6
 HELD_TIME_S = 1.9e-6
 STOP_TIME_S = 2e-6
 
-# a source resistance well under the closed-loop output impedance of the preamplifier near
-# its crossover, so the shaper's input current barely moves OUTA
+# the modelled pulse is OUTA's voltage with its real load already, so the source stays stiff:
+# the full-scale edge into C1 moves OUTA by under 0.2 mV across 50 ohm
 SOURCE_OHMS = 50
 
 FIXTURE = """
@@ -147,7 +147,10 @@ destroy all
 
 
 def transient_deck(header, netlist, root, outa_op, times_s, volts_per_fc, shots):
-    """Shaper stages and peak detector driven by the modelled preamplifier pulse."""
+    """Shaper stages and peak detector driven by the modelled preamplifier pulse.
+
+    The bias block's ib_csa and vin0 outputs have no core to feed here.
+    """
     for code, _ in shots:
         if code not in TRIM_CODES:
             raise MeasurementError(f"trim code {code} is outside 0 to 15")

@@ -63,11 +63,15 @@ because ngspice devices are silent in a transient.
 | comparator_fires_corner_mismatch | 1 event, 10 samples | - | 1 in every sample | extracted core | met |
 | comparator_quiet_corner_mismatch | 0 events, 10 samples | - | 0 in every sample | extracted core | met |
 | open_loop_gain (core alone) | at least 86 dB | 89.4 to 95.9 | 86.3 (fast_hot, 80 C, 1.62 V) | extracted core | met |
-| model_agreement | -2 to 2% | not built | not built | model | pending |
+| model_agreement | -2 to 2% | +0.37 | +0.07 (slow_cold), +0.20 (fast_hot) | model against extracted core | met |
+| model_gain_trimmed | 24.25 to 25.75 mV/fC | 25.22 | 24.83 (slow_cold), 25.48 (fast_hot) | model | met |
+
+The two model rows come from single runs of the model bench of commit 907fbb9 at each corner's
+own point, not from the full run (the design notes, "Model").
 
 The channel's verdict is SIGNOFF OPEN: everything that failed stands in signoff/pending, which
-also lists the parts of the specification that are not built yet (the model, its agreement row
-and its fault, the long sweeps, the datasheet) and the one miss of the runs outside CI, the
+also lists the parts of the specification that are not built yet (the long sweeps and the
+datasheet) and the one miss of the runs outside CI, the
 untrimmed 16 fC peak at ff with res and cap high, 80 C and 1.62 V (the design review, "Runs
 outside CI"). The drawn core's own configuration gives SIGNOFF
 PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, its row at
@@ -94,7 +98,7 @@ by LVS. The rows named mismatch and corner_mismatch belong to the project's own 
 | cells/ | one subcircuit a file, hand-written SPICE on sky130_fd_pr devices; csa.spice, shaper.spice, peak_detector.spice and tsukra.spice are the parents |
 | layout/ | the Magic script that draws the preamplifier core, its extraction script, and the script that draws doc/csa_core_layout.png |
 | benches/ | ngspice testbenches, run as they are by `signoff sim` and `signoff run`, and crossings.toml, the corners of the runs outside CI |
-| tsukra/ | the trim search and its line fit, a command bench |
+| tsukra/ | the trim search and its line fit, and the channel model with its block simulations, each a command bench |
 | signoff/ | the sign-off configurations (the channel, and the drawn core alone), the locked limits and the pending list |
 | tests/ | pytest cases for the measurement code, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | the design review table, the design notes and the layout image |
@@ -102,7 +106,7 @@ by LVS. The rows named mismatch and corner_mismatch belong to the project's own 
 ## Use
 
 The project needs ngspice 45, Magic, netgen and KLayout, the SKY130A PDK under `$PDK_ROOT`,
-Python 3 with numpy and pytest, and `signoff`, the sign-off command of this machine. Only a run
+Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command of this machine. Only a run
 whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in signoff/pending.
 

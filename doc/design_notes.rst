@@ -317,8 +317,12 @@ search does, with one block transient at 32 fC for each code that it tries.
 The noise charge is the output noise at SH, integrated from 1 Hz to 10 GHz through the fitted
 transfers, over the fitted chain's peak for the bench's 50 ns pulse, which is how the noise bench
 divides its .noise result by its transient's peak. It leaves out the noise of the shaper, the peak
-detector and every reference except VIN0. At another detector capacitance, Ctot moves with the
-detector, and beta, the noise gain and the rise follow.
+detector and every reference except VIN0. At another detector capacitance, Ctot moves one for one
+with the detector, and beta, the noise gain and the rise follow. The fitted Ctot is 38.6 pF at
+every corner, less than the 40 pF detector itself. A coupling from the non-inverting input to IN
+through the input pair would explain this, but it was not checked. The model therefore refuses a
+detector under about 1.6 pF, where no input capacitance would be left. At tt it gives 2704 e- for
+36 pF and 3224 e- for 44 pF.
 
 Agreement
 ~~~~~~~~~

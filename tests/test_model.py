@@ -63,6 +63,11 @@ def test_preamplifier_gains_at_low_and_mid_band():
     assert abs(preamplifier.noise_gain().at(10.0)) == pytest.approx(1.0, rel=1e-3)
 
 
+def test_preamplifier_refuses_a_detector_under_its_own_capacitance():
+    with pytest.raises(MeasurementError):
+        Preamplifier(1.0e6, 200e-15, 38e-12, 2e9, 30e6).noise_gain(cdet=1e-12)
+
+
 def test_peak_of_a_short_charge_through_cr_rc():
     # a 50 ns pulse against a 1 us shaper gives Q / (Cf e) within its ballistic deficit
     transimpedance, _ = ideal_csa(200e-15, 40e-12)

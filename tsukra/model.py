@@ -122,7 +122,11 @@ class Preamplifier:
 
     def parts(self, cdet=None):
         s = Transfer.s()
+        # the fitted Ctot is what the series noise sees with the bench's 40 pF detector, and
+        # another detector moves it one for one
         ctot = self.ctot + (0.0 if cdet is None else cdet - DETECTOR_F)
+        if ctot <= self.cf:
+            raise MeasurementError(f"a detector of {cdet:g} F leaves no input capacitance in the model")
         feedback = self.rf / (1 + s * self.rf * self.cf)
         beta = (1 + s * self.rf * self.cf) / (1 + s * self.rf * ctot)
         gain = 2 * np.pi * self.unity_hz / (s * (1 + s / (2 * np.pi * self.second_pole_hz)))

@@ -44,3 +44,27 @@ crossings: extract
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner ff_nominal_passives --at temp=80 --at vdd=1.62 --samples 0 -j $(JOBS) --out build/signoff/crossings.ff_nominal || status=1; \
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner ss_passives_low,ff_passives_high --samples 0 -j $(JOBS) --out build/signoff/crossings.passives || status=1; \
 	exit $$status
+
+# the datasheet's electrical characteristics, from whole sign-off runs of the channel and the core;
+# COMMIT must name the commit that those runs were made from
+RUN ?= build/signoff/tsukra
+CORE_RUN ?= build/signoff/csa_core
+
+.PHONY: datasheet-table sh-pulse
+
+datasheet-table:
+	@test -n "$(COMMIT)" || { echo "COMMIT must name the commit of the runs in $(RUN) and $(CORE_RUN)"; exit 1; }
+	$(PYTHON) -m tsukra.datasheet --commit $(COMMIT) --out doc/characteristics.rst \
+		signoff/tsukra.toml=$(RUN) signoff/csa_core.toml=$(CORE_RUN)
+
+# SH for 16 fC at each corner's trim code, drawn into doc/sh_pulse.png; outside CI
+SH_PULSE_CODES := tt:8 slow_cold:14 fast_hot:1
+
+sh-pulse: extract
+	for point in $(SH_PULSE_CODES); do \
+		corner=$${point%%:*}; code=$${point##*:}; \
+		signoff sim benches/plots.toml sh_pulse --corner $$corner --at code=$$code --samples 0 -j 1 \
+			--out build/signoff/sh_pulse.$$corner || exit 1; \
+	done
+	$(PYTHON) -m tsukra.sh_pulse_plot --commit "$$(git describe --always --dirty)" doc/sh_pulse.png \
+		$(foreach point,$(SH_PULSE_CODES),build/signoff/sh_pulse.$(firstword $(subst :, ,$(point))))

@@ -1,0 +1,1 @@
+* stands for the extracted core in the datasheet table's tests

@@ -92,6 +92,7 @@ def test_missing_row_is_printed_not_dropped():
     text = table([run], "0123abc")
     assert "   * - model_agreement" in text
     assert text.count("   * - ") == 7
+    assert "     - \\%" in text
 
 
 def test_sources():

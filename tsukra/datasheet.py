@@ -255,6 +255,8 @@ def table(runs, commit):
     ]
     body = [header] + [line(run, row) for run in runs for row in run.rows]
     for cells in body:
+        # a lone punctuation cell such as "%" would read as a section line
+        cells = [f"\\{cell}" if cell and not any(c.isalnum() for c in cell) else cell for cell in cells]
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}" for cell in cells[1:]]
     return "\n".join(lines) + "\n"

@@ -7,7 +7,8 @@ baseline. The preamplifier is a two-stage Miller OTA with a differential NMOS in
 for its immunity to crosstalk at the cost of about a factor of 1.4 in noise. A first-order CR-RC
 shaper follows, then a peak detector with hold and reset and a threshold comparator. A bias block
 with start-up feeds every block, and a 4-bit static trim sets the gain once per process corner.
-The channel runs from 1.62 to 1.98 V and from -20 to 80 C.
+The channel runs from 1.62 to 1.98 V and from -20 to 80 C. Its reference manual is the
+[datasheet](doc/datasheet.rst).
 
 ```
  detector                 bias: beta multiplier, start-up, filtered VIN0 VREF1 VREF2, VRST
@@ -93,17 +94,17 @@ by LVS. The rows named mismatch and corner_mismatch belong to the project's own 
 |---|---|
 | cells/ | one subcircuit a file, hand-written SPICE on sky130_fd_pr devices; csa.spice, shaper.spice, peak_detector.spice and tsukra.spice are the parents |
 | layout/ | the Magic script that draws the preamplifier core, its extraction script, and the script that draws doc/csa_core_layout.png |
-| benches/ | ngspice testbenches, run as they are by `signoff sim` and `signoff run`, and crossings.toml, the corners of the runs outside CI |
-| tsukra/ | the trim search and its line fit, a command bench |
+| benches/ | ngspice testbenches, run as they are by `signoff sim` and `signoff run`, crossings.toml, the corners of the runs outside CI, and plots.toml with sh_pulse.sp, the SH waveform for the datasheet |
+| tsukra/ | the trim search and its line fit, a command bench; datasheet.py, which writes the datasheet's electrical characteristics from whole sign-off runs; sh_pulse_plot.py, which draws doc/sh_pulse.png |
 | signoff/ | the sign-off configurations (the channel, and the drawn core alone), the locked limits and the pending list |
 | tests/ | pytest cases for the measurement code, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | the design review table, the design notes and the layout image |
+| doc/ | the datasheet with its generated table (characteristics.rst) and plots, the design review table, the design notes and the layout image |
 
 ## Use
 
 The project needs ngspice 45, Magic, netgen and KLayout, the SKY130A PDK under `$PDK_ROOT`,
-Python 3 with numpy and pytest, and `signoff`, the sign-off command of this machine. Only a run
-whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+Python 3 with numpy, matplotlib and pytest, and `signoff`, the sign-off command of this machine.
+Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in signoff/pending.
 
 | command | what it runs |
@@ -115,6 +116,8 @@ stands in signoff/pending.
 | `make signoff` | `make extract`, then `signoff run signoff/tsukra.toml`, every bench at every corner |
 | `make crossings` | the runs outside CI at the crossings of the specification's ranges (about 4 minutes on 7 cores) |
 | `make layout-image` | redraws doc/csa_core_layout.png from the GDS with KLayout's Python module (`PYTHON_EXE`) |
+| `make datasheet-table RUN=build/signoff/tsukra CORE_RUN=build/signoff/csa_core COMMIT=...` | rewrites doc/characteristics.rst from the values.csv of whole sign-off runs of the channel and the core; COMMIT names the commit of those runs |
+| `make sh-pulse` | `make extract`, then the SH waveform of a 16 fC event at tt, slow_cold and fast_hot, each at its trim code (8, 14, 1), drawn into doc/sh_pulse.png (about 1 minute) |
 | `.ci/run` | what CI runs: installs the Python packages, `make test`, `make extract`, then `signoff run` on every configuration in signoff/ |
 
 ## References

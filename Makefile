@@ -45,8 +45,8 @@ crossings: extract
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner ss_passives_low,ff_passives_high --samples 0 -j $(JOBS) --out build/signoff/crossings.passives || status=1; \
 	exit $$status
 
-# the datasheet's electrical characteristics, from whole sign-off runs of the channel and the core;
-# COMMIT must name the commit that those runs were made from
+# the datasheet's electrical characteristics from whole sign-off runs of the channel and the core,
+# which COMMIT must name because the runs do not record it
 RUN ?= build/signoff/tsukra
 CORE_RUN ?= build/signoff/csa_core
 
@@ -57,7 +57,7 @@ datasheet-table:
 	$(PYTHON) -m tsukra.datasheet --commit $(COMMIT) --out doc/characteristics.rst \
 		signoff/tsukra.toml=$(RUN) signoff/csa_core.toml=$(CORE_RUN)
 
-# SH for 16 fC at each corner's trim code, drawn into doc/sh_pulse.png; outside CI
+# SH for 16 fC at each corner's trim code, drawn into doc/sh_pulse.png outside CI
 SH_PULSE_CODES := tt:8 slow_cold:14 fast_hot:1
 
 sh-pulse: extract

@@ -16,13 +16,13 @@ rvth vth_source vth 1k
 xdetector in 0 detector cdet={cdet}
 
 * the channel is wired here block by block, so each bias current passes an ammeter
-xbias vdd 0 ib_csa ib_shaper ib_pd ib_comp vin0 vref1 vref2 vrst bias
+xbias vdd 0 ib_csa ib_shaper ib_pd ib_comp vin0 vref1 vref2 bias
 vmeter_csa ib_csa csa_ib 0
 vmeter_shaper ib_shaper shaper_ib 0
 vmeter_pd ib_pd pd_ib 0
 xcsa in outa vin0 vdd 0 csa_ib csa
 xshaper outa sh trim3 trim2 trim1 trim0 vref1 vref2 vdd 0 shaper_ib shaper
-xpeak sh out hold reset vrst vdd 0 pd_ib peak_detector
+xpeak sh out hold reset vdd 0 pd_ib peak_detector
 * the comparator's hysteresis switches a current at its bias pin, so its input
 * current is no measure of the bias block
 xcomparator sh vth event vdd 0 ib_comp comparator
@@ -31,7 +31,7 @@ xgate event vdd 0 gate_load
 
 * settling is the last time a signal stood outside its band, less the end of the ramp
 .control
-save i(vmeter_csa) i(vmeter_shaper) i(vmeter_pd) v(vin0) v(vref1) v(vref2) v(vrst)
+save i(vmeter_csa) i(vmeter_shaper) i(vmeter_pd) v(vin0) v(vref1) v(vref2)
 let worst_bias = 0
 let worst_reference = 0
 foreach ramp_s 1e-6 1e-3
@@ -49,7 +49,7 @@ foreach ramp_s 1e-6 1e-3
       let worst_bias = settle
     end
   end
-  foreach reference vin0 vref1 vref2 vrst
+  foreach reference vin0 vref1 vref2
     let level = v($reference)
     let final = level[length(level) - 1]
     let outside = abs(level - final) gt 1m

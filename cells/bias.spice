@@ -1,4 +1,4 @@
-.subckt bias vdd vss ib_csa ib_shaper ib_pd ib_comp vin0 vref1 vref2 vrst
+.subckt bias vdd vss ib_csa ib_shaper ib_pd ib_comp vin0 vref1 vref2
 
 * beta multiplier, 5 uA a branch
 * the regular pfet_01v8 needs about 1.2 V of gate drive here, so every pmos in the mirrors is lvt
@@ -71,13 +71,5 @@ xrf_vref2b fvref2 vref2 vss sky130_fd_pr__res_high_po w=0.35 l=500
 xcf_vref2 vss vref2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=10 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmb_vref2n tap_ref2 bypass vref2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb_vref2p tap_ref2 bypass_b vref2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* vrst divider
-* vrst has a divider of its own, because every reset of the hold capacitor dumps
-* its charge here and the kick must not reach the filtered references
-xrv_top1 vdd vrst_top vss sky130_fd_pr__res_high_po w=0.35 l=220
-xrv_top2 vrst_top vrst vss sky130_fd_pr__res_high_po w=0.35 l=220
-xrv_bottom vrst vss vss sky130_fd_pr__res_high_po w=0.35 l=40
-xcf_vrst vdd vrst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 .ends bias

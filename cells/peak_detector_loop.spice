@@ -22,7 +22,7 @@ xmp_out out sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w={sum_width*(tail_n+tail_p)
 .ends peak_detector_amplifier
 
 
-.subckt peak_detector_loop sh out ret follow held hold reset vrst vdd vss ib
+.subckt peak_detector_loop sh out ret follow held hold reset vdd vss ib
 * bias
 xmn_bias ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_pbias pbias ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -58,9 +58,11 @@ xc_hold2 held vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xc_hold3 held vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xc_hold4 held vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
-* reset to vrst
+* reset to ground
+* the buffer sits 60 to 90 mV above its input near ground, so the hold capacitor must
+* reset well below the sh baseline or out stays above it and the loop cannot track it
 xmn_reset_top held reset reset_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_reset_bottom reset_mid reset vrst vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_reset_bottom reset_mid reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output buffer inside the loop
 * its lag during the rise adds straight to the held overshoot, hence the raised nmos tail

@@ -1,8 +1,8 @@
 .subckt tsukra in out event trim3 trim2 trim1 trim0 hold reset vth vdd vss
-xbias vdd vss ib_csa ib_shaper ib_pd ib_comp vin0 vref1 vref2 vrst bias
+xbias vdd vss ib_csa ib_shaper ib_pd ib_comp vin0 vref1 vref2 bias
 xcsa in outa vin0 vdd vss ib_csa csa
 xshaper outa sh trim3 trim2 trim1 trim0 vref1 vref2 vdd vss ib_shaper shaper
-xpeak sh out hold reset vrst vdd vss ib_pd peak_detector
+xpeak sh out hold reset vdd vss ib_pd peak_detector
 xcomparator sh vth event vdd vss ib_comp comparator
 
 * estimated wire loads between blocks
@@ -11,7 +11,6 @@ cw_sh sh vss 30f
 cw_vin0 vin0 vss 15f
 cw_vref1 vref1 vss 15f
 cw_vref2 vref2 vss 15f
-cw_vrst vrst vss 15f
 cw_ib_csa ib_csa vss 10f
 cw_ib_shaper ib_shaper vss 10f
 cw_ib_pd ib_pd vss 10f

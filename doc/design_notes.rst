@@ -151,6 +151,38 @@ Comparator offset
    A first pair of W = 30 um, L = 2 um gave an offset sigma near 2.6 mV. The pair is
    W = 40 um, L = 2.5 um, which doubles the delay to about 70 ns, still under 100 ns.
 
+Baseline after a full-scale reset at ff, 80 C and 1.62 V
+   The crossing of ff with res and cap high at 80 C and 1.62 V read 308.5 mV for 16 fC at the
+   mid code, under the 320 mV of the function row, although SH itself rose by 351 mV. The reset
+   dumped the 2 pF hold capacitor onto VRST, whose divider and 3.4 pF filter rose by about 0.3 V
+   and had not recovered when the 300 ns reset ended, so the held value stopped at 0.25 V. Below
+   0.3 V the buffer's output sits 40 to 90 mV above its input (its output mirror runs at a
+   drain voltage far from its diode's), so OUT stayed 49 to 61 mV above the SH baseline, the
+   charger never turned on, and the baseline that the event is read against was that much too
+   high. Three attempts were recorded before the fix. VRST raised to 0.14 times VDD made it
+   worse (the overshoot after reset grew from 14 to 25 mV at tt). A pull-up of 0.6 to 5 uA on
+   the charger gate shifted the offset but left OUT creeping up at the same 50 mV/us in track
+   mode at ff and 80 C. A regular-threshold charger pair (W = 16 um, L = 0.5 um) stopped the
+   creep and brought the crossing to 352 mV, but slowed the charge at ss and -20 C so that the
+   INL at slow_cold rose from 3.2 to 6.8 mV, and was rejected. The reset now pulls the hold
+   capacitor to ground, well below the point where the buffer's offset matters, and the VRST
+   divider is gone from the bias block. The crossing reads 332.5 mV and the function row
+   344.8 to 463.1 mV on the schematic with the extracted core, and 6.7 uW are saved at tt. The
+   lvt charger still creeps by about 66 nA at ff and 80 C, which leaves OUT's baseline 37 to
+   50 mV above SH there after 0.7 us of tracking, and is the cause of the remaining 5% at that
+   crossing.
+
+Comparator overdrive at slow_cold
+   With the baseline read true after the reset fix, the 3 fC threshold rose by 2 to 6 mV at
+   slow_cold, and one of the 30 mismatch samples there (sample 9) no longer fired on 4 fC. Its
+   SH peak passed the threshold by 21 mV, but only for about 100 ns, and the comparator did not
+   flip in that time; 28 mV did. The comparator's first stage now runs at 20 uA instead of 10 uA
+   and its gain stage device is halved to match, so the pair's offset is unchanged. Every
+   sample at the three corners now fires on 4 fC and stays quiet on 2 fC, for 18 uW more at tt
+   (1.476 mW in all). Note that removing the VRST divider changed the order of the mismatch
+   draws, so every sample number names a different draw from the runs before it.
+
+
 Testbenches
 -----------
 
@@ -180,7 +212,8 @@ Reset kick on the references
    The first reset level came from the reference string behind a 500 kohm filter. Every
    reset dumped the 2 pF hold capacitor onto it, the kick ran up the string into VREF1 and
    VREF2, and the SH baseline then carried a tail of about 70 mV for microseconds, which
-   halved the held 16 fC peak. VRST now has a divider of its own.
+   halved the held 16 fC peak. VRST was given a divider of its own, and later removed when the
+   reset went to ground (see "Baseline after a full-scale reset").
 
 Noise of the preamplifier
    The pair's white noise set the noise charge near 3800 e- at fast_hot, so the tail was

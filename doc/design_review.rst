@@ -297,6 +297,10 @@ and 27 C, from block testbenches on the schematic.
        peaking time between its limits at slow_cold and fast_hot. The currents keep each
        amplifier's delay near 3 ns at slow_cold, and the larger pairs keep the SH baseline
        above the detector's floor under mismatch.
+   * - comparator
+     - The first stage runs at 20 uA, and the comparator draws about 50 uA instead of 30 uA.
+     - At ss, -20 C and 1.62 V a 4 fC pulse stays above the 3 fC threshold for about 100 ns, and
+       at 10 uA one of 30 mismatch samples there did not flip with 21 mV of overdrive.
    * - shaper, peak_detector
      - The stages (shaper_s1, shaper_s2, peak_detector_loop) are cells of their own, and the
        shaper's bias diode sits in shaper_s1.
@@ -309,10 +313,11 @@ and 27 C, from block testbenches on the schematic.
        under mismatch too, the buffer must stay ahead of the charger, and the switch's channel
        charge then stays off the hold capacitor.
    * - bias
-     - About 59 uA instead of 50 uA, 2.8 pF filters on VREF1 and VREF2, and VRST on a divider
-       of its own with no filter.
-     - The references settle within the bypass time, VREF1 and VREF2 reach SH with little
-       gain, and a reset dumps the hold capacitor's charge on VRST.
+     - About 55 uA instead of 50 uA, 2.8 pF filters on VREF1 and VREF2, and no VRST: the
+       detector resets its hold capacitor to ground.
+     - The references settle within the bypass time, and VREF1 and VREF2 reach SH with little
+       gain. A reset level above ground left OUT above the SH baseline at ff and 80 C, because
+       the detector's buffer sits 40 to 90 mV above its input below 0.3 V.
    * - trim
      - The search injects 32 fC instead of 16 fC. R3 is 69.7 kohm plus four binary segments of
        1.96 kohm steps, so R3 spans 1.42 and the largest half step is 1.33%.

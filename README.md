@@ -10,7 +10,7 @@ with start-up feeds every block, and a 4-bit static trim sets the gain once per 
 The channel runs from 1.62 to 1.98 V and from -20 to 80 C.
 
 ```
- detector                 bias: beta multiplier, start-up, filtered VIN0 VREF1 VREF2, VRST
+ detector                 bias: beta multiplier, start-up, filtered VIN0 VREF1 VREF2
  40 pF, 10 nA,                 |                                  TRIM[3:0]    HOLD  RESET
  50 ns pulse                   v                                      |          |     |
      IN --> [csa_core] === csa_feedback --> OUTA --> shaper S1 (CR, PZC) --> S2 (RC, R3 trim) --> SH
@@ -83,7 +83,7 @@ by LVS. The rows named mismatch and corner_mismatch belong to the project's own 
 | event | output | high while SH is above VTH |
 | trim3..trim0 | input | static gain code, code 15 gives the most gain |
 | hold | input | high cuts the charger off, so the peak detector holds its peak |
-| reset | input | high resets the hold capacitor to VRST |
+| reset | input | high resets the hold capacitor to ground |
 | vth | input | comparator threshold |
 | vdd, vss | supply | 1.62 to 1.98 V |
 

@@ -12,14 +12,14 @@ immunity to crosstalk at the cost of about a factor of 1.4 in noise. Its core is
 and simulated as its extraction inside the channel. A first-order CR-RC shaper follows, with the
 gain trim in the input resistor R3 of its second stage. The shaper output (SH) drives a peak
 detector with hold and reset and a threshold comparator. A constant-gm bias block with start-up
-feeds every block and makes the references VIN0, VREF1, VREF2 and VRST.
+feeds every block and makes the references VIN0, VREF1 and VREF2.
 
 Block diagram
 -------------
 
 ::
 
-    detector                 bias: beta multiplier, start-up, filtered VIN0 VREF1 VREF2, VRST
+    detector                 bias: beta multiplier, start-up, filtered VIN0 VREF1 VREF2
     40 pF, 10 nA,                 |                                  TRIM[3:0]    HOLD  RESET
     50 ns pulse                   v                                      |          |     |
         IN --> [csa_core] === csa_feedback --> OUTA --> shaper S1 (CR, PZC) --> S2 (RC, R3 trim) --> SH
@@ -62,7 +62,7 @@ Pins
      - High cuts the charger off, so the peak detector holds its peak.
    * - reset
      - input
-     - High resets the hold capacitor to VRST, below the baseline.
+     - High resets the hold capacitor to ground, below the baseline.
    * - vth
      - input
      - Comparator threshold, set to the baseline plus 3 fC of the channel's own gain.

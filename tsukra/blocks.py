@@ -39,16 +39,15 @@ rvth vth_source vth 1k
 
 # the channel after the preamplifier, wired and loaded as in cells/tsukra.spice
 CHANNEL = """
-xbias vdd 0 ib_csa ib_shaper ib_pd ib_comp vin0 vref1 vref2 vrst bias
+xbias vdd 0 ib_csa ib_shaper ib_pd ib_comp vin0 vref1 vref2 bias
 xshaper outa sh trim3 trim2 trim1 trim0 vref1 vref2 vdd 0 ib_shaper shaper
-xpeak sh out hold reset vrst vdd 0 ib_pd peak_detector
+xpeak sh out hold reset vdd 0 ib_pd peak_detector
 xcomparator sh vth event vdd 0 ib_comp comparator
 cw_outa outa 0 20f
 cw_sh sh 0 30f
 cw_vin0 vin0 0 15f
 cw_vref1 vref1 0 15f
 cw_vref2 vref2 0 15f
-cw_vrst vrst 0 15f
 cw_ib_csa ib_csa 0 10f
 cw_ib_shaper ib_shaper 0 10f
 cw_ib_pd ib_pd 0 10f

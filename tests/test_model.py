@@ -16,7 +16,7 @@ CHARGES = [4.0, 8.0, 12.0, 16.0, 20.0, 24.0, 28.0, 32.0]
 HEADER = "* slow_cold\n.include models.spice\n.option seed=1\n.temp -20\n.param vdd=1.62\n"
 
 # the blocks that tests/cases/make_model_cases.py wrote into its tables
-KNOWN_PREAMPLIFIER = Preamplifier(1.0e6, 200e-15, 40e-12, 2.0e9, 30e6)
+KNOWN_PREAMPLIFIER = Preamplifier(1.0e6, 200e-15, 40e-12, 2.0e9, 30e6, 150e6)
 KNOWN_FIRST = FirstStage(1.42, 200e-9, 71e-9, 35e6, 0.8)
 KNOWN_SECOND = SecondStage(3.4, 77e-9, 38e6, 0.8)
 KNOWN_NOISE = SeriesNoise(1.5e-17, 6.0e-13, 1.2e-6, 8.4e3)

@@ -119,6 +119,7 @@ class Preamplifier:
     ctot: float
     unity_hz: float
     second_pole_hz: float
+    third_pole_hz: float = 1e15
 
     def parts(self, cdet=None):
         s = Transfer.s()
@@ -129,7 +130,8 @@ class Preamplifier:
             raise MeasurementError(f"a detector of {cdet:g} F leaves no input capacitance in the model")
         feedback = self.rf / (1 + s * self.rf * self.cf)
         beta = (1 + s * self.rf * self.cf) / (1 + s * self.rf * ctot)
-        gain = 2 * np.pi * self.unity_hz / (s * (1 + s / (2 * np.pi * self.second_pole_hz)))
+        gain = 2 * np.pi * self.unity_hz / (s * (1 + s / (2 * np.pi * self.second_pole_hz))
+                                            * (1 + s / (2 * np.pi * self.third_pole_hz)))
         return feedback, beta, gain * beta
 
     def transimpedance(self, cdet=None):
@@ -226,7 +228,9 @@ def fit_preamplifier(frequency_hz, transimpedance, noise_gain):
         # the transimpedance carries the signal, so it weighs more
         return np.concatenate([3 * impedance.real, 3 * impedance.imag, gain])
 
-    guess = [abs(transimpedance[0]), 200e-15, 42e-12, 2e9, 30e6]
+    # the third pole takes the S1 input's loading near 20 MHz, which moved the two-pole fit by
+    # up to 4.9% at slow_cold and past the limit with one C2 unit lost
+    guess = [abs(transimpedance[0]), 200e-15, 42e-12, 2e9, 30e6, 100e6]
     result = optimize.least_squares(residual, np.log(guess), method="trf")
     model = Preamplifier(*np.exp(result.x))
     check_fit(model.transimpedance().at(frequency_hz[band]) / transimpedance[band])
@@ -456,7 +460,8 @@ def main():
     amp = own.preamplifier
     print(f"preamplifier: Rf {amp.rf / 1e3:.1f} kohm, Cf {amp.cf * 1e15:.1f} fF, "
           f"Ctot {amp.ctot * 1e12:.2f} pF, core unity gain {amp.unity_hz / 1e9:.3f} GHz, "
-          f"second pole {amp.second_pole_hz / 1e6:.1f} MHz, loop gain at 1 MHz "
+          f"second pole {amp.second_pole_hz / 1e6:.1f} MHz, third pole {amp.third_pole_hz / 1e6:.1f} MHz, "
+          f"loop gain at 1 MHz "
           f"{abs(amp.loop_gain(1e6)):.1f}")
     print(f"shaper s1: gain {own.first.gain:.4f}, zero {own.first.zero_s * 1e9:.1f} ns, "
           f"pole {own.first.pole_s * 1e9:.1f} ns, amplifier {own.first.amplifier_hz / 1e6:.1f} MHz")

@@ -44,3 +44,18 @@ crossings: extract
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner ff_nominal_passives --at temp=80 --at vdd=1.62 --samples 0 -j $(JOBS) --out build/signoff/crossings.ff_nominal || status=1; \
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner ss_passives_low,ff_passives_high --samples 0 -j $(JOBS) --out build/signoff/crossings.passives || status=1; \
 	exit $$status
+
+# long sweeps outside CI: each target runs its bench of benches/sweeps.toml at every corner,
+# then gathers the corners into doc/TARGET.csv and doc/TARGET.png; failed points stay in as
+# rows, and the target fails if any point failed
+SWEEPS := benches/sweeps.toml
+SWEEP_TARGETS := linearity trim-curve enc-cdet rate leakage
+
+.PHONY: $(SWEEP_TARGETS)
+
+$(SWEEP_TARGETS): extract
+	status=0; start=$$(date +%s); \
+	command="signoff sim $(SWEEPS) $(subst -,_,$@) --corner tt,slow_cold,fast_hot --samples 0 -j $(JOBS) --out build/sweeps/$@"; \
+	$$command || status=1; \
+	$(PYTHON) -m tsukra.collect $@ build/sweeps/$@ --command "$$command" --seconds $$(( $$(date +%s) - start )) || status=1; \
+	exit $$status

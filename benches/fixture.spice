@@ -1,8 +1,9 @@
-.subckt detector in vss cdet=40p
+.subckt detector in vss cdet=40p leak=10n
 * 40 pF sensor with its 10 nA leakage as a reverse-biased diode, so the leakage
 * carries shot noise in .noise
+* leak scales the diode's area, for the leakage sweep outside CI
 cdet in vss {cdet}
-ddark anode in dark temp=27
+ddark anode in dark area={leak/10n} temp=27
 vback anode vss -1
 .model dark d is=10n n=1 cjo=0
 .ends

@@ -1,0 +1,150 @@
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from tsukra.collect import check_row, gather, main, read_csv, read_part, summary_leakage, summary_rate
+from tsukra.fit import MeasurementError
+from tsukra.sweeps import COLUMNS
+
+CASES = Path(__file__).parent / "cases"
+RUNS = CASES / "sweep_runs"
+
+
+def copy_runs(tmp_path):
+    runs = tmp_path / "runs"
+    shutil.copytree(RUNS, runs)
+    return runs
+
+
+def row_of(name, **values):
+    row = {column: "" for column in COLUMNS[name]}
+    row.update(values)
+    return row
+
+
+def test_parts_of_every_corner():
+    rows, notes = gather(RUNS, "leakage")
+    assert [row["corner"] for row in rows] == ["tt"] * 3 + ["slow_cold"] * 3 + ["fast_hot"]
+    assert rows[2]["gain_mv_fc"] == pytest.approx(24.5)
+    assert rows[4]["failure"].startswith("MeasurementError: ngspice failed")
+    assert notes == ["tt: the transistors' trim search at 27 C and 1.8 V chose code 8"]
+
+
+def test_garbled_part_becomes_a_failed_row():
+    rows, _ = read_part(RUNS, "leakage", "fast_hot")
+    assert len(rows) == 1 and rows[0]["corner"] == "fast_hot"
+    assert rows[0]["failure"].startswith("JSONDecodeError")
+
+
+def test_missing_part_names_the_last_log_line(tmp_path):
+    runs = copy_runs(tmp_path)
+    (runs / "spec/leakage/fast_hot/part.json").unlink()
+    rows, _ = read_part(runs, "leakage", "fast_hot")
+    assert "no part.json" in rows[0]["failure"] and "search_15" in rows[0]["failure"]
+    rows, _ = read_part(runs, "rate", "tt")
+    assert "no part.json" in rows[0]["failure"]
+
+
+def test_part_of_another_corner_fails(tmp_path):
+    runs = copy_runs(tmp_path)
+    shutil.copy(runs / "spec/leakage/tt/part.json", runs / "spec/leakage/slow_cold/part.json")
+    rows, _ = read_part(runs, "leakage", "slow_cold")
+    assert len(rows) == 1 and "not the leakage part of slow_cold" in rows[0]["failure"]
+
+
+def test_row_checks():
+    good = row_of("leakage", corner="tt", source="extracted core", code=8, leak_na=10, sh_base_mv=290.0,
+                  out_base_mv=300.0, held_16fc_mv=400.0, gain_mv_fc=25.0, failure="")
+    assert check_row("leakage", dict(good), "tt") == good
+    with pytest.raises(MeasurementError):
+        check_row("leakage", dict(good, gain_mv_fc="25.0"), "tt")
+    with pytest.raises(MeasurementError):
+        check_row("leakage", dict(good, gain_mv_fc=float("nan")), "tt")
+    with pytest.raises(MeasurementError):
+        check_row("leakage", dict(good, gain_mv_fc=""), "tt")
+    with pytest.raises(MeasurementError):
+        check_row("leakage", dict(good, extra=1), "tt")
+    with pytest.raises(MeasurementError):
+        check_row("leakage", dict(good), "fast_hot")
+    assert check_row("leakage", dict(good, gain_mv_fc="", failure="timed out"), "tt")["failure"] == "timed out"
+
+
+def test_leakage_summary_known_slopes():
+    rows, _ = gather(RUNS, "leakage")
+    tt, slow_cold, fast_hot = summary_leakage(rows)
+    assert "baseline slope 5.00 mV/nA" in tt
+    assert "gain slope -0.0429 %/nA" in tt
+    assert "0 nA 240 mV and 25.000 mV/fC" in tt
+    assert "baseline slope 4.00 mV/nA" in slow_cold
+    assert fast_hot == "fast_hot: too few points"
+
+
+def rate_rows(corner, seconds, full_scale, rail):
+    rows = [row_of("rate", corner=corner, source="extracted core", kind="lone", out_mv=400.0)]
+    rows += [row_of("rate", corner=corner, source="extracted core", kind="second", spacing_us=spacing,
+                    out_mv=400.0 + error, deviation_mv=error) for spacing, error in seconds.items()]
+    for kind, errors in (("reset_full_scale", full_scale), ("reset_rail", rail)):
+        rows += [row_of("rate", corner=corner, source="extracted core", kind=kind, reset_ns=width, out_mv=error,
+                        deviation_mv=error) for width, error in errors.items()]
+    return rows
+
+
+def test_rate_summary_picks_the_worst_reset_either_way():
+    seconds = {2.0: 0.1, 1.54: -0.5, 1.3: -2.0, 1.2: 20.0}
+    rows = rate_rows("tt", seconds, {200: 40.0, 250: 2.0, 300: -0.4}, {200: 30.0, 250: 5.0, 300: -1.0})
+    rows += rate_rows("slow_cold", seconds, {200: 50.0, 250: 9.0, 300: 1.0}, {200: 30.0, 250: 2.0, 300: 1.0})
+    rows += rate_rows("fast_hot", {2.0: 0.1, 1.54: -0.5, 1.3: -4.0}, {200: 2.0, 250: 1.0}, {200: 2.0, 250: 1.0})
+    tt, slow_cold, fast_hot, cycle = summary_rate(rows)
+    assert "second event at 1.54 us -0.50 mV" in tt
+    assert "shortest spacing within 3.1 mV 1.3 us" in tt
+    assert "reset from full scale 250 ns; reset from the rail 300 ns; worst 300 ns" in tt
+    assert "reset from full scale 300 ns; reset from the rail 250 ns; worst 300 ns" in slow_cold
+    assert "shortest spacing within 3.1 mV 1.54 us" in fast_hot and "worst 200 ns" in fast_hot
+    assert "at least 300 ns" in cycle and "from 1.54 us apart" in cycle
+
+
+def test_rate_summary_with_a_failed_reset():
+    rows = rate_rows("tt", {2.0: 0.1}, {200: 40.0, 300: 4.0}, {200: 30.0, 300: 1.0})
+    rows[-1]["failure"], rows[-1]["deviation_mv"] = "timed out", ""
+    lines = summary_rate(rows)
+    assert "reset from full scale not within 3.1 mV at 300 ns" in lines[0]
+    assert "worst not met" in lines[0]
+    assert lines[-1].startswith("cycle: not every corner met")
+
+
+def test_collector_writes_both_files_and_keeps_failures(tmp_path):
+    doc = tmp_path / "doc"
+    status = main(["leakage", str(RUNS), "--command", "signoff sim benches/sweeps.toml leakage", "--seconds", "12",
+                   "--doc", str(doc)])
+    assert status == 1
+    comments, rows = read_csv(doc / "leakage.csv")
+    assert comments[0].startswith("# generated by python3 -m tsukra.collect leakage")
+    assert any(line.startswith("# command: signoff sim benches/sweeps.toml leakage, 12 s") for line in comments)
+    assert any(line.startswith("# date: ") for line in comments)
+    assert any(line.startswith("# commit: ") for line in comments)
+    assert any("source column: model" in line for line in comments)
+    assert any(line == "# failed points: 2 of 7, each kept as a row with its failure" for line in comments)
+    assert len(rows) == 7 and list(rows[0]) == COLUMNS["leakage"]
+    assert rows[4]["failure"].startswith("MeasurementError") and rows[4]["gain_mv_fc"] == ""
+    assert rows[6]["corner"] == "fast_hot" and rows[6]["failure"]
+    png = doc / "leakage.png"
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert png.stat().st_size < 80_000
+
+
+def test_collector_refuses_an_unknown_target(tmp_path):
+    with pytest.raises(SystemExit):
+        main(["noise", str(RUNS), "--command", "x", "--seconds", "1", "--doc", str(tmp_path)])
+
+
+def test_collector_needs_the_command(tmp_path):
+    with pytest.raises(SystemExit):
+        main(["leakage", str(RUNS), "--seconds", "1", "--doc", str(tmp_path)])
+
+
+def test_case_parts_are_valid_json_where_meant():
+    json.loads((RUNS / "spec/leakage/tt/part.json").read_text())
+    with pytest.raises(ValueError):
+        json.loads((RUNS / "spec/leakage/fast_hot/part.json").read_text())

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from tsukra.fit import MeasurementError
-from tsukra.sweeps import (deviation, fit_residuals, leakage_rows, longest_width, netlist_source, noise_deck,
+from tsukra.sweeps import (deviation, fit_residuals, leakage_rows, lone_row, longest_width, netlist_source, noise_deck,
                            printed_figure, reset_rows, second_event_rows, shortest_met, shot_records, slope_per,
                            spread_pct)
 
@@ -70,19 +70,26 @@ def test_fit_residuals_needs_three_points_inside():
 
 def test_second_event_error_against_the_lone_event():
     results = records("rate_shots.log", 5)
-    rows = second_event_rows(results[0], results[1:], [2.0, 1.54, 1.3, 1.2])
-    assert rows[0]["out_mv"] == pytest.approx(400.0)
-    errors = [row["deviation_mv"] for row in rows[1:]]
-    assert errors == pytest.approx([1.0, -2.0, -5.0, 2.0])
-    assert rows[2]["deviation_pct"] == pytest.approx(-0.5)
-    assert rows[1]["deviation_pct"] == pytest.approx(0.25)
+    lone = lone_row(results[0])
+    assert lone["out_mv"] == pytest.approx(400.0)
+    rows = second_event_rows(lone, results[1:], [2.0, 1.54, 1.3, 1.2], reset_ns=700)
+    assert [row["deviation_mv"] for row in rows] == pytest.approx([1.0, -2.0, -5.0, 2.0])
+    assert rows[1]["deviation_pct"] == pytest.approx(-0.5)
+    assert rows[0]["deviation_pct"] == pytest.approx(0.25)
+    assert {row["reset_ns"] for row in rows} == {700}
 
 
 def test_second_event_without_a_lone_event_fails():
     results = records("rate_shots.log", 5)
-    lone = {"failure": "ngspice failed"}
+    lone = lone_row({"failure": "ngspice failed"})
     rows = second_event_rows(lone, results[1:], [2.0, 1.54, 1.3, 1.2])
-    assert all(row["failure"] for row in rows)
+    assert lone["failure"] and all(row["failure"] for row in rows)
+
+
+def test_second_event_needs_one_result_a_spacing():
+    results = records("rate_shots.log", 5)
+    with pytest.raises(MeasurementError):
+        second_event_rows(lone_row(results[0]), results[1:], [2.0, 1.54, 1.3])
 
 
 def test_deviation_sign_and_reference():

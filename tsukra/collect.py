@@ -47,8 +47,8 @@ MEANINGS = {
     ],
     "rate": [
         "kind lone: a 16 fC event alone in the benches' timing, out_mv its held peak above the baseline",
-        "kind second: a 16 fC event at spacing_us after a 32 fC one, out_mv its held peak above the baseline "
-        "taken before the first event, deviation against the lone event",
+        "kind second: a 16 fC event at spacing_us after a 32 fC one with a reset of reset_ns between them, "
+        "out_mv its held peak above the baseline taken before the first event, deviation against the lone event",
         "kind reset_full_scale: a held 32 fC peak reset for reset_ns, out_mv OUT 680 ns after reset is released "
         "less the baseline before the event",
         "kind reset_rail: the hold capacitor starts at VDD with the charger off, then the same reset and reading, "
@@ -62,10 +62,10 @@ MEANINGS = {
 }
 
 CYCLE_NOTE = [
-    "event cycle from the benches' timing: charge at t0 (50 ns pulse), peak near t0 + 135 ns, hold asserted at "
-    "t0 + 600 ns, SAR sample read at t0 + 900 ns, hold released and reset asserted at t0 + 1000 ns, reset "
-    "released at t0 + 1300 ns (300 ns wide), then tracking until the next event; the channel bench spaces its "
-    "events 2 us apart, which leaves 700 ns of tracking",
+    "event cycle from the benches' timing: charge at t0 (50 ns pulse), SH peak near t0 + 135 ns, hold asserted "
+    "at t0 + 600 ns, SAR sample read at t0 + 900 ns, hold released and reset asserted at t0 + 1000 ns for 300 ns "
+    "(the channel bench) or 700 ns (wide enough for slow_cold), then tracking until the next event at t0 + "
+    "spacing; the channel bench spaces its events 2 us apart",
 ]
 
 
@@ -211,27 +211,38 @@ def summary_enc_cdet(rows):
     return lines
 
 
+def second_errors(rows, reset_ns):
+    return {row["spacing_us"]: (None if row["failure"] else row["deviation_mv"])
+            for row in rows if row["kind"] == "second" and row["reset_ns"] == reset_ns}
+
+
+def reset_errors(rows, kind):
+    return {row["reset_ns"]: (None if row["failure"] else row["deviation_mv"]) for row in rows if row["kind"] == kind}
+
+
+def second_resets(rows):
+    return sorted({row["reset_ns"] for row in rows if row["kind"] == "second" and row["reset_ns"] != ""})
+
+
 def summary_rate(rows):
     lines = []
     for corner in CORNERS:
         corner_rows = [row for row in rows if row["corner"] == corner]
         lone = good(corner_rows, kind="lone")
-        seconds = {row["spacing_us"]: (None if row["failure"] else row["deviation_mv"])
-                   for row in corner_rows if row["kind"] == "second"}
         text = f"{corner}:"
         if lone:
             text += f" lone 16 fC {lone[0]['out_mv']:.1f} mV;"
-        if seconds:
-            at_reference = seconds.get(REFERENCE_CYCLE_US)
-            if at_reference is not None:
-                text += f" second event at {REFERENCE_CYCLE_US} us {at_reference:+.2f} mV;"
-            shortest = shortest_met(seconds)
-            text += (f" shortest spacing within {LSB_MV} mV {shortest:g} us;" if shortest is not None
-                     else f" no spacing within {LSB_MV} mV;")
+        for reset in second_resets(corner_rows):
+            errors = second_errors(corner_rows, reset)
+            text += f" with a {reset:g} ns reset the second event at {REFERENCE_CYCLE_US} us is "
+            at_reference = errors.get(REFERENCE_CYCLE_US)
+            text += f"{at_reference:+.2f} mV" if at_reference is not None else "failed"
+            shortest = shortest_met(errors)
+            text += (f" and every spacing from {shortest:g} us is within {LSB_MV} mV;" if shortest is not None
+                     else f" and no spacing is within {LSB_MV} mV;")
         widths = []
         for kind in ("reset_full_scale", "reset_rail"):
-            errors = {row["reset_ns"]: (None if row["failure"] else row["deviation_mv"])
-                      for row in corner_rows if row["kind"] == kind}
+            errors = reset_errors(corner_rows, kind)
             if errors:
                 width = shortest_met(errors)
                 widths.append(width)
@@ -247,23 +258,27 @@ def summary_rate(rows):
 
 
 def cycle_line(rows):
-    """The cycle that every corner meets, from the widest reset and the longest shortest spacing."""
-    widths, spacings = [], []
+    """What every corner meets: the widest reset needed, and the spacing for each reset of the cycle."""
+    widths = []
+    spacings = {reset: [] for reset in second_resets(rows)}
     for corner in CORNERS:
         corner_rows = [row for row in rows if row["corner"] == corner]
         for kind in ("reset_full_scale", "reset_rail"):
-            errors = {row["reset_ns"]: (None if row["failure"] else row["deviation_mv"])
-                      for row in corner_rows if row["kind"] == kind}
+            errors = reset_errors(corner_rows, kind)
             widths.append(shortest_met(errors) if errors else None)
-        errors = {row["spacing_us"]: (None if row["failure"] else row["deviation_mv"])
-                  for row in corner_rows if row["kind"] == "second"}
-        spacings.append(shortest_met(errors) if errors else None)
+        for reset in spacings:
+            errors = second_errors(corner_rows, reset)
+            spacings[reset].append(shortest_met(errors) if errors else None)
     width = longest_width(widths)
-    if width is None or None in spacings:
-        return "cycle: not every corner met the 3.1 mV bound, so no cycle is given"
-    return (f"cycle: every corner needs a reset of at least {width:g} ns from full scale and from the rail, "
-            f"and with the 300 ns reset of the benches every corner meets second events from {max(spacings):g} us "
-            f"apart ({1000 / max(spacings):.0f} kHz)")
+    text = ("cycle: " + (f"every corner needs a reset of at least {width:g} ns from full scale and from the rail"
+                         if width is not None else "a reset width was not met at every corner"))
+    for reset, values in spacings.items():
+        if None in values:
+            text += f"; with a {reset:g} ns reset not every corner has a spacing within {LSB_MV} mV"
+        else:
+            text += (f"; with a {reset:g} ns reset every corner meets second events from {max(values):g} us "
+                     f"apart ({1000 / max(values):.0f} kHz)")
+    return text
 
 
 def summary_leakage(rows):
@@ -386,10 +401,13 @@ def plot(path, name, rows, footer):
         figure, (left, right) = plt.subplots(1, 2, figsize=(8.4, 4.2))
         for corner in CORNERS:
             colour = CORNER_COLOURS[corner]
-            seconds = sorted((row["spacing_us"], row["deviation_mv"]) for row in good(rows, corner=corner, kind="second"))
-            if seconds:
-                spacings, errors = zip(*seconds)
-                left.plot(spacings, errors, "o-", color=colour, ms=3, label=corner)
+            for reset, style in zip(second_resets(rows), ("o-", "s--", "^:")):
+                seconds = sorted((row["spacing_us"], row["deviation_mv"])
+                                 for row in good(rows, corner=corner, kind="second", reset_ns=reset))
+                if seconds:
+                    spacings, errors = zip(*seconds)
+                    left.plot(spacings, errors, style, color=colour, ms=3, mfc="none",
+                              label=f"{corner}, {reset:g} ns reset")
             for kind, style in (("reset_full_scale", "o-"), ("reset_rail", "s--")):
                 chosen = sorted((row["reset_ns"], abs(row["deviation_mv"])) for row in good(rows, corner=corner, kind=kind))
                 if chosen:

@@ -26,7 +26,7 @@ CODES = list(range(16))
 CDET_PF = [10, 20, 30, 40, 50, 60, 70, 80]
 NOISE_CODE = 8
 SPACINGS_US = [2.0, 1.8, 1.7, 1.6, 1.54, 1.5, 1.45, 1.4, 1.35, 1.3, 1.28, 1.26, 1.24, 1.22, 1.2, 1.1, 1.0]
-RESET_WIDTHS_NS = [25, 50, 100, 150, 200, 225, 250, 275, 300, 350, 400, 600, 800]
+RESET_WIDTHS_NS = [25, 50, 100, 150, 200, 250, 300, 350, 400, 450, 500, 550, 600, 700, 800]
 LEAKAGES_NA = [0, 5, 10, 20, 30, 40, 50]
 
 # event cycle, from the timing that every bench of the channel uses: reset released at
@@ -37,6 +37,8 @@ HOLD_AFTER_US = 0.6
 SAMPLE_AFTER_US = 0.9
 RESET_AFTER_US = 1.0
 CYCLE_RESET_NS = 300
+# a reset wide enough for slow_cold, where the benches' 300 ns leave the hold well above its baseline
+LONG_RESET_NS = 700
 TRACK_BEFORE_NS = 680
 BASE_AT_US = 0.98
 
@@ -438,22 +440,26 @@ def enc_cdet(bench):
     return rows
 
 
-def second_event_rows(lone, seconds, spacings_us):
-    """The lone event's row and each second event's, judged against the lone one."""
+def lone_row(lone):
+    row = {"kind": "lone", "failure": lone["failure"]}
+    if not lone["failure"]:
+        row["out_mv"] = 1000.0 * (lone["value"] - lone["base"])
+    return row
+
+
+def second_event_rows(lone, seconds, spacings_us, reset_ns=CYCLE_RESET_NS):
+    """Each second event's row, judged against the lone event's."""
     if len(seconds) != len(spacings_us):
         raise MeasurementError("one result a spacing is needed")
-    lone_row = {"kind": "lone", "failure": lone["failure"]}
-    if not lone["failure"]:
-        lone_row["out_mv"] = 1000.0 * (lone["value"] - lone["base"])
-    rows = [lone_row]
+    rows = []
     for spacing, result in zip(spacings_us, seconds):
-        row = {"kind": "second", "spacing_us": spacing, "reset_ns": CYCLE_RESET_NS, "failure": result["failure"]}
+        row = {"kind": "second", "spacing_us": spacing, "reset_ns": reset_ns, "failure": result["failure"]}
         if not result["failure"]:
             row["out_mv"] = 1000.0 * (result["value"] - result["base"])
-            if lone_row["failure"]:
+            if lone["failure"]:
                 row["failure"] = "no lone event to compare with"
             else:
-                row["deviation_mv"], row["deviation_pct"] = deviation(row["out_mv"], lone_row["out_mv"])
+                row["deviation_mv"], row["deviation_pct"] = deviation(row["out_mv"], lone["out_mv"])
         rows.append(row)
     return rows
 
@@ -496,13 +502,17 @@ def rate(bench):
     except Exception as error:
         return failed_rows([{"source": bench.source, "kind": "search"}], describe(error))
 
-    # second events, and the lone event that they are judged against
+    # second events with the benches' reset and a wider one, and the lone event they are judged against
     shots = [shot(code, first=LONE_FC)]
-    for spacing in SPACINGS_US:
-        shots.append(shot(code, first=FULL_SCALE_FC, second=LONE_FC, spacing_us=spacing,
-                          read_us=FIRST_EVENT_US + spacing + SAMPLE_AFTER_US))
+    for width in (CYCLE_RESET_NS, LONG_RESET_NS):
+        for spacing in SPACINGS_US:
+            shots.append(shot(code, first=FULL_SCALE_FC, second=LONE_FC, spacing_us=spacing, width_ns=width,
+                              read_us=FIRST_EVENT_US + spacing + SAMPLE_AFTER_US))
     results = bench.shots("tsukra second event after full scale", "rate_events", CYCLE_SOURCES, shots)
-    rows = second_event_rows(results[0], results[1:], SPACINGS_US)
+    count = len(SPACINGS_US)
+    rows = [lone_row(results[0])]
+    rows += second_event_rows(rows[0], results[1:count + 1], SPACINGS_US, CYCLE_RESET_NS)
+    rows += second_event_rows(rows[0], results[count + 1:], SPACINGS_US, LONG_RESET_NS)
 
     # reset from a held full-scale peak, read after the benches' own tracking time
     def read_after(width):

@@ -81,13 +81,13 @@ def test_leakage_summary_known_slopes():
     assert fast_hot == "fast_hot: too few points"
 
 
-def rate_rows(corner, seconds, full_scale, rail, reset_ns=300):
-    rows = [row_of("rate", corner=corner, source="extracted core", kind="lone", out_mv=400.0)]
-    rows += [row_of("rate", corner=corner, source="extracted core", kind="second", spacing_us=spacing,
-                    reset_ns=reset_ns, out_mv=400.0 + error, deviation_mv=error) for spacing, error in seconds.items()]
+def rate_rows(corner, seconds, full_scale, rail, cycle="benches"):
+    rows = [row_of("rate", corner=corner, source="extracted core", cycle=cycle, kind="lone", out_mv=400.0)]
+    rows += [row_of("rate", corner=corner, source="extracted core", cycle=cycle, kind="second", spacing_us=spacing,
+                    out_mv=400.0 + error, deviation_mv=error) for spacing, error in seconds.items()]
     for kind, errors in (("reset_full_scale", full_scale), ("reset_rail", rail)):
-        rows += [row_of("rate", corner=corner, source="extracted core", kind=kind, reset_ns=width, out_mv=error,
-                        deviation_mv=error) for width, error in errors.items()]
+        rows += [row_of("rate", corner=corner, source="extracted core", cycle="benches", kind=kind, reset_ns=width,
+                        out_mv=error, deviation_mv=error) for width, error in errors.items()]
     return rows
 
 
@@ -97,19 +97,20 @@ def test_rate_summary_picks_the_worst_reset_either_way():
     rows += rate_rows("slow_cold", seconds, {200: 50.0, 250: 9.0, 300: 1.0}, {200: 30.0, 250: 2.0, 300: 1.0})
     rows += rate_rows("fast_hot", {2.0: 0.1, 1.54: -0.5, 1.3: -4.0}, {200: 2.0, 250: 1.0}, {200: 2.0, 250: 1.0})
     tt, slow_cold, fast_hot, cycle = summary_rate(rows)
-    assert "with a 300 ns reset the second event at 1.54 us is -0.50 mV and every spacing from 1.3 us" in tt
+    assert "benches cycle, lone 16 fC 400.0 mV, second event at 1.54 us -0.50 mV, every spacing from 1.3 us" in tt
     assert "reset from full scale 250 ns; reset from the rail 300 ns; worst 300 ns" in tt
     assert "reset from full scale 300 ns; reset from the rail 250 ns; worst 300 ns" in slow_cold
     assert "every spacing from 1.54 us" in fast_hot and "worst 200 ns" in fast_hot
-    assert "at least 300 ns" in cycle and "with a 300 ns reset every corner meets second events from 1.54 us" in cycle
+    assert "at least 300 ns" in cycle
+    assert "in the benches cycle (300 ns reset) every corner meets second events from 1.54 us" in cycle
 
 
-def test_rate_summary_keeps_the_resets_apart():
+def test_rate_summary_keeps_the_cycles_apart():
     rows = rate_rows("tt", {2.0: 0.1, 1.54: -0.5, 1.3: -2.0}, {300: 1.0}, {300: 1.0})
-    rows += rate_rows("tt", {2.0: 0.1, 1.54: -9.0, 1.3: -2.0}, {}, {}, reset_ns=700)[1:]
+    rows += rate_rows("tt", {2.0: 0.1, 1.54: -9.0, 1.3: -2.0}, {}, {}, cycle="designed")
     line = summary_rate(rows)[0]
-    assert "with a 300 ns reset the second event at 1.54 us is -0.50 mV and every spacing from 1.3 us" in line
-    assert "with a 700 ns reset the second event at 1.54 us is -9.00 mV and every spacing from 2 us" in line
+    assert "benches cycle, lone 16 fC 400.0 mV, second event at 1.54 us -0.50 mV, every spacing from 1.3 us" in line
+    assert "designed cycle, lone 16 fC 400.0 mV, second event at 1.54 us -9.00 mV, every spacing from 2 us" in line
 
 
 def test_rate_summary_with_a_failed_reset():
@@ -118,7 +119,8 @@ def test_rate_summary_with_a_failed_reset():
     lines = summary_rate(rows)
     assert "reset from full scale not within 3.1 mV at 300 ns" in lines[0]
     assert "worst not met" in lines[0]
-    assert lines[-1].startswith("cycle: a reset width was not met at every corner; with a 300 ns reset not every")
+    assert lines[-1].startswith("cycle: a reset width was not met at every corner; in the benches cycle")
+    assert "not every corner has a spacing within 3.1 mV" in lines[-1]
 
 
 def test_collector_writes_both_files_and_keeps_failures(tmp_path):

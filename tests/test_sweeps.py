@@ -4,7 +4,7 @@ import pytest
 
 from tsukra.fit import MeasurementError
 from tsukra.sweeps import (deviation, fit_residuals, leakage_rows, lone_row, longest_width, netlist_source, noise_deck,
-                           printed_figure, reset_rows, second_event_rows, shortest_met, shot_records, slope_per,
+                           printed_figure, reset_rows, second_event_rows, shortest_met, shot, shot_records, slope_per,
                            spread_pct)
 
 CASES = Path(__file__).parent / "cases"
@@ -31,6 +31,15 @@ def test_missing_shot_carries_the_run_failure():
     assert results[3]["failure"] == "ngspice failed on rate_events (exit 1)"
     assert "ngspice failed" in results[1]["failure"]
     assert results[0]["failure"] == ""
+
+
+def test_shot_timing_in_each_cycle():
+    benches = shot(8, first=16.0)
+    assert (benches["hold_at"], benches["reset_at"], benches["width"]) == ("1.6e-6", "2e-6", "300e-9")
+    assert benches["read_at"] == "1.9u"
+    designed = shot(8, first=32.0, second=16.0, spacing_us=1.54, cycle="designed")
+    assert (designed["hold_at"], designed["reset_at"], designed["width"]) == ("1.3e-6", "1.62e-6", "650e-9")
+    assert designed["read_at"] == "3.14u"
 
 
 def test_empty_log_fails_every_shot():
@@ -72,11 +81,11 @@ def test_second_event_error_against_the_lone_event():
     results = records("rate_shots.log", 5)
     lone = lone_row(results[0])
     assert lone["out_mv"] == pytest.approx(400.0)
-    rows = second_event_rows(lone, results[1:], [2.0, 1.54, 1.3, 1.2], reset_ns=700)
+    rows = second_event_rows(lone, results[1:], [2.0, 1.54, 1.3, 1.2], cycle="designed")
     assert [row["deviation_mv"] for row in rows] == pytest.approx([1.0, -2.0, -5.0, 2.0])
     assert rows[1]["deviation_pct"] == pytest.approx(-0.5)
     assert rows[0]["deviation_pct"] == pytest.approx(0.25)
-    assert {row["reset_ns"] for row in rows} == {700}
+    assert {(row["cycle"], row["reset_ns"]) for row in rows} == {("designed", 650)}
 
 
 def test_second_event_without_a_lone_event_fails():

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from tsukra.fit import MeasurementError
-from tsukra.sweeps import (COLUMNS, FIT_HIGH_FC, FIT_LOW_FC, LSB_MV, fit_residuals, longest_width,
+from tsukra.sweeps import (COLUMNS, CYCLES, FIT_HIGH_FC, FIT_LOW_FC, LSB_MV, fit_residuals, longest_width,
                            shortest_met, slope_per, spread_pct)
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
@@ -46,9 +46,9 @@ MEANINGS = {
         "model rows: the model's ENC from its noise densities with the CR-RC weighting",
     ],
     "rate": [
-        "kind lone: a 16 fC event alone in the benches' timing, out_mv its held peak above the baseline",
-        "kind second: a 16 fC event at spacing_us after a 32 fC one with a reset of reset_ns between them, "
-        "out_mv its held peak above the baseline taken before the first event, deviation against the lone event",
+        "kind lone: a 16 fC event alone in the cycle named, out_mv its held peak above the baseline",
+        "kind second: a 16 fC event at spacing_us after a 32 fC one in the cycle named, out_mv its held peak "
+        "above the baseline taken before the first event, deviation against the lone event of that cycle",
         "kind reset_full_scale: a held 32 fC peak reset for reset_ns, out_mv OUT 680 ns after reset is released "
         "less the baseline before the event",
         "kind reset_rail: the hold capacitor starts at VDD with the charger off, then the same reset and reading, "
@@ -62,10 +62,13 @@ MEANINGS = {
 }
 
 CYCLE_NOTE = [
-    "event cycle from the benches' timing: charge at t0 (50 ns pulse), SH peak near t0 + 135 ns, hold asserted "
-    "at t0 + 600 ns, SAR sample read at t0 + 900 ns, hold released and reset asserted at t0 + 1000 ns for 300 ns "
-    "(the channel bench) or 700 ns (wide enough for slow_cold), then tracking until the next event at t0 + "
-    "spacing; the channel bench spaces its events 2 us apart",
+    "benches cycle, the timing of every bench of the channel: charge at t0 (50 ns pulse), SH peak near "
+    "t0 + 135 ns, hold asserted at t0 + 600 ns, SAR sample read at t0 + 900 ns, hold released and reset "
+    "asserted at t0 + 1000 ns for 300 ns, then tracking until the next event (the channel bench spaces its "
+    "events 2 us apart)",
+    "designed cycle: hold asserted at t0 + 300 ns, SAR sample read at t0 + 600 ns (the benches' 300 ns of hold "
+    "before the sample), hold released and reset asserted at t0 + 620 ns for 650 ns, which covers the widest "
+    "reset that a corner needs, then tracking until the next event",
 ]
 
 
@@ -211,35 +214,34 @@ def summary_enc_cdet(rows):
     return lines
 
 
-def second_errors(rows, reset_ns):
+def second_errors(rows, cycle):
     return {row["spacing_us"]: (None if row["failure"] else row["deviation_mv"])
-            for row in rows if row["kind"] == "second" and row["reset_ns"] == reset_ns}
+            for row in rows if row["kind"] == "second" and row["cycle"] == cycle}
 
 
 def reset_errors(rows, kind):
     return {row["reset_ns"]: (None if row["failure"] else row["deviation_mv"]) for row in rows if row["kind"] == kind}
 
 
-def second_resets(rows):
-    return sorted({row["reset_ns"] for row in rows if row["kind"] == "second" and row["reset_ns"] != ""})
+def cycles_of(rows):
+    return [cycle for cycle in CYCLES if any(row["kind"] == "second" and row["cycle"] == cycle for row in rows)]
 
 
 def summary_rate(rows):
     lines = []
     for corner in CORNERS:
         corner_rows = [row for row in rows if row["corner"] == corner]
-        lone = good(corner_rows, kind="lone")
         text = f"{corner}:"
-        if lone:
-            text += f" lone 16 fC {lone[0]['out_mv']:.1f} mV;"
-        for reset in second_resets(corner_rows):
-            errors = second_errors(corner_rows, reset)
-            text += f" with a {reset:g} ns reset the second event at {REFERENCE_CYCLE_US} us is "
+        for cycle in cycles_of(corner_rows):
+            lone = good(corner_rows, kind="lone", cycle=cycle)
+            errors = second_errors(corner_rows, cycle)
+            text += f" {cycle} cycle, lone 16 fC " + (f"{lone[0]['out_mv']:.1f} mV" if lone else "failed")
             at_reference = errors.get(REFERENCE_CYCLE_US)
+            text += f", second event at {REFERENCE_CYCLE_US} us "
             text += f"{at_reference:+.2f} mV" if at_reference is not None else "failed"
             shortest = shortest_met(errors)
-            text += (f" and every spacing from {shortest:g} us is within {LSB_MV} mV;" if shortest is not None
-                     else f" and no spacing is within {LSB_MV} mV;")
+            text += (f", every spacing from {shortest:g} us within {LSB_MV} mV;" if shortest is not None
+                     else f", no spacing within {LSB_MV} mV;")
         widths = []
         for kind in ("reset_full_scale", "reset_rail"):
             errors = reset_errors(corner_rows, kind)
@@ -258,26 +260,27 @@ def summary_rate(rows):
 
 
 def cycle_line(rows):
-    """What every corner meets: the widest reset needed, and the spacing for each reset of the cycle."""
+    """What every corner meets: the widest reset needed, and the spacing in each cycle."""
     widths = []
-    spacings = {reset: [] for reset in second_resets(rows)}
+    spacings = {cycle: [] for cycle in cycles_of(rows)}
     for corner in CORNERS:
         corner_rows = [row for row in rows if row["corner"] == corner]
         for kind in ("reset_full_scale", "reset_rail"):
             errors = reset_errors(corner_rows, kind)
             widths.append(shortest_met(errors) if errors else None)
-        for reset in spacings:
-            errors = second_errors(corner_rows, reset)
-            spacings[reset].append(shortest_met(errors) if errors else None)
+        for cycle in spacings:
+            errors = second_errors(corner_rows, cycle)
+            spacings[cycle].append(shortest_met(errors) if errors else None)
     width = longest_width(widths)
     text = ("cycle: " + (f"every corner needs a reset of at least {width:g} ns from full scale and from the rail"
                          if width is not None else "a reset width was not met at every corner"))
-    for reset, values in spacings.items():
+    for cycle, values in spacings.items():
+        reset = CYCLES[cycle]["reset_ns"]
         if None in values:
-            text += f"; with a {reset:g} ns reset not every corner has a spacing within {LSB_MV} mV"
+            text += f"; in the {cycle} cycle ({reset} ns reset) not every corner has a spacing within {LSB_MV} mV"
         else:
-            text += (f"; with a {reset:g} ns reset every corner meets second events from {max(values):g} us "
-                     f"apart ({1000 / max(values):.0f} kHz)")
+            text += (f"; in the {cycle} cycle ({reset} ns reset) every corner meets second events from "
+                     f"{max(values):g} us apart ({1000 / max(values):.0f} kHz)")
     return text
 
 
@@ -401,13 +404,12 @@ def plot(path, name, rows, footer):
         figure, (left, right) = plt.subplots(1, 2, figsize=(8.4, 4.2))
         for corner in CORNERS:
             colour = CORNER_COLOURS[corner]
-            for reset, style in zip(second_resets(rows), ("o-", "s--", "^:")):
+            for cycle, style in zip(cycles_of(rows), ("o-", "s--")):
                 seconds = sorted((row["spacing_us"], row["deviation_mv"])
-                                 for row in good(rows, corner=corner, kind="second", reset_ns=reset))
+                                 for row in good(rows, corner=corner, kind="second", cycle=cycle))
                 if seconds:
                     spacings, errors = zip(*seconds)
-                    left.plot(spacings, errors, style, color=colour, ms=3, mfc="none",
-                              label=f"{corner}, {reset:g} ns reset")
+                    left.plot(spacings, errors, style, color=colour, ms=3, mfc="none", label=f"{corner}, {cycle} cycle")
             for kind, style in (("reset_full_scale", "o-"), ("reset_rail", "s--")):
                 chosen = sorted((row["reset_ns"], abs(row["deviation_mv"])) for row in good(rows, corner=corner, kind=kind))
                 if chosen:
@@ -416,7 +418,7 @@ def plot(path, name, rows, footer):
                                    label=f"{corner} {'full scale' if kind == 'reset_full_scale' else 'rail'}")
         left.axhspan(-LSB_MV, LSB_MV, color="0.9", zorder=0)
         left.axvline(REFERENCE_CYCLE_US, color="0.4", ls=":")
-        left.set_ylim(-60, 20)
+        left.set_ylim(-30, 30)
         left.set_xlabel("spacing after a 32 fC event (us)")
         left.set_ylabel("16 fC error against a lone event (mV)")
         right.axhline(LSB_MV, color="0.4", ls=":")

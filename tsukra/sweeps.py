@@ -29,16 +29,15 @@ SPACINGS_US = [2.0, 1.8, 1.7, 1.6, 1.54, 1.5, 1.45, 1.4, 1.35, 1.3, 1.28, 1.26, 
 RESET_WIDTHS_NS = [25, 50, 100, 150, 200, 250, 300, 350, 400, 450, 500, 550, 600, 700, 800]
 LEAKAGES_NA = [0, 5, 10, 20, 30, 40, 50]
 
-# event cycle, from the timing that every bench of the channel uses: reset released at
-# 300 ns, charge at 1 us, hold 600 ns after the charge, SAR sample 900 ns after it, then
-# hold released and reset asserted 1 us after it for 300 ns
+# event cycles after the first charge at 1 us, times from the charge: the benches' own (hold at
+# 600 ns, SAR sample at 900 ns, reset at 1 us for 300 ns), and one that keeps the benches' 300 ns
+# between hold and sample but starts the reset 20 ns after the sample and makes it wide enough
+# for slow_cold
 FIRST_EVENT_US = 1.0
-HOLD_AFTER_US = 0.6
-SAMPLE_AFTER_US = 0.9
-RESET_AFTER_US = 1.0
-CYCLE_RESET_NS = 300
-# a reset wide enough for slow_cold, where the benches' 300 ns leave the hold well above its baseline
-LONG_RESET_NS = 700
+CYCLES = {
+    "benches": {"hold_after_us": 0.6, "sample_after_us": 0.9, "reset_after_us": 1.0, "reset_ns": 300},
+    "designed": {"hold_after_us": 0.3, "sample_after_us": 0.6, "reset_after_us": 0.62, "reset_ns": 650},
+}
 TRACK_BEFORE_NS = 680
 BASE_AT_US = 0.98
 
@@ -46,14 +45,14 @@ COLUMNS = {
     "linearity": ["corner", "source", "code", "charge_fc", "held_mv", "residual_mv", "failure"],
     "trim_curve": ["corner", "source", "temp_c", "vdd_v", "code", "figure", "gain_mv_fc", "failure"],
     "enc_cdet": ["corner", "source", "code", "cdet_pf", "enc_e", "failure"],
-    "rate": ["corner", "source", "code", "kind", "spacing_us", "reset_ns", "out_mv", "deviation_mv",
+    "rate": ["corner", "source", "code", "cycle", "kind", "spacing_us", "reset_ns", "out_mv", "deviation_mv",
              "deviation_pct", "failure"],
     "leakage": ["corner", "source", "code", "leak_na", "sh_base_mv", "out_base_mv", "held_16fc_mv",
                 "gain_mv_fc", "failure"],
 }
 
 EVENTS = """
-.param code=8 first=32 second=0 spacing=2e-6 width=300e-9 leak=10n
+.param code=8 first=32 second=0 spacing=2e-6 width=300e-9 leak=10n hold_at=1.6e-6 reset_at=2e-6
 
 vdd vdd 0 {{vdd}}
 xpins trim3 trim2 trim1 trim0 0 trim_pins code={{code}} level={{vdd}}
@@ -71,13 +70,13 @@ xsar out vdd 0 sar_load
 xgate event vdd 0 gate_load
 """
 
-# hold and reset after the first event as in the channel bench, then hold for the second
-CYCLE_SOURCES = """vreset reset_source 0 pwl(0 {vdd} 300n {vdd} 301n 0 2u 0 2.001u {vdd} {2e-6+width} {vdd} {2.001e-6+width} 0)
-vhold hold_source 0 pwl(0 0 1.6u 0 1.601u {vdd} 2u {vdd} 2.001u 0 {1.6e-6+spacing} 0 {1.601e-6+spacing} {vdd})"""
+# hold and reset after the first event, then hold for the second
+CYCLE_SOURCES = """vreset reset_source 0 pwl(0 {vdd} 300n {vdd} 301n 0 {reset_at} 0 {reset_at+1n} {vdd} {reset_at+width} {vdd} {reset_at+width+1n} 0)
+vhold hold_source 0 pwl(0 0 {hold_at} 0 {hold_at+1n} {vdd} {reset_at} {vdd} {reset_at+1n} 0 {hold_at+spacing} 0 {hold_at+spacing+1n} {vdd})"""
 
 # the hold capacitor starts at the rail with the charger held off, then one reset
-RAIL_SOURCES = """vreset reset_source 0 pwl(0 0 2u 0 2.001u {vdd} {2e-6+width} {vdd} {2.001e-6+width} 0)
-vhold hold_source 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+RAIL_SOURCES = """vreset reset_source 0 pwl(0 0 {reset_at} 0 {reset_at+1n} {vdd} {reset_at+width} {vdd} {reset_at+width+1n} 0)
+vhold hold_source 0 pwl(0 {vdd} {reset_at} {vdd} {reset_at+1n} 0)
 .ic v(xdut.xpeak.xloop.held)={rail}"""
 
 SHOT = """
@@ -87,6 +86,8 @@ alterparam second={second}
 alterparam spacing={spacing}
 alterparam width={width}
 alterparam leak={leak}
+alterparam hold_at={hold_at}
+alterparam reset_at={reset_at}
 reset
 save v(out) v(xdut.sh)
 tran 1n {stop} 0 2n
@@ -166,12 +167,19 @@ def netlist_source(netlist_text):
     raise MeasurementError("the netlist holds no csa_core")
 
 
-def shot(code, first=0.0, second=0.0, spacing_us=2.0, width_ns=CYCLE_RESET_NS, leak_na=10.0,
-         read_us=FIRST_EVENT_US + SAMPLE_AFTER_US):
+def shot(code, first=0.0, second=0.0, spacing_us=2.0, leak_na=10.0, cycle="benches", width_ns=None,
+         read_us=None):
+    """One event, or two spaced apart, in a cycle; OUT is read at the SAR sample unless read_us is given."""
+    timing = CYCLES[cycle]
+    width_ns = timing["reset_ns"] if width_ns is None else width_ns
+    if read_us is None:
+        read_us = FIRST_EVENT_US + (spacing_us if second else 0.0) + timing["sample_after_us"]
     return {
         "code": int(code), "first": first, "second": second, "spacing": f"{spacing_us:g}e-6",
-        "width": f"{width_ns:g}e-9", "leak": f"{leak_na:g}e-9", "base_at": f"{BASE_AT_US:g}u",
-        "read_at": f"{read_us:g}u", "stop": f"{read_us + 0.02:g}u",
+        "width": f"{width_ns:g}e-9", "leak": f"{leak_na:g}e-9",
+        "hold_at": f"{FIRST_EVENT_US + timing['hold_after_us']:g}e-6",
+        "reset_at": f"{FIRST_EVENT_US + timing['reset_after_us']:g}e-6",
+        "base_at": f"{BASE_AT_US:g}u", "read_at": f"{read_us:g}u", "stop": f"{read_us + 0.02:g}u",
     }
 
 
@@ -440,20 +448,21 @@ def enc_cdet(bench):
     return rows
 
 
-def lone_row(lone):
-    row = {"kind": "lone", "failure": lone["failure"]}
+def lone_row(lone, cycle="benches"):
+    row = {"kind": "lone", "cycle": cycle, "reset_ns": CYCLES[cycle]["reset_ns"], "failure": lone["failure"]}
     if not lone["failure"]:
         row["out_mv"] = 1000.0 * (lone["value"] - lone["base"])
     return row
 
 
-def second_event_rows(lone, seconds, spacings_us, reset_ns=CYCLE_RESET_NS):
-    """Each second event's row, judged against the lone event's."""
+def second_event_rows(lone, seconds, spacings_us, cycle="benches"):
+    """Each second event's row, judged against the lone event of the same cycle."""
     if len(seconds) != len(spacings_us):
         raise MeasurementError("one result a spacing is needed")
     rows = []
     for spacing, result in zip(spacings_us, seconds):
-        row = {"kind": "second", "spacing_us": spacing, "reset_ns": reset_ns, "failure": result["failure"]}
+        row = {"kind": "second", "cycle": cycle, "spacing_us": spacing, "reset_ns": CYCLES[cycle]["reset_ns"],
+               "failure": result["failure"]}
         if not result["failure"]:
             row["out_mv"] = 1000.0 * (result["value"] - result["base"])
             if lone["failure"]:
@@ -470,7 +479,7 @@ def reset_rows(kind, widths_ns, results, baseline_v=None):
         raise MeasurementError("one result a width is needed")
     rows = []
     for width, result in zip(widths_ns, results):
-        row = {"kind": kind, "reset_ns": width, "failure": result["failure"]}
+        row = {"kind": kind, "cycle": "benches", "reset_ns": width, "failure": result["failure"]}
         base = result.get("base") if baseline_v is None else baseline_v
         if not result["failure"]:
             if base is None or not math.isfinite(base):
@@ -502,21 +511,20 @@ def rate(bench):
     except Exception as error:
         return failed_rows([{"source": bench.source, "kind": "search"}], describe(error))
 
-    # second events with the benches' reset and a wider one, and the lone event they are judged against
-    shots = [shot(code, first=LONE_FC)]
-    for width in (CYCLE_RESET_NS, LONG_RESET_NS):
-        for spacing in SPACINGS_US:
-            shots.append(shot(code, first=FULL_SCALE_FC, second=LONE_FC, spacing_us=spacing, width_ns=width,
-                              read_us=FIRST_EVENT_US + spacing + SAMPLE_AFTER_US))
-    results = bench.shots("tsukra second event after full scale", "rate_events", CYCLE_SOURCES, shots)
-    count = len(SPACINGS_US)
-    rows = [lone_row(results[0])]
-    rows += second_event_rows(rows[0], results[1:count + 1], SPACINGS_US, CYCLE_RESET_NS)
-    rows += second_event_rows(rows[0], results[count + 1:], SPACINGS_US, LONG_RESET_NS)
+    # in each cycle, second events and the lone event that they are judged against
+    rows = []
+    for cycle in CYCLES:
+        shots = [shot(code, first=LONE_FC, cycle=cycle)]
+        shots += [shot(code, first=FULL_SCALE_FC, second=LONE_FC, spacing_us=spacing, cycle=cycle)
+                  for spacing in SPACINGS_US]
+        results = bench.shots(f"tsukra second event after full scale, {cycle} cycle", f"rate_{cycle}",
+                              CYCLE_SOURCES, shots)
+        lone = lone_row(results[0], cycle)
+        rows += [lone] + second_event_rows(lone, results[1:], SPACINGS_US, cycle)
 
-    # reset from a held full-scale peak, read after the benches' own tracking time
+    # reset from a held full-scale peak in the benches' cycle, read after their tracking time
     def read_after(width):
-        return 2.0005 + width / 1000.0 + TRACK_BEFORE_NS / 1000.0
+        return FIRST_EVENT_US + CYCLES["benches"]["reset_after_us"] + (0.5 + width + TRACK_BEFORE_NS) / 1000.0
 
     shots = [shot(code, first=FULL_SCALE_FC, width_ns=width, read_us=read_after(width))
              for width in RESET_WIDTHS_NS]

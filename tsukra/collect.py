@@ -57,7 +57,7 @@ MEANINGS = {
     "leakage": [
         "sh_base_mv and out_base_mv: SH and OUT 20 ns before the 16 fC event, 680 ns after reset is released",
         "held_16fc_mv: held peak above the OUT baseline, gain_mv_fc that over 16 fC, at the code that the trim "
-        "search chose with the design's 10 nA",
+        "search chose with the design's 10 nA; unlike the best-fit slope it carries the transfer's intercept",
     ],
 }
 

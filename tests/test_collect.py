@@ -71,6 +71,15 @@ def test_row_checks():
     assert check_row("leakage", dict(good, gain_mv_fc="", failure="timed out"), "tt")["failure"] == "timed out"
 
 
+def test_every_text_column_is_read_as_text():
+    rows = rate_rows("tt", {2.0: 0.1}, {300: 1.0}, {300: 1.0}, cycle="designed")
+    for row in rows:
+        assert check_row("rate", dict(row, corner="tt", failure=""), "tt")["cycle"] in ("benches", "designed")
+    row = row_of("trim_curve", corner="tt", source="model", temp_c=27, vdd_v=1.8, code=8, figure="slope",
+                  gain_mv_fc=25.0, failure="")
+    assert check_row("trim_curve", row, "tt")["figure"] == "slope"
+
+
 def test_leakage_summary_known_slopes():
     rows, _ = gather(RUNS, "leakage")
     tt, slow_cold, fast_hot = summary_leakage(rows)

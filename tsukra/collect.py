@@ -27,7 +27,7 @@ VALUES = {
     "leakage": ["sh_base_mv", "out_base_mv", "held_16fc_mv", "gain_mv_fc"],
 }
 
-TEXT_COLUMNS = {"corner", "source", "kind", "figure", "failure"}
+TEXT_COLUMNS = {"corner", "source", "cycle", "kind", "figure", "failure"}
 
 MEANINGS = {
     "linearity": [

@@ -448,7 +448,7 @@ def plot(path, name, rows, footer):
 
     figure.text(0.01, 0.005, footer, fontsize=6, color="0.3")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path, dpi=90)
+    figure.savefig(path, dpi=80)
     plt.close(figure)
 
 

@@ -408,3 +408,141 @@ Slow block transients
    300 ns and every 10 ns after, which cut eight shots from 23 to 16 s. The 16 ac sweeps first
    changed the code with alterparam and a new parse of the circuit for each, and now change the
    code pins' sources with alter.
+
+Long sweeps
+-----------
+
+The long sweeps are make targets that run once for the current design and never in CI. Each
+target runs one command bench of benches/sweeps.toml, a configuration that includes the channel's
+own and stays out of signoff/, through `signoff sim` at tt, slow_cold and fast_hot, so that every
+corner simulates its own header and netlist. `python3 -m tsukra.collect` then gathers the
+corners into doc/TARGET.csv and doc/TARGET.png. Each CSV opens with the command, the date, the
+commit, the source of every column and a summary, and a point that fails stays in it as a row with
+its failure. Transistor figures come from the channel with the preamplifier core as its merged
+C-only extraction and every other block as its schematic (extracted core). Model figures come
+from tsukra/model.py, built from block simulations at each corner.
+
+The runs below are those of commit 334c0ef (linearity, trim-curve, enc-cdet, leakage) and of
+commit 90f70f0 (rate) on 2026-12-23, with `-j 3`, one corner a core. No point failed. The wall
+time is that of `signoff sim` alone, while other simulations shared the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 22 22 22
+
+   * - Target and figure
+     - Wall time
+     - tt
+     - slow_cold
+     - fast_hot
+   * - linearity: code, model and trim search
+     - 171 s
+     - 8 and 8
+     - 14 and 14
+     - 1 and 1
+   * - linearity: model INL over 4 to 32 fC
+     -
+     - 0.62 mV
+     - 3.29 mV
+     - 1.98 mV
+   * - linearity: transistors less model at 4, 16 and 32 fC
+     -
+     - +0.1, +0.3, -3.5 mV
+     - 0.0, 0.0, -0.6 mV
+     - +0.1, +0.1, -1.3 mV
+   * - trim-curve: gain at code 8, model slope at the corner
+     - 290 s
+     - 25.22 mV/fC
+     - 21.61 mV/fC (-14.3%)
+     - 29.55 mV/fC (+17.2%)
+   * - trim-curve: gain at code 8, 32 fC at 27 C and 1.8 V, model and transistors
+     -
+     - 25.16 and 25.05 mV/fC
+     - 21.73 and 21.73 mV/fC
+     - 28.93 and 28.92 mV/fC
+   * - enc-cdet: ENC at 10, 40 and 80 pF, model
+     - 78 s
+     - 797, 2966, 5404 e-
+     - 693, 2628, 4853 e-
+     - 960, 3354, 6009 e-
+   * - enc-cdet: ENC at 10, 40 and 80 pF, transistors (.noise)
+     -
+     - 1190, 2961, 5256 e-
+     - 1024, 2626, 4753 e-
+     - 1451, 3336, 5811 e-
+   * - rate: second 16 fC event 1.54 us after 32 fC, benches' cycle
+     - 139 s
+     - -0.06 mV
+     - -0.40 mV
+     - -0.03 mV
+   * - rate: shortest spacing within 3.1 mV, benches' and designed cycle
+     -
+     - 1.22 and 1.2 us
+     - 1.2 and 1.2 us
+     - 1.24 and 1.22 us
+   * - rate: reset to within 3.1 mV, from full scale and from the rail
+     -
+     - 300 and 300 ns
+     - 550 and 500 ns
+     - 200 and 250 ns
+   * - leakage: SH baseline at 0, 10 and 50 nA
+     - 32 s
+     - 238, 286, 480 mV
+     - 147, 207, 447 mV
+     - 339, 377, 528 mV
+   * - leakage: 16 fC gain at 0, 10 and 50 nA
+     -
+     - 25.14, 25.11, 25.03 mV/fC
+     - 23.33, 24.98, 24.71 mV/fC
+     - 23.76, 23.82, 23.63 mV/fC
+
+A trim step is between 2.19% and 2.29% of gain at every corner, and the untrimmed spread of the
+transistors' 32 fC gain at code 8 is -13.3% to +15.5% against tt. The 16 fC gain of the leakage
+sweep is the held peak over 16 fC, so it carries the transfer's intercept, which is about -25 mV at
+fast_hot. Below 4 fC at fast_hot the model's held peak rises above the line (27 mV at 1 fC), where
+OUT idles 54 mV above SH, against 14 mV at tt. The model's ENC agrees with the noise bench within
+1% at 40 pF, but is 32% to 34% low at 10 pF and 2% to 3.4% high at 80 pF. Its series noise is
+fitted at 40 pF, where it also takes up the noise of the shaper, the peak detector and the
+references, which does not scale with the detector. That is the likely cause, and it was not
+checked further.
+
+The event cycle of the benches puts the hold 600 ns after the charge, the SAR sample 900 ns after
+it, and a 300 ns reset 1 us after it, and the channel bench spaces its events 2 us apart. The
+designed cycle keeps the benches' 300 ns between hold and SAR sample but asserts the hold 300 ns
+after the charge, well past the SH peak (at most 164 ns), and starts a 650 ns reset 20 ns after
+the sample, so the reset ends 1.27 us after the charge. It covers the widest reset that a corner
+needs and meets second events from 1.22 us apart at every corner, inside the 1.54 us (650 kHz)
+cycle of the reference front end.
+
+Reset too short at slow_cold
+   The benches' 300 ns reset leaves OUT 68 mV above its baseline after a full-scale event at
+   slow_cold, and 43 mV after a hold capacitor at the rail, where 550 ns and 500 ns are needed.
+   The reset dumps the hold capacitor onto VRST, whose divider (about 34 kohm at the tap) and
+   MOS filter capacitor rise by about 310 mV and settle with a time constant near 220 ns while
+   the hold is connected. At slow_cold VRST stands only 80 mV below the OUT baseline (0.137
+   against 0.216 V), so the hold stays above the baseline until VRST has fallen that far, and
+   OUT keeps the difference after the reset is released. A 16 fC second event rises above the
+   residue, so its error stays within 3.1 mV, but an event of less than about 2.7 fC after a
+   full-scale one would read as the residue. The designed cycle's 650 ns reset is the fix for
+   the event timing. The benches keep their 300 ns. A stiffer divider was not tried, because ten
+   times its current costs about 60 uW more against 37 uW left under the power row at tt, and a
+   lower VRST, which would widen the gap, was not tried either.
+
+Baseline without leakage at slow_cold
+   With no leakage the SH baseline at slow_cold falls to 147 mV, OUT cannot follow it below
+   about 178 mV, and the 16 fC gain falls 6.6% (23.33 against 24.98 mV/fC at 10 nA). From 5 nA
+   up the gain stays within 1.1% of its value at 10 nA at every corner. The chain is DC coupled,
+   so the leakage sets the baseline (4.8 mV/nA at tt, 6.0 at slow_cold, 3.8 at fast_hot). The
+   specification's detector leaks 10 nA at every corner, so nothing was changed, but a detector
+   whose leakage falls with the cold would need a higher VREF2 at slow_cold.
+
+Held peak against the time step
+   At tt and code 8, the held 4, 16 and 32 fC peaks are 99.7, 401.7 and 801.5 mV with the
+   benches' step (1 ns, at most 2 ns), 95.8, 397.7 and 801.0 mV at 0.2 ns and 97.8, 399.7 and
+   803.0 mV at 0.1 ns (803.1 mV at 32 fC with 0.05 ns). A held value therefore carries about
+   2 mV of step error, and the gain over 4 to 32 fC about 0.5%. The model's own block transient
+   at code 8 gives 805.0 mV at 32 fC with the benches' step and 801.1 mV at 0.2 ns, which
+   accounts for the 3.5 mV at 32 fC between the model and the transistors at tt. The model and
+   the transistors agree within 0.1 mV at every other code at 27 C and 1.8 V. The sweeps keep
+   the benches' step, so that they repeat the figures of CI. These probe runs were made on
+   single decks outside the make targets.

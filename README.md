@@ -70,8 +70,8 @@ The two model rows come from single runs of the model bench of commit 907fbb9 at
 own point, not from the full run (the design notes, "Model").
 
 The channel's verdict is SIGNOFF OPEN: everything that failed stands in signoff/pending, which
-also lists the parts of the specification that are not built yet (the long sweeps and the
-datasheet) and the one miss of the runs outside CI, the
+also lists the part of the specification that is not built yet (the datasheet) and the one miss
+of the runs outside CI, the
 untrimmed 16 fC peak at ff with res and cap high, 80 C and 1.62 V (the design review, "Runs
 outside CI"). The drawn core's own configuration gives SIGNOFF
 PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, its row at
@@ -97,11 +97,11 @@ by LVS. The rows named mismatch and corner_mismatch belong to the project's own 
 |---|---|
 | cells/ | one subcircuit a file, hand-written SPICE on sky130_fd_pr devices; csa.spice, shaper.spice, peak_detector.spice and tsukra.spice are the parents |
 | layout/ | the Magic script that draws the preamplifier core, its extraction script, and the script that draws doc/csa_core_layout.png |
-| benches/ | ngspice testbenches, run as they are by `signoff sim` and `signoff run`, and crossings.toml, the corners of the runs outside CI |
-| tsukra/ | the trim search and its line fit, and the channel model with its block simulations, each a command bench |
+| benches/ | ngspice testbenches, run as they are by `signoff sim` and `signoff run`, crossings.toml, the corners of the runs outside CI, and sweeps.toml, the long sweeps |
+| tsukra/ | the trim search and its line fit, the channel model with its block simulations, and the long sweeps, each a command bench, with the sweeps' collector |
 | signoff/ | the sign-off configurations (the channel, and the drawn core alone), the locked limits and the pending list |
 | tests/ | pytest cases for the measurement code, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | the design review table, the design notes and the layout image |
+| doc/ | the design review table, the design notes, the layout image, and the CSV file and plot of each long sweep |
 
 ## Use
 
@@ -118,6 +118,11 @@ stands in signoff/pending.
 | `make extract` | the layout, then its merged C-only extraction build/layout/csa_core.spice, which every bench of the channel simulates |
 | `make signoff` | `make extract`, then `signoff run signoff/tsukra.toml`, every bench at every corner |
 | `make crossings` | the runs outside CI at the crossings of the specification's ranges (about 4 minutes on 7 cores) |
+| `make linearity` | held peak from 1 to 40 fC at every corner from the model, and at 4, 16 and 32 fC on transistors, into doc/linearity.csv and doc/linearity.png (about 3 minutes on 3 cores) |
+| `make trim-curve` | gain against trim code at every corner, from the model and the transistors (about 5 minutes) |
+| `make enc-cdet` | ENC against detector capacitance, 10 to 80 pF, from the model and the noise bench (about 1.5 minutes) |
+| `make rate` | a second event after a full-scale one at shrinking spacing, and the reset width (about 2.5 minutes) |
+| `make leakage` | SH baseline and 16 fC gain against detector leakage, 0 to 50 nA (about 1 minute) |
 | `make layout-image` | redraws doc/csa_core_layout.png from the GDS with KLayout's Python module (`PYTHON_EXE`) |
 | `.ci/run` | what CI runs: installs the Python packages, `make test`, `make extract`, then `signoff run` on every configuration in signoff/ |
 

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from tsukra.collect import check_row, gather, main, read_csv, read_part, summary_leakage, summary_rate
+from tsukra.collect import (check_row, gather, main, read_csv, read_part, summary_leakage, summary_linearity,
+                            summary_rate, summary_trim_curve)
 from tsukra.fit import MeasurementError
 from tsukra.sweeps import COLUMNS
 
@@ -122,6 +123,17 @@ def test_rate_summary_keeps_the_cycles_apart():
     assert "designed cycle, lone 16 fC 400.0 mV, second event at 1.54 us -9.00 mV, every spacing from 2 us" in line
 
 
+def test_cycle_takes_the_worst_corner_in_either_order():
+    fast = {2.0: 0.1, 1.54: -0.5, 1.3: -2.0}
+    slow = {2.0: 0.1, 1.54: -0.5, 1.3: -4.0}
+    for first, last in ((slow, fast), (fast, slow)):
+        rows = rate_rows("tt", first, {300: 1.0}, {300: 1.0})
+        rows += rate_rows("slow_cold", fast, {600: 1.0}, {600: 1.0})
+        rows += rate_rows("fast_hot", last, {200: 1.0}, {200: 1.0})
+        cycle = summary_rate(rows)[-1]
+        assert "at least 600 ns" in cycle and "from 1.54 us apart" in cycle
+
+
 def test_rate_summary_with_a_failed_reset():
     rows = rate_rows("tt", {2.0: 0.1}, {200: 40.0, 300: 4.0}, {200: 30.0, 300: 1.0})
     rows[-1]["failure"], rows[-1]["deviation_mv"] = "timed out", ""
@@ -166,3 +178,32 @@ def test_case_parts_are_valid_json_where_meant():
     json.loads((RUNS / "spec/leakage/tt/part.json").read_text())
     with pytest.raises(ValueError):
         json.loads((RUNS / "spec/leakage/fast_hot/part.json").read_text())
+
+
+def test_linearity_summary_known_bow():
+    rows = []
+    for corner in ("tt", "slow_cold", "fast_hot"):
+        for charge in (1.0, 4.0, 18.0, 32.0, 40.0):
+            bow = 6.0 if charge == 18.0 else 0.0
+            rows.append(row_of("linearity", corner=corner, source="model", code=8, charge_fc=charge,
+                               held_mv=25.0 * charge + bow, failure=""))
+    rows.append(row_of("linearity", corner="tt", source="extracted core", code=8, charge_fc=4.0, held_mv=100.0,
+                       failure=""))
+    lines = summary_linearity(rows)
+    assert lines[0].startswith("tt: model code 8, slope 25.000 mV/fC, INL 4.00 mV over 4 to 32 fC;")
+    assert lines[1] == "slow_cold: model code 8, slope 25.000 mV/fC, INL 4.00 mV over 4 to 32 fC;"
+
+
+def test_trim_curve_summary_spread_and_step():
+    rows = []
+    for corner, mid in (("tt", 25.0), ("slow_cold", 21.25), ("fast_hot", 29.0)):
+        for code in range(16):
+            gain = mid * 1.02 ** (code - 8)
+            for source in ("model", "extracted core"):
+                rows.append(row_of("trim_curve", corner=corner, source=source, temp_c=27, vdd_v=1.8, code=code,
+                                   figure="shot_32fc", gain_mv_fc=gain, failure=""))
+    slopes, model, transistors = summary_trim_curve(rows)
+    assert slopes.endswith("too few corners for the untrimmed spread")
+    assert "an untrimmed spread of -15.0% to +16.0% against tt" in transistors
+    assert "a code step is 2.00% to 2.00%" in transistors
+    assert model.startswith("model, 32 fC at 27 C and 1.8 V: code 8 gives tt 25.00, slow_cold 21.25, fast_hot 29.00")

@@ -137,7 +137,7 @@ class Bench:
                                       f"search_{code}", shot)
                 return peak / trim.SEARCH_CHARGE_FC
 
-            code, gains = trim.bisect_code(gain, trim.TARGET_MV_FC)
+            code, _ = trim.bisect_code(gain, trim.TARGET_MV_FC)
             self._search = code
             self.notes.append(f"{self.corner}: the transistors' trim search at 27 C and 1.8 V "
                               f"chose code {code}")

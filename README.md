@@ -106,7 +106,7 @@ by LVS. The rows named mismatch and corner_mismatch belong to the project's own 
 ## Use
 
 The project needs ngspice 45, Magic, netgen and KLayout, the SKY130A PDK under `$PDK_ROOT`,
-Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command of this machine. Only a run
+Python 3 with numpy, scipy, pytest and matplotlib (for the long sweeps' plots), and `signoff`, the sign-off command of this machine. Only a run
 whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in signoff/pending.
 

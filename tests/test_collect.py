@@ -115,6 +115,14 @@ def test_rate_summary_picks_the_worst_reset_either_way():
     assert "in the benches cycle (300 ns reset) every corner meets second events from 1.54 us" in cycle
 
 
+def test_rate_summary_reports_the_empty_cycle():
+    rows = rate_rows("tt", {2.0: 0.1, 1.54: -0.5}, {300: 1.0}, {300: 1.0})
+    rows.append(row_of("rate", corner="tt", source="extracted core", cycle="benches", kind="empty", spacing_us=1.54,
+                       reset_ns=300, out_mv=68.0, deviation_mv=68.0, failure=""))
+    assert "every spacing from 1.54 us within 3.1 mV, OUT +68.0 mV from its baseline in an empty cycle;" in \
+        summary_rate(rows)[0]
+
+
 def test_rate_summary_keeps_the_cycles_apart():
     rows = rate_rows("tt", {2.0: 0.1, 1.54: -0.5, 1.3: -2.0}, {300: 1.0}, {300: 1.0})
     rows += rate_rows("tt", {2.0: 0.1, 1.54: -9.0, 1.3: -2.0}, {}, {}, cycle="designed")

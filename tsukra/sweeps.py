@@ -25,6 +25,7 @@ FIT_HIGH_FC = 32.0
 CODES = list(range(16))
 CDET_PF = [10, 20, 30, 40, 50, 60, 70, 80]
 NOISE_CODE = 8
+REFERENCE_SPACING_US = 1.54
 SPACINGS_US = [2.0, 1.8, 1.7, 1.6, 1.54, 1.5, 1.45, 1.4, 1.35, 1.3, 1.28, 1.26, 1.24, 1.22, 1.2, 1.1, 1.0]
 RESET_WIDTHS_NS = [25, 50, 100, 150, 200, 250, 300, 350, 400, 450, 500, 550, 600, 700, 800]
 LEAKAGES_NA = [0, 5, 10, 20, 30, 40, 50]
@@ -473,6 +474,15 @@ def second_event_rows(lone, seconds, spacings_us, cycle="benches"):
     return rows
 
 
+def empty_cycle_row(result, spacing_us, cycle="benches"):
+    """OUT at the SAR sample of a cycle with no event after a full-scale one, less the baseline."""
+    row = {"kind": "empty", "cycle": cycle, "spacing_us": spacing_us, "reset_ns": CYCLES[cycle]["reset_ns"],
+           "failure": result["failure"]}
+    if not result["failure"]:
+        row["out_mv"] = row["deviation_mv"] = 1000.0 * (result["value"] - result["base"])
+    return row
+
+
 def reset_rows(kind, widths_ns, results, baseline_v=None):
     """OUT less the baseline after each reset width, the shot's own baseline unless one is given."""
     if len(results) != len(widths_ns):
@@ -511,16 +521,20 @@ def rate(bench):
     except Exception as error:
         return failed_rows([{"source": bench.source, "kind": "search"}], describe(error))
 
-    # in each cycle, second events and the lone event that they are judged against
+    # in each cycle, second events, the lone event that they are judged against, and a cycle
+    # with no second event, whose sample shows what the reset left
     rows = []
     for cycle in CYCLES:
         shots = [shot(code, first=LONE_FC, cycle=cycle)]
         shots += [shot(code, first=FULL_SCALE_FC, second=LONE_FC, spacing_us=spacing, cycle=cycle)
                   for spacing in SPACINGS_US]
+        shots.append(shot(code, first=FULL_SCALE_FC, spacing_us=REFERENCE_SPACING_US, cycle=cycle,
+                          read_us=FIRST_EVENT_US + REFERENCE_SPACING_US + CYCLES[cycle]["sample_after_us"]))
         results = bench.shots(f"tsukra second event after full scale, {cycle} cycle", f"rate_{cycle}",
                               CYCLE_SOURCES, shots)
         lone = lone_row(results[0], cycle)
-        rows += [lone] + second_event_rows(lone, results[1:], SPACINGS_US, cycle)
+        rows += [lone] + second_event_rows(lone, results[1:-1], SPACINGS_US, cycle)
+        rows.append(empty_cycle_row(results[-1], REFERENCE_SPACING_US, cycle))
 
     # reset from a held full-scale peak in the benches' cycle, read after their tracking time
     def read_after(width):

@@ -117,10 +117,12 @@ def test_rate_summary_picks_the_worst_reset_either_way():
 
 def test_rate_summary_reports_the_empty_cycle():
     rows = rate_rows("tt", {2.0: 0.1, 1.54: -0.5}, {300: 1.0}, {300: 1.0})
+    rows.append(row_of("rate", corner="tt", source="extracted core", cycle="benches", kind="idle", spacing_us=1.54,
+                       reset_ns=300, out_mv=5.0, failure=""))
     rows.append(row_of("rate", corner="tt", source="extracted core", cycle="benches", kind="empty", spacing_us=1.54,
-                       reset_ns=300, out_mv=68.0, deviation_mv=68.0, failure=""))
-    assert "every spacing from 1.54 us within 3.1 mV, OUT +68.0 mV from its baseline in an empty cycle;" in \
-        summary_rate(rows)[0]
+                       reset_ns=300, out_mv=73.0, deviation_mv=68.0, failure=""))
+    assert ("every spacing from 1.54 us within 3.1 mV, an empty cycle after full scale samples OUT +68.0 mV from "
+            "one after no event;") in summary_rate(rows)[0]
 
 
 def test_rate_summary_keeps_the_cycles_apart():

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from tsukra.fit import MeasurementError
-from tsukra.sweeps import (deviation, empty_cycle_row, fit_residuals, leakage_rows, lone_row, longest_width, netlist_source, noise_deck,
+from tsukra.sweeps import (deviation, empty_cycle_rows, fit_residuals, leakage_rows, lone_row, longest_width, netlist_source, noise_deck,
                            printed_figure, reset_rows, second_event_rows, shortest_met, shot, shot_records, slope_per,
                            spread_pct)
 
@@ -126,13 +126,20 @@ def test_shortest_met_counts_the_sign_and_failed_points():
         shortest_met({2.0: float("nan")})
 
 
-def test_empty_cycle_shows_what_the_reset_left():
+def test_empty_cycle_against_the_idle_one():
     results = records("reset_shots.log", 4)
-    row = empty_cycle_row(results[0], 1.54, cycle="designed")
-    assert row["out_mv"] == pytest.approx(50.0) and row["deviation_mv"] == pytest.approx(50.0)
-    assert (row["kind"], row["cycle"], row["reset_ns"]) == ("empty", "designed", 650)
-    assert empty_cycle_row(results[2], 1.54)["out_mv"] == pytest.approx(-3.0)
-    assert empty_cycle_row({"failure": "timed out"}, 1.54)["failure"] == "timed out"
+    idle, empty = empty_cycle_rows(results[0], results[3], 1.54, cycle="designed")
+    assert idle["out_mv"] == pytest.approx(0.5) and empty["out_mv"] == pytest.approx(50.0)
+    assert empty["deviation_mv"] == pytest.approx(49.5)
+    assert (empty["kind"], empty["cycle"], empty["reset_ns"]) == ("empty", "designed", 650)
+    idle, empty = empty_cycle_rows(results[3], results[0], 1.54)
+    assert empty["deviation_mv"] == pytest.approx(-49.5)
+
+
+def test_empty_cycle_without_an_idle_one_fails():
+    results = records("reset_shots.log", 4)
+    idle, empty = empty_cycle_rows(results[0], {"failure": "timed out"}, 1.54)
+    assert idle["failure"] == "timed out" and empty["failure"] == "no idle cycle to compare with"
 
 
 # reset width

@@ -49,8 +49,10 @@ MEANINGS = {
         "kind lone: a 16 fC event alone in the cycle named, out_mv its held peak above the baseline",
         "kind second: a 16 fC event at spacing_us after a 32 fC one in the cycle named, out_mv its held peak "
         "above the baseline taken before the first event, deviation against the lone event of that cycle",
-        "kind empty: a cycle with no event spacing_us after a 32 fC one, out_mv OUT at its SAR sample less the "
-        "baseline, which is what the reset left",
+        "kind idle: a cycle with no event spacing_us after no event, out_mv OUT at its SAR sample less the "
+        "baseline, which is the hold's own step",
+        "kind empty: the same cycle after a 32 fC event, deviation against the idle one, which is what the reset "
+        "left",
         "kind reset_full_scale: a held 32 fC peak reset for reset_ns, out_mv OUT 680 ns after reset is released "
         "less the baseline before the event",
         "kind reset_rail: the hold capacitor starts at VDD with the charger off, then the same reset and reading, "
@@ -246,7 +248,8 @@ def summary_rate(rows):
                      else f", no spacing within {LSB_MV} mV")
             empty = good(corner_rows, kind="empty", cycle=cycle)
             if empty:
-                text += f", OUT {empty[0]['out_mv']:+.1f} mV from its baseline in an empty cycle"
+                text += (f", an empty cycle after full scale samples OUT {empty[0]['deviation_mv']:+.1f} mV "
+                         f"from one after no event")
             text += ";"
         widths = []
         for kind in ("reset_full_scale", "reset_rail"):

@@ -474,13 +474,23 @@ def second_event_rows(lone, seconds, spacings_us, cycle="benches"):
     return rows
 
 
-def empty_cycle_row(result, spacing_us, cycle="benches"):
-    """OUT at the SAR sample of a cycle with no event after a full-scale one, less the baseline."""
-    row = {"kind": "empty", "cycle": cycle, "spacing_us": spacing_us, "reset_ns": CYCLES[cycle]["reset_ns"],
-           "failure": result["failure"]}
-    if not result["failure"]:
-        row["out_mv"] = row["deviation_mv"] = 1000.0 * (result["value"] - result["base"])
-    return row
+def empty_cycle_rows(result, idle, spacing_us, cycle="benches"):
+    """OUT at the SAR sample of a cycle with no event after a full-scale one, against the same
+    sample after no event at all, which carries the hold's own step; both less the baseline."""
+    rows = []
+    for kind, shot_result in (("idle", idle), ("empty", result)):
+        row = {"kind": kind, "cycle": cycle, "spacing_us": spacing_us, "reset_ns": CYCLES[cycle]["reset_ns"],
+               "failure": shot_result["failure"]}
+        if not shot_result["failure"]:
+            row["out_mv"] = 1000.0 * (shot_result["value"] - shot_result["base"])
+        rows.append(row)
+    idle_row, empty_row = rows
+    if not empty_row["failure"]:
+        if idle_row["failure"]:
+            empty_row["failure"] = "no idle cycle to compare with"
+        else:
+            empty_row["deviation_mv"] = empty_row["out_mv"] - idle_row["out_mv"]
+    return rows
 
 
 def reset_rows(kind, widths_ns, results, baseline_v=None):
@@ -522,19 +532,20 @@ def rate(bench):
         return failed_rows([{"source": bench.source, "kind": "search"}], describe(error))
 
     # in each cycle, second events, the lone event that they are judged against, and a cycle
-    # with no second event, whose sample shows what the reset left
+    # with no second event after full scale and after nothing, whose samples show what the reset left
     rows = []
     for cycle in CYCLES:
         shots = [shot(code, first=LONE_FC, cycle=cycle)]
         shots += [shot(code, first=FULL_SCALE_FC, second=LONE_FC, spacing_us=spacing, cycle=cycle)
                   for spacing in SPACINGS_US]
-        shots.append(shot(code, first=FULL_SCALE_FC, spacing_us=REFERENCE_SPACING_US, cycle=cycle,
-                          read_us=FIRST_EVENT_US + REFERENCE_SPACING_US + CYCLES[cycle]["sample_after_us"]))
+        sample = FIRST_EVENT_US + REFERENCE_SPACING_US + CYCLES[cycle]["sample_after_us"]
+        shots += [shot(code, first=first, spacing_us=REFERENCE_SPACING_US, cycle=cycle, read_us=sample)
+                  for first in (FULL_SCALE_FC, 0.0)]
         results = bench.shots(f"tsukra second event after full scale, {cycle} cycle", f"rate_{cycle}",
                               CYCLE_SOURCES, shots)
         lone = lone_row(results[0], cycle)
-        rows += [lone] + second_event_rows(lone, results[1:-1], SPACINGS_US, cycle)
-        rows.append(empty_cycle_row(results[-1], REFERENCE_SPACING_US, cycle))
+        rows += [lone] + second_event_rows(lone, results[1:-2], SPACINGS_US, cycle)
+        rows += empty_cycle_rows(results[-2], results[-1], REFERENCE_SPACING_US, cycle)
 
     # reset from a held full-scale peak in the benches' cycle, read after their tracking time
     def read_after(width):

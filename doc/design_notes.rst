@@ -423,7 +423,7 @@ C-only extraction and every other block as its schematic (extracted core). Model
 from tsukra/model.py, built from block simulations at each corner.
 
 The runs below are those of commit 334c0ef (linearity, trim-curve, enc-cdet, leakage) and of
-commit 90f70f0 (rate) on 2026-12-23, with `-j 3`, one corner a core. No point failed. The wall
+commit c2dcb23 (rate) on 2026-12-23, with `-j 3`, one corner a core. No point failed. The wall
 time is that of `signoff sim` alone, while other simulations shared the machine.
 
 .. list-table::
@@ -471,7 +471,7 @@ time is that of `signoff sim` alone, while other simulations shared the machine.
      - 1024, 2626, 4753 e-
      - 1451, 3336, 5811 e-
    * - rate: second 16 fC event 1.54 us after 32 fC, benches' cycle
-     - 139 s
+     - 146 s
      - -0.06 mV
      - -0.40 mV
      - -0.03 mV
@@ -480,6 +480,11 @@ time is that of `signoff sim` alone, while other simulations shared the machine.
      - 1.22 and 1.2 us
      - 1.2 and 1.2 us
      - 1.24 and 1.22 us
+   * - rate: empty cycle 1.54 us after 32 fC, against one after no event, benches' and designed cycle
+     -
+     - -0.3 and -0.4 mV
+     - +67.3 and -0.8 mV
+     - -0.4 and -0.1 mV
    * - rate: reset to within 3.1 mV, from full scale and from the rail
      -
      - 300 and 300 ns
@@ -499,8 +504,7 @@ time is that of `signoff sim` alone, while other simulations shared the machine.
 A trim step is between 2.19% and 2.29% of gain at every corner, and the untrimmed spread of the
 transistors' 32 fC gain at code 8 is -13.3% to +15.5% against tt. The 16 fC gain of the leakage
 sweep is the held peak over 16 fC, so it carries the transfer's intercept, which is about -25 mV at
-fast_hot. Below 4 fC at fast_hot the model's held peak rises above the line (27 mV at 1 fC), where
-OUT idles 54 mV above SH, against 14 mV at tt. The model's ENC agrees with the noise bench within
+fast_hot (see "OUT creeping up while tracking" below). The model's ENC agrees with the noise bench within
 1% at 40 pF, but is 32% to 34% low at 10 pF and 2% to 3.4% high at 80 pF. Its series noise is
 fitted at 40 pF, where it also takes up the noise of the shaper, the peak detector and the
 references, which does not scale with the detector. That is the likely cause, and it was not
@@ -512,16 +516,21 @@ designed cycle keeps the benches' 300 ns between hold and SAR sample but asserts
 after the charge, well past the SH peak (at most 164 ns), and starts a 650 ns reset 20 ns after
 the sample, so the reset ends 1.27 us after the charge. It covers the widest reset that a corner
 needs and meets second events from 1.22 us apart at every corner, inside the 1.54 us (650 kHz)
-cycle of the reference front end.
+cycle of the reference front end. An empty cycle 1.54 us after a full-scale event samples OUT
+within 0.8 mV of an empty cycle after no event at every corner, where the benches' cycle leaves
+67.3 mV at slow_cold. The rate sweep judges an empty cycle against an idle one, because OUT at a
+sample differs from the baseline read before the event by the hold's own step and by the creep
+described below (1.8 to 11.1 mV).
 
 Reset too short at slow_cold
    The benches' 300 ns reset leaves OUT 68 mV above its baseline after a full-scale event at
    slow_cold, and 43 mV after a hold capacitor at the rail, where 550 ns and 500 ns are needed.
-   The reset dumps the hold capacitor onto VRST, whose divider (about 34 kohm at the tap) and
-   MOS filter capacitor rise by about 310 mV and settle with a time constant near 220 ns while
-   the hold is connected. At slow_cold VRST stands only 80 mV below the OUT baseline (0.137
-   against 0.216 V), so the hold stays above the baseline until VRST has fallen that far, and
-   OUT keeps the difference after the reset is released. A 16 fC second event rises above the
+   The reset dumps the hold capacitor onto VRST, which has about 34 kohm at its divider's tap
+   and a MOS filter capacitor. A single deck at slow_cold shows VRST rising by about 310 mV and
+   settling with a time constant near 220 ns while the hold is connected. At slow_cold VRST
+   stands only 80 mV below the OUT baseline (0.137 against 0.216 V), so the hold stays above the
+   baseline until VRST has fallen that far, and OUT keeps the difference after the reset is
+   released. A 16 fC second event rises above the
    residue, so its error stays within 3.1 mV, but an event of less than about 2.7 fC after a
    full-scale one would read as the residue. The designed cycle's 650 ns reset is the fix for
    the event timing. The benches keep their 300 ns. A stiffer divider was not tried, because ten
@@ -535,6 +544,23 @@ Baseline without leakage at slow_cold
    so the leakage sets the baseline (4.8 mV/nA at tt, 6.0 at slow_cold, 3.8 at fast_hot). The
    specification's detector leaks 10 nA at every corner, so nothing was changed, but a detector
    whose leakage falls with the cold would need a higher VREF2 at slow_cold.
+
+OUT creeping up while tracking
+   With no event, OUT rises while the peak detector tracks. At fast_hot it stands 26 mV above SH
+   100 ns after reset is released, 54 mV above SH at the benches' baseline reading 680 ns after
+   it, and 128 mV above SH 5.7 us after it. Between 2 and 6 us it still rises by about 12 mV/us,
+   which is about 26 nA into the 2.2 pF hold. Between 0.1 and 4.9 us after the release it rises
+   by 8 mV at tt and by 3 mV at slow_cold. The likely cause is the charger, which mirrors the
+   comparing amplifier's output current: at ff and 80 C what that amplifier still sources with
+   OUT above SH would charge the hold, and nothing discharges it until the next reset. The
+   charger's current was not probed. At fast_hot a held peak therefore sits
+   on a baseline that depends on the time since the reset, an event must raise SH by more than
+   the gap (about 2 fC) before OUT follows it, and the transfer has an intercept of about -25 mV
+   (the model's held peak is 27 mV above its line at 1 fC). The figures come from single decks
+   of the rate sweep's netlists at each corner with the reset moved past 6 us, run outside the
+   make targets. No fix was made here. A bleed of a few tens of nA from the hold to VRST while
+   the detector tracks, or an amplifier output that sinks its residue, would keep OUT at SH plus
+   the loop's offset.
 
 Held peak against the time step
    At tt and code 8, the held 4, 16 and 32 fC peaks are 99.7, 401.7 and 801.5 mV with the

@@ -70,10 +70,10 @@ The two model rows come from single runs of the model bench of commit 907fbb9 at
 own point, not from the full run (the design notes, "Model").
 
 The channel's verdict is SIGNOFF OPEN: everything that failed stands in signoff/pending, which
-also lists the part of the specification that is not built yet (the datasheet) and the one miss
-of the runs outside CI, the
-untrimmed 16 fC peak at ff with res and cap high, 80 C and 1.62 V (the design review, "Runs
-outside CI"). The drawn core's own configuration gives SIGNOFF
+also lists the part of the specification that is not built yet (the datasheet) and the misses
+of the runs outside CI: the untrimmed 16 fC peak at ff with res and cap high, 80 C and 1.62 V (the
+design review, "Runs outside CI"), the reset width at slow_cold and OUT's creep while tracking at
+fast_hot (the design notes, "Long sweeps"). The drawn core's own configuration gives SIGNOFF
 PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, its row at
 every corner, and the layout fault (a missing via3 on the Miller capacitor's top plate) caught
 by LVS. The rows named mismatch and corner_mismatch belong to the project's own configuration.

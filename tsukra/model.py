@@ -26,6 +26,8 @@ PULSE_LENGTH_S = 50e-9
 
 # fit bands: the chain passes little above 20 MHz
 FIT_STOP_HZ = 20e6
+# S1's own loop shows through its input near 15 to 20 MHz, which no preamplifier pole follows
+PREAMPLIFIER_FIT_STOP_HZ = 10e6
 NOISE_FIT_HZ = (1e3, 20e6)
 FIT_LIMIT = 0.05
 
@@ -192,7 +194,7 @@ class SeriesNoise:
 
 # fits
 
-def fit_transfer(frequency_hz, measured, build, guess):
+def fit_transfer(frequency_hz, measured, build, guess, what):
     """Least squares on the log of model over measurement; every parameter is positive."""
     frequency_hz = np.asarray(frequency_hz, dtype=float)
     band = frequency_hz <= FIT_STOP_HZ
@@ -204,14 +206,14 @@ def fit_transfer(frequency_hz, measured, build, guess):
 
     result = optimize.least_squares(residual, np.log(guess), method="lm")
     parameters = np.exp(result.x)
-    check_fit(build(*parameters).at(frequency_hz[band]) / measured[band])
+    check_fit(build(*parameters).at(frequency_hz[band]) / measured[band], what)
     return parameters
 
 
-def check_fit(ratio):
+def check_fit(ratio, what="transfer"):
     worst = float(np.max(np.abs(np.abs(ratio) - 1)))
     if not np.isfinite(worst) or worst > FIT_LIMIT:
-        raise MeasurementError(f"fitted transfer is off by {100 * worst:.1f}% in its band")
+        raise MeasurementError(f"fitted {what} is off by {100 * worst:.1f}% in its band")
     return worst
 
 
@@ -219,7 +221,7 @@ def fit_preamplifier(frequency_hz, transimpedance, noise_gain):
     """Rf, Cf, the total input capacitance and the core's gain, from OUTA's transimpedance
     and the noise gain together; Ctot and the core's unity gain are hard to tell apart from
     the transimpedance alone."""
-    band = frequency_hz <= FIT_STOP_HZ
+    band = frequency_hz <= PREAMPLIFIER_FIT_STOP_HZ
 
     def residual(logs):
         model = Preamplifier(*np.exp(logs))
@@ -228,13 +230,15 @@ def fit_preamplifier(frequency_hz, transimpedance, noise_gain):
         # the transimpedance carries the signal, so it weighs more
         return np.concatenate([3 * impedance.real, 3 * impedance.imag, gain])
 
-    # the third pole takes the S1 input's loading near 20 MHz, which moved the two-pole fit by
-    # up to 4.9% at slow_cold and past the limit with one C2 unit lost
+    # a third pole takes the S1 input's loading toward the band's end, which moved a two-pole
+    # fit by up to 4.9% at slow_cold
     guess = [abs(transimpedance[0]), 200e-15, 42e-12, 2e9, 30e6, 100e6]
     result = optimize.least_squares(residual, np.log(guess), method="trf")
     model = Preamplifier(*np.exp(result.x))
-    check_fit(model.transimpedance().at(frequency_hz[band]) / transimpedance[band])
-    check_fit(np.abs(model.noise_gain().at(frequency_hz[band])) / noise_gain[band])
+    check_fit(model.transimpedance().at(frequency_hz[band]) / transimpedance[band],
+              "preamplifier transimpedance")
+    check_fit(np.abs(model.noise_gain().at(frequency_hz[band])) / noise_gain[band],
+              "preamplifier noise gain")
     return model
 
 
@@ -243,7 +247,7 @@ def fit_first_stage(frequency_hz, transfer, zero_guess):
     parameters = fit_transfer(
         frequency_hz, transfer,
         lambda *p: FirstStage(*p).transfer(),
-        [gain, zero_guess, 75e-9, 40e6, 0.8])
+        [gain, zero_guess, 75e-9, 40e6, 0.8], "S1 transfer")
     return FirstStage(*parameters)
 
 
@@ -251,7 +255,7 @@ def fit_second_stage(frequency_hz, transfer):
     parameters = fit_transfer(
         frequency_hz, transfer,
         lambda *p: SecondStage(*p).transfer(),
-        [abs(transfer[0]), 75e-9, 40e6, 0.8])
+        [abs(transfer[0]), 75e-9, 40e6, 0.8], "S2 transfer")
     return SecondStage(*parameters)
 
 

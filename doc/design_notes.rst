@@ -307,7 +307,8 @@ simulations of that corner. Every block simulation runs twice, once at the corne
 temperature, where it gives its gain, INL and noise charge (review L5).
 
 The preamplifier is Rf || Cf closed by its core,
-Z(s) = Rf / (1 + s Rf Cf) T / (1 + T), with T = A beta, a core gain A = w_u / (s (1 + s / w_2))
+Z(s) = Rf / (1 + s Rf Cf) T / (1 + T), with T = A beta, a core gain
+A = w_u / (s (1 + s / w_2) (1 + s / w_3))
 and a feedback factor beta = (1 + s Rf Cf) / (1 + s Rf Ctot). The same loop gives the noise gain
 from the core's input, (1 / beta) T / (1 + T). S1 is -(R2 / R_pz) (1 + s R_pz C1) / (1 + s R2 C2)
 and S2 is -(R4 / R3) / (1 + s R4 C4), each with a second-order term for its amplifier. S2 is
@@ -328,11 +329,11 @@ search does, with one block transient at 32 fC for each code that it tries.
    * - Parameters
      - Block simulation
      - Fit
-   * - Rf, Cf, Ctot, the core's unity-gain frequency and second pole
+   * - Rf, Cf, Ctot, the core's unity-gain frequency, second and third pole
      - .ac of the channel from the charge source's current to OUTA, with the detector, the
        shaper's input and the wire loads, and the noise gain of the .noise below
      - least squares on the log of the complex transimpedance and of the noise gain's magnitude,
-       1 kHz to 20 MHz, the transimpedance weighted three times
+       1 kHz to 10 MHz, the transimpedance weighted three times
    * - S1 gain, zero, pole, amplifier frequency and Q
      - .ac from OUTA to S1, in place
      - least squares on the log of the complex transfer, 1 kHz to 20 MHz
@@ -441,6 +442,16 @@ Slow block transients
    300 ns and every 10 ns after, which cut eight shots from 23 to 16 s. The 16 ac sweeps first
    changed the code with alterparam and a new parse of the circuit for each, and now change the
    code pins' sources with alter.
+
+Preamplifier fit with one C2 unit lost
+   In the full run of commit a66b566 the planted fault c2_unit_missing was not counted, because
+   the model bench stopped at slow_cold with a fit off by 6.7%. A third pole in the core's gain
+   brought the fit of the intact channel from about 4.9% to 1.4% at slow_cold, but the run of
+   commit 1759ec4 still stopped on the fault at 5.3%. The transimpedance's residual swung from
+   -2% to +1.7% and back to -5.3% between 12 and 20 MHz, which follows S1's own loop as seen
+   through C1 at S1's input, and the fault moves that loop. The preamplifier's two fits now end
+   at 10 MHz. On a patched copy at slow_cold they are then within 2.0% and the shaper fits within
+   4.7%, and the model gives 25.85 mV/fC, so model_gain_trimmed fails there as it should.
 
 Long sweeps
 -----------

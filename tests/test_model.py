@@ -143,6 +143,19 @@ def test_fits_recover_the_known_blocks():
     assert_close(fit_second_stage(frequency, sh / s1), KNOWN_SECOND, 0.01)
 
 
+def test_preamplifier_fit_without_a_third_pole_keeps_its_pulse():
+    known = Preamplifier(1.0e6, 200e-15, 40e-12, 2.0e9, 30e6)
+    frequency = np.logspace(3, 7, 161)
+    fitted = fit_preamplifier(frequency, known.transimpedance().at(frequency),
+                              np.abs(known.noise_gain().at(frequency)))
+    assert fitted.third_pole_hz <= 10e9 * 1.0001
+    time = np.arange(0, 1e-6, 0.1e-9)
+    pulse = known.transimpedance().response(time, charge_pulse(time, 1e-15))
+    fitted_pulse = fitted.transimpedance().response(time, charge_pulse(time, 1e-15))
+    assert np.max(fitted_pulse) == pytest.approx(np.max(pulse), rel=0.005)
+    assert np.argmax(fitted_pulse) == pytest.approx(np.argmax(pulse), abs=10)
+
+
 def test_series_noise_fit_recovers_the_known_densities():
     frequency, outa, _, _, input_noise, output_noise = known_tables()
     fitted = fit_series_noise(frequency, input_noise, output_noise, outa, 27.0, 1.0e6)

@@ -28,6 +28,7 @@ PULSE_LENGTH_S = 50e-9
 FIT_STOP_HZ = 20e6
 # S1's own loop shows through its input near 15 to 20 MHz, which no preamplifier pole follows
 PREAMPLIFIER_FIT_STOP_HZ = 10e6
+THIRD_POLE_HZ = (10e6, 10e9)
 NOISE_FIT_HZ = (1e3, 20e6)
 FIT_LIMIT = 0.05
 
@@ -231,9 +232,13 @@ def fit_preamplifier(frequency_hz, transimpedance, noise_gain):
         return np.concatenate([3 * impedance.real, 3 * impedance.imag, gain])
 
     # a third pole takes the S1 input's loading toward the band's end, which moved a two-pole
-    # fit by up to 4.9% at slow_cold
+    # fit by up to 4.9% at slow_cold; it is held under 10 GHz, because a pole that runs off
+    # to 1e38 Hz where the band cannot see it ruins the time response's precision
     guess = [abs(transimpedance[0]), 200e-15, 42e-12, 2e9, 30e6, 100e6]
-    result = optimize.least_squares(residual, np.log(guess), method="trf")
+    lower = np.full(len(guess), -np.inf)
+    upper = np.full(len(guess), np.inf)
+    lower[-1], upper[-1] = np.log(THIRD_POLE_HZ)
+    result = optimize.least_squares(residual, np.log(guess), method="trf", bounds=(lower, upper))
     model = Preamplifier(*np.exp(result.x))
     check_fit(model.transimpedance().at(frequency_hz[band]) / transimpedance[band],
               "preamplifier transimpedance")

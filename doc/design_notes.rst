@@ -92,6 +92,26 @@ Trim drift after the search
    peaking time where the crossings already stood at 167.75 ns, and were rejected; R3 was
    re-centred (kept). The causes themselves are not removed yet.
 
+Trim window under mismatch at fast_hot
+   In every full run since commit a66b566, sample 10 of fast_hot trims to code 2 and reads
+   25.752 mV/fC at 80 C and 1.98 V, over the 25.75 mV/fC of gain_trimmed_corner_mismatch. Its
+   32 fC search shot at 27 C and 1.8 V reads 25.19 mV/fC at code 2 (24.68 at code 1). A single
+   deck of that sample at 27 C and 1.8 V gives a best-fit slope of 25.60 mV/fC and an intercept
+   of -12.4 mV, so the shot reads 1.6% under the slope, and the slope then rises by 0.6% to
+   80 C and 1.98 V, where the intercept is -31.2 mV. The intercept is the gap of OUT above SH
+   at the baseline reading, which an event must close before OUT follows. It comes from the
+   lvt charger's creep at ff (see "Baseline after a full-scale reset at ff, 80 C and 1.62 V").
+   Half a trim step is about 1.1%, which leaves 1.9% of the window, and this sample needs
+   2.25%. Three attempts at the creep were recorded. A pull-up of 0.6 to 5 uA on the charger
+   gate shifted the offset but not the creep. A regular-threshold charger (W = 16 um,
+   L = 0.5 um) stopped the creep but raised the INL at slow_cold from 3.2 to 6.8 mV. An lvt
+   charger of L = 2 um and W = 16 um raised a mid-range residual at slow_cold to 7.58 mV. A
+   0.2 ns time step in the trim testbench moved the gains at the four ends of fast_hot by at
+   most 0.08% and took 4.3 times as long, so the testbenches keep their step. The row stays in
+   signoff/pending with its best figure, 25.752 mV/fC. A bleed of about 100 nA from the hold
+   capacitor to ground, cut off during hold so that the droop is kept, has not been tried. The
+   charger would then regulate OUT against it.
+
 Trim centring (review L3)
    R3 was re-spread three times. The margins work set 69.9 kohm fixed and 1.95 kohm steps on
    the schematic. On the extracted core fast_hot stood 0.15% from flipping to code 2, and R3
@@ -452,6 +472,15 @@ Preamplifier fit with one C2 unit lost
    through C1 at S1's input, and the fault moves that loop. The preamplifier's two fits now end
    at 10 MHz. On a patched copy at slow_cold they are then within 2.0% and the shaper fits within
    4.7%, and the model gives 25.85 mV/fC, so model_gain_trimmed fails there as it should.
+
+Third pole at 1e38 Hz
+   With the fits ending at 10 MHz, the run of commit 384abed found the model's search at fast_hot
+   11% low (21.68 mV/fC at code 0) and the model chose code 7. The band no longer saw the third
+   pole, and the fit let it run to 1.4e38 Hz. The coefficients of the transfer's denominator
+   then spanned more decades than double precision holds, and the 1 fC pulse computed from the
+   transfer peaked at 60 V. The fit now holds the
+   third pole between 10 MHz and 10 GHz, and a known-answer test fits a two-pole preamplifier
+   and compares the pulses.
 
 Long sweeps
 -----------

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from tsukra.datasheet import (MISSING, Point, Row, extracted_cells, extreme, line, load_config, load_run, main,
-                              read_values, source, spec_rows, table, typical)
+                              read_values, source, spec_rows, status, table, typical)
 from tsukra.fit import MeasurementError
 
 ROOT = Path(__file__).parent.parent
@@ -29,12 +29,43 @@ def test_rows_come_from_the_limits_and_the_project_in_order():
 
 
 def test_known_row():
-    name, limit, low, typ, high, unit, points, origin, run = run_lines()["gain_trimmed"]
+    name, limit, low, typ, high, unit, points, origin, run, verdict = run_lines()["gain_trimmed"]
     assert limit == "24.25 to 25.75"
     assert low == "24.60 (slow_cold, -20 C, 1.62 V)"
     assert typ == "24.90 to 25.10"
     assert high == "25.60 (fast_hot, 80 C, 1.98 V)"
     assert (unit, points, origin, run) == ("mV/fC", "4", "schematic, extracted csa_core", "config")
+    assert verdict == "met"
+
+
+GAIN = Row("gain_trimmed", "trim.gain_mv_fc", "mV/fC", 24.25, 25.75, False, 0)
+STRETCH = Row("enc_stretch", "noise.enc_e", "e- rms", None, 3000, True, 0)
+
+
+@pytest.mark.parametrize("values", [(25.1, 25.752), (25.752, 25.1)])
+def test_a_miss_is_never_rounded_onto_its_limit(values):
+    points = [Point("fast_hot", f"fast_hot sample {n}", value, "schematic") for n, value in enumerate(values, 1)]
+    assert extreme(points, max, GAIN).startswith("25.752 (fast_hot, sample")
+    assert status(GAIN, points) == "missed at 1 of 2 points"
+
+
+def test_a_value_inside_keeps_four_digits():
+    points = [Point("tt", "tt", 25.7495, "schematic"), Point("tt", "tt sample 2", 24.2512, "schematic")]
+    assert extreme(points, max, GAIN) == "25.75 (tt)"
+    assert extreme(points, min, GAIN) == "24.25 (tt, sample 2)"
+    assert status(GAIN, points) == "met"
+
+
+@pytest.mark.parametrize("values", [(24.0, 26.0), (26.0, 24.0)])
+def test_misses_at_both_ends_are_counted(values):
+    points = [Point("tt", "tt", value, "schematic") for value in values]
+    assert status(GAIN, points) == "missed"
+    assert extreme(points, min, GAIN) == "24 (tt)"
+
+
+def test_stretch_miss_says_so():
+    points = [Point("tt", "tt", 2900.0, "schematic"), Point("fast_hot", "fast_hot", 3389.3, "schematic")]
+    assert status(STRETCH, points) == "missed at 1 of 2 points, stretch"
 
 
 def test_limits_are_printed_exactly():
@@ -88,6 +119,7 @@ def test_missing_row_is_printed_not_dropped():
     lines = run_lines()
     assert lines["model_agreement"][2:5] == [MISSING, MISSING, MISSING]
     assert lines["model_agreement"][7] == MISSING
+    assert lines["model_agreement"][9] == MISSING
     run = load_run(CASES / "config.toml", CASES / "run", date="2026-12-22")
     text = table([run], "0123abc")
     assert "   * - model_agreement" in text
@@ -102,6 +134,9 @@ def test_sources():
     model = Row("model_agreement", "model.gain_error_pct", "%", -2, 2, False, 0)
     assert source(run, model, [Point("tt", "tt", 0.5, "schematic")]) == \
         "model against the schematic, extracted csa_core"
+    own = Row("model_gain_trimmed", "model.gain_mv_fc", "mV/fC", 24.25, 25.75, False, 0)
+    assert source(run, own, [Point("tt", "tt", 25.2, "schematic")]) == \
+        "model, from block simulations of the schematic, extracted csa_core"
     with pytest.raises(MeasurementError):
         source(run, row, [Point("tt", "tt", 90.0, "netlist")])
 

@@ -15,6 +15,7 @@ COLUMNS = ["row", "where", "value", "unit", "netlist"]
 MISSING = "not in the run"
 TYPICAL_CORNER = "tt"
 MODEL_BENCHES = {"model"}
+MODEL_COMPARISONS = {"model.gain_error_pct"}
 
 
 @dataclass
@@ -145,12 +146,25 @@ def load_run(config_path, folder, date=None):
                extracted_cells(config, folder), points, date)
 
 
-def number(value):
+def number(value, digits=4):
     """Four significant digits, trailing zeros kept; whole numbers as they are."""
     if value == int(value) and abs(value) < 1e6:
         return str(int(value))
-    text = f"{value:#.4g}"
+    text = f"{value:#.{digits}g}"
     return (text if "e" not in text else f"{value:.0f}").rstrip(".")
+
+
+def outside(row, value):
+    return (row.low is not None and value < row.low) or (row.high is not None and value > row.high)
+
+
+def shown(value, row=None):
+    """A value outside its limit keeps the digits that show it outside."""
+    digits = 4
+    while row is not None and outside(row, value) and not outside(row, float(number(value, digits))) \
+            and digits < 12:
+        digits += 1
+    return number(value, digits)
 
 
 def exact(value):
@@ -180,17 +194,17 @@ def place(where):
     return ", ".join(words)
 
 
-def extreme(points, pick):
+def extreme(points, pick, row=None):
     """The least or greatest value and where it stands; a value shared by several points says how many."""
     value = pick(point.value for point in points)
     holders = [point for point in points if point.value == value]
     if len(holders) == len(points):
-        return number(value)
+        return shown(value, row)
     if len(holders) > 1:
         corners = {point.corner for point in holders}
         shared = f"{corners.pop()}, " if len(corners) == 1 else ""
-        return f"{number(value)} ({shared}{len(holders)} points)"
-    return f"{number(value)} ({place(holders[0].where)})"
+        return f"{shown(value, row)} ({shared}{len(holders)} points)"
+    return f"{shown(value, row)} ({place(holders[0].where)})"
 
 
 def typical(points):
@@ -224,23 +238,33 @@ def source(run, row, points):
         else:
             raise MeasurementError(f"row {row.name} comes from an unknown netlist {netlist!r}")
     text = "; ".join(words)
-    if row.figure.split(".", 1)[0] in MODEL_BENCHES:
+    if row.figure in MODEL_COMPARISONS:
         text = f"model against the {text}"
+    elif row.figure.split(".", 1)[0] in MODEL_BENCHES:
+        text = f"model, from block simulations of the {text}"
     return text
+
+
+def status(row, points):
+    missed = sum(outside(row, point.value) for point in points)
+    if not missed:
+        return "met"
+    text = "missed" if missed == len(points) else f"missed at {missed} of {len(points)} points"
+    return text + (", stretch" if row.stretch else "")
 
 
 def line(run, row):
     points = run.points.get(row.name)
     name = row.name + (f" ({row.samples} samples)" if row.samples else "")
     if not points:
-        return [name, limit(row), MISSING, MISSING, MISSING, row.unit, "0", MISSING, run.name]
-    return [name, limit(row), extreme(points, min), typical(points), extreme(points, max), row.unit,
-            str(len(points)), source(run, row, points), run.name]
+        return [name, limit(row), MISSING, MISSING, MISSING, row.unit, "0", MISSING, run.name, MISSING]
+    return [name, limit(row), extreme(points, min, row), typical(points), extreme(points, max, row), row.unit,
+            str(len(points)), source(run, row, points), run.name, status(row, points)]
 
 
 def table(runs, commit):
-    header = ["Row", "Limit", "Min", "Typical", "Max", "Unit", "Points", "Source", "Run"]
-    widths = [17, 11, 14, 10, 14, 6, 5, 13, 6]
+    header = ["Row", "Limit", "Min", "Typical", "Max", "Unit", "Points", "Source", "Run", "Status"]
+    widths = [16, 10, 13, 10, 13, 6, 5, 12, 6, 9]
     described = "; ".join(
         f"``signoff run {run.config}`` in {run.folder}, values written {run.date}" for run in runs)
     lines = [

@@ -137,11 +137,23 @@ def test_cycle_takes_the_worst_corner_in_either_order():
     fast = {2.0: 0.1, 1.54: -0.5, 1.3: -2.0}
     slow = {2.0: 0.1, 1.54: -0.5, 1.3: -4.0}
     for first, last in ((slow, fast), (fast, slow)):
-        rows = rate_rows("tt", first, {300: 1.0}, {300: 1.0})
-        rows += rate_rows("slow_cold", fast, {600: 1.0}, {600: 1.0})
-        rows += rate_rows("fast_hot", last, {200: 1.0}, {200: 1.0})
+        rows = rate_rows("tt", first, {100: 9.0, 300: 1.0}, {100: 9.0, 300: 1.0})
+        rows += rate_rows("slow_cold", fast, {100: 9.0, 600: 1.0}, {100: 9.0, 600: 1.0})
+        rows += rate_rows("fast_hot", last, {100: 9.0, 200: 1.0}, {100: 9.0, 200: 1.0})
         cycle = summary_rate(rows)[-1]
         assert "at least 600 ns" in cycle and "from 1.54 us apart" in cycle
+
+
+def test_a_reset_met_at_the_shortest_width_run_claims_no_need():
+    seconds = {2.0: 0.1, 1.54: -0.5}
+    rows = rate_rows("tt", seconds, {25: 1.3, 50: 0.7}, {25: 0.5, 50: 0.0})
+    rows += rate_rows("slow_cold", seconds, {25: 2.1, 50: 1.7}, {25: 0.2, 50: 0.0})
+    rows += rate_rows("fast_hot", seconds, {25: 0.2, 50: 0.1}, {25: 0.1, 50: 0.0})
+    lines = summary_rate(rows)
+    assert "reset from full scale 25 ns or less, the shortest width run;" in lines[0]
+    assert "at least" not in lines[-1]
+    assert lines[-1].startswith("cycle: every corner resets from full scale and from the rail within 3.1 mV at "
+                                "25 ns, the shortest width run")
 
 
 def test_rate_summary_with_a_failed_reset():

@@ -258,7 +258,8 @@ def summary_rate(rows):
                 width = shortest_met(errors)
                 widths.append(width)
                 start = "full scale" if kind == "reset_full_scale" else "the rail"
-                text += (f" reset from {start} {width:g} ns;" if width is not None
+                floor = " or less, the shortest width run" if width == min(errors) else ""
+                text += (f" reset from {start} {width:g} ns{floor};" if width is not None
                          else f" reset from {start} not within {LSB_MV} mV at {max(errors):g} ns;")
         if widths:
             worst = longest_width(widths)
@@ -271,18 +272,25 @@ def summary_rate(rows):
 def cycle_line(rows):
     """What every corner meets: the widest reset needed, and the spacing in each cycle."""
     widths = []
+    at_floor = []
     spacings = {cycle: [] for cycle in cycles_of(rows)}
     for corner in CORNERS:
         corner_rows = [row for row in rows if row["corner"] == corner]
         for kind in ("reset_full_scale", "reset_rail"):
             errors = reset_errors(corner_rows, kind)
             widths.append(shortest_met(errors) if errors else None)
+            at_floor.append(bool(errors) and widths[-1] == min(errors))
         for cycle in spacings:
             errors = second_errors(corner_rows, cycle)
             spacings[cycle].append(shortest_met(errors) if errors else None)
     width = longest_width(widths)
-    text = ("cycle: " + (f"every corner needs a reset of at least {width:g} ns from full scale and from the rail"
-                         if width is not None else "a reset width was not met at every corner"))
+    if width is None:
+        text = "cycle: a reset width was not met at every corner"
+    elif all(at_floor):
+        text = (f"cycle: every corner resets from full scale and from the rail within {LSB_MV} mV at "
+                f"{width:g} ns, the shortest width run")
+    else:
+        text = f"cycle: every corner needs a reset of at least {width:g} ns from full scale and from the rail"
     for cycle, values in spacings.items():
         reset = CYCLES[cycle]["reset_ns"]
         if None in values:

@@ -128,8 +128,8 @@ the SAR's sample switch and capacitor and loads EVENT with an inverter.
 Electrical characteristics
 --------------------------
 
-The figures come from three runs. The channel and the core runs record the hashes of their input
-files, and these equal the files of commit c202791.
+The figures come from the runs below. The channel and core runs record the hashes of their input
+files, and these equal the files of commit 2291b37.
 
 .. list-table::
    :header-rows: 1
@@ -142,29 +142,34 @@ files, and these equal the files of commit c202791.
      - Netlists
    * - tsukra
      - ``signoff run signoff/tsukra.toml``
-     - c202791
-     - 2026-12-22
+     - 2291b37
+     - 2026-12-23
      - schematic, with the merged C-only extraction of csa_core
    * - csa_core
      - ``signoff run signoff/csa_core.toml``
-     - c202791
-     - 2026-12-22
+     - 2291b37
+     - 2026-12-23
      - extracted layout of the core alone, with its feedback network and S1 as load
+   * - sweeps
+     - ``make linearity trim-curve enc-cdet leakage`` and ``make rate``
+     - aa0ee5d, 111a508
+     - 2026-12-23
+     - model, and schematic with the merged C-only extraction of csa_core
    * - sh_pulse
      - ``make sh-pulse`` (``signoff sim benches/plots.toml sh_pulse`` at tt, slow_cold and
        fast_hot, each at its trim code)
-     - 212ef59
+     - 111a508
      - 2026-12-23
      - schematic, with the merged C-only extraction of csa_core
 
-No cell, channel testbench or layout script changed between c202791 and 212ef59. The extraction
-script changed only in its comments and in the way it returns to the project's root.
+No cell, testbench or layout script changed between 2291b37 and the later commits. They changed
+only documents, the pending list, the datasheet table's generator and the rate sweep's summary.
 
 Each row of the electrical characteristics is a row of the specification's locked limits or of
-the project's own configurations. Min and Max are taken over every corner, supply and temperature end, sample and
-detector capacitance that the row names, and the place of each is given where a single point
-holds it. Typical is the tt value, or its range over the ends. Points is the number of values
-that the run gave for the row.
+the project's own configurations. Min and Max are taken over every corner, supply and temperature
+end, sample and detector capacitance that the row names, and the place of each is given where a
+single point holds it. Typical is the tt value, or its range over the ends. Points is the number
+of values that the run gave for the row, and Status says whether every point met the limit.
 
 .. list-table::
    :header-rows: 1
@@ -205,7 +210,12 @@ that the run gave for the row.
      - Events for 4 fC and for 2 fC with VTH at the baseline plus 3/16 of the held 16 fC peak.
      - channel
    * - model_agreement
-     - The model's charge gain less the transistors', in percent of the latter.
+     - The model's charge gain less the transistors', in percent of the latter, at the model's
+       own code.
+     - model
+   * - model_gain_trimmed
+     - The model's charge gain at its own code, which catches a fault that moves the model and
+       the transistors alike.
      - model
    * - open_loop_gain
      - Open-loop gain of the drawn core at 10 Hz, loop broken at its output with the real feedback
@@ -214,24 +224,27 @@ that the run gave for the row.
 
 .. include:: characteristics.rst
 
-The row model_agreement is not run yet, because the model and its bench are not built yet. Every
-other row of the channel is met, except the stretch row enc_stretch, which gates nothing. The
-channel's verdict in its run is SIGNOFF OPEN, since the rows and parts that are not done stand in
-the pending list. The core's verdict is SIGNOFF PASS.
+Every row is met but two. The stretch row enc_stretch misses at 80 C at every corner and gates
+nothing. The row gain_trimmed_corner_mismatch misses in one of its 20 points: sample 10 of
+fast_hot reads 25.752 mV/fC at 80 C and 1.98 V. Its 32 fC search shot at 27 C and 1.8 V reads
+1.6% under its best-fit slope, because OUT sits above SH at the baseline reading at ff, and no
+trim step is left to absorb that (Design notes, "Trim window under mismatch at fast_hot"). The
+miss stands in the pending list, so the channel's verdict is SIGNOFF OPEN. The core's verdict is
+SIGNOFF PASS. The signoff command labels the channel's values "schematic", although the
+preamplifier core in them is its extraction, so the Source column names both.
 
 The crossings of the specification's ranges that the three corners leave out were run once
-outside CI with ``make crossings`` on commit c202791 (Design review, "Runs outside CI"). Every row
-holds there but one. At ff with the passives high, 80 C and 1.62 V the untrimmed 16 fC peak of the
-function row is 308.5 mV, under its 320 mV. The trim brings that crossing to code 14 and 25.18 to
-25.50 mV/fC.
+outside CI with ``make crossings`` on commit 2af3ca8, whose cells and testbenches are those of
+2291b37 (Design review, "Runs outside CI"). Every row holds there. The lowest untrimmed 16 fC
+peak of the function row is 332.5 mV, at ff with the passives high, 80 C and 1.62 V, and the trim
+brings that crossing to code 14 and 25.17 to 25.48 mV/fC.
 
 Timing
 ------
 
 An event runs as follows in every testbench. RESET is released, the charge pulse starts, HOLD is
 asserted once SH has peaked, OUT is read, and HOLD is released while RESET is asserted for the next
-event. The table gives the times that the testbenches apply. Shorter times have not been run, and
-the sustained event rate is not run yet.
+event. The table gives the times that the testbenches apply, and the rate sweep's limits.
 
 .. list-table::
    :header-rows: 1
@@ -252,14 +265,26 @@ the sustained event rate is not run yet.
    * - RESET width
      - 300 ns
      - channel testbench
+   * - RESET width that brings OUT within 3.1 mV of its baseline, from full scale and from VDD
+     - 25 ns or less
+     - rate sweep, every corner (25 ns is the shortest width run)
    * - RESET released to the next charge pulse
      - 700 ns
      - channel testbench
    * - Event cycle
      - 2 us
      - channel testbench
+   * - Shortest spacing after a 32 fC event for a 16 fC event within 3.1 mV
+     - 1.24 us
+     - rate sweep, every corner, the testbenches' cycle
 
-After power-up the bias currents stay within 2% from at most 0.15 us after the end of the supply
+The 3.1 mV is one LSB of the 8-bit SAR. A second 16 fC event 1.54 us after a full-scale one (the
+650 kHz cycle of the reference front end) reads within 0.3 mV of a lone one at every corner, and
+an empty cycle 1.54 us after a full-scale event samples OUT within 0.9 mV of one after no event.
+A cycle that asserts HOLD 300 ns after the charge and resets for 650 ns meets second events from
+1.22 us apart. Both cycles are in the rate sweep (Design notes, "Long sweeps").
+
+After power-up the bias currents stay within 2% from at most 0.16 us after the end of the supply
 ramp. The startup testbench also prints the settling of the references to within 1 mV, which is no
 row of the specification. In the tsukra run it took 47 to 73 us after the end of the ramp, so the
 first event should follow the supply by at least 75 us.
@@ -269,7 +294,7 @@ first event should follow the supply by at least 75 us.
 
    SH above its baseline for 16 fC at each corner's trim code (tt at code 8, 1.8 V and 27 C,
    slow_cold at code 14, 1.62 V and -20 C, fast_hot at code 1, 1.98 V and 80 C), from the
-   sh_pulse run. The peaks are 403.7, 397.8 and 409.6 mV at 132.25, 159.75 and 110.25 ns. SH is an
+   sh_pulse run. The peaks are 403.7, 397.9 and 409.6 mV at 132.25, 159.75 and 110.25 ns. SH is an
    internal node (xdut.sh in the testbenches).
 
 Gain trim
@@ -300,9 +325,9 @@ a code that it did not visit.
      - 0000
      - 99.10
      - 0.842
-     - 21.32
-     - 18.42
-     - 24.48
+     - 21.27
+     - 18.36
+     - 24.43
      -
    * - 1
      - 0001
@@ -310,7 +335,7 @@ a code that it did not visit.
      - 0.859
      - \-
      - \-
-     - 24.96
+     - 24.92
      - fast_hot
    * - 2
      - 0010
@@ -318,7 +343,7 @@ a code that it did not visit.
      - 0.876
      - \-
      - \-
-     - 25.46
+     - 25.42
      -
    * - 3
      - 0011
@@ -326,7 +351,7 @@ a code that it did not visit.
      - 0.895
      - \-
      - \-
-     - 25.98
+     - 25.94
      -
    * - 4
      - 0100
@@ -356,15 +381,15 @@ a code that it did not visit.
      - 0111
      - 85.38
      - 0.977
-     - 24.60
-     - 21.24
-     - 28.19
+     - 24.55
+     - 21.19
+     - 28.26
      -
    * - 8
      - 1000
      - 83.42
      - 1.000
-     - 25.05
+     - 25.11
      - \-
      - \-
      - tt
@@ -372,7 +397,7 @@ a code that it did not visit.
      - 1001
      - 81.46
      - 1.024
-     - 25.73
+     - 25.69
      - \-
      - \-
      -
@@ -388,8 +413,8 @@ a code that it did not visit.
      - 1011
      - 77.54
      - 1.076
-     - 26.97
-     - 23.28
+     - 26.92
+     - 23.23
      - \-
      -
    * - 12
@@ -405,7 +430,7 @@ a code that it did not visit.
      - 73.62
      - 1.133
      - \-
-     - 24.46
+     - 24.41
      - \-
      -
    * - 14
@@ -413,54 +438,88 @@ a code that it did not visit.
      - 71.66
      - 1.164
      - \-
-     - 25.10
+     - 25.04
      - \-
      - slow_cold
    * - 15
      - 1111
      - 69.70
      - 1.197
-     - 29.82
-     - 25.75
-     - 34.10
+     - 29.79
+     - 25.70
+     - 34.36
      -
 
-Across the search gains, code 15 gives 1.39 to 1.40 times the gain of code 0, against 1.42 for
+Across the search gains, code 15 gives 1.40 to 1.41 times the gain of code 0, against 1.42 for
 R3 alone. The untrimmed gain at code 8, read by the same trim bench in the tsukra run at the four
-supply and temperature ends, runs from 21.60 to 21.84 mV/fC at slow_cold, 24.99 to 25.34 mV/fC at
-tt and 28.70 to 29.49 mV/fC at fast_hot, so the untrimmed spread is -13.6% to +18.0% of 25 mV/fC.
-After trim the gain stays within 24.80 to 25.43 mV/fC, and under mismatch within 24.53 to 25.66
-mV/fC. The trim budget, with the margins that slow_cold and fast_hot keep to the points where
-their codes would flip, is in the design review (Design review, "Trim budget"). The gain against
-every code at every corner (trim_curve.png) is not run yet.
+supply and temperature ends, runs from 21.59 to 21.84 mV/fC at slow_cold, 24.99 to 25.28 mV/fC at
+tt and 28.68 to 29.43 mV/fC at fast_hot, so the untrimmed spread is -13.6% to +17.7% of 25 mV/fC.
+After trim the gain stays within 24.77 to 25.38 mV/fC. Under mismatch it stays within 24.63 to
+25.57 mV/fC in every sample but one, sample 10 of fast_hot at 25.752 mV/fC (Electrical
+characteristics). The trim budget, with the margins that slow_cold and fast_hot keep to the
+points where their codes would flip, is in the design review (Design review, "Trim budget").
+
+.. figure:: trim-curve.png
+   :alt: gain against the trim code at each corner
+
+   Gain against the trim code at tt, slow_cold and fast_hot, from the model and the transistors,
+   made by ``make trim-curve`` (commit aa0ee5d). A code step is 2.26% to 2.30% of gain in the
+   transistors' 32 fC gains at 27 C and 1.8 V.
 
 Noise
 -----
 
 The equivalent noise charge is an estimate from .noise, because ngspice devices are silent in a
 transient. The noise testbench integrates the output noise at SH and divides it by the peak per
-electron of a 16 fC transient at the same point. In the tsukra run it is 2663 to 3244 e- rms at tt
-and 3383 e- rms at worst, at fast_hot, 80 C and 1.62 V, against the specification's 4000 e- rms.
+electron of a 16 fC transient at the same point. In the tsukra run it is 2663 to 3246 e- rms at tt
+and 3389 e- rms at worst, at fast_hot, 80 C and 1.62 V, against the specification's 4000 e- rms.
 The stretch goal of 3000 e- rms is missed at 80 C at every corner. The differential input pair
 costs about a factor of 1.4 in noise against a single input device.
-The ENC against the detector capacitance (enc_cdet.png) and against the detector leakage
-(leakage.png) are not run yet.
+
+The noise charge grows with the detector capacitance, from 1024 to 1456 e- rms at 10 pF and from
+4752 to 5814 e- rms at 80 pF over the three corners on the transistors. The model follows the
+transistors within 0.8% at 40 pF, but reads 32% to 33% low at 10 pF (Design notes, "Long
+sweeps"). The leakage sets the DC-coupled chain's baseline, by 4.8 mV/nA at tt, and moves the
+16 fC gain by at most 1.9% between 0 and 50 nA.
+
+.. figure:: enc-cdet.png
+   :alt: ENC against the detector capacitance
+
+   ENC against the detector capacitance from 10 to 80 pF at tt, slow_cold and fast_hot, from the
+   transistors' .noise and from the model, made by ``make enc-cdet`` (commit aa0ee5d).
+
+.. figure:: leakage.png
+   :alt: SH baseline and 16 fC gain against the detector leakage
+
+   SH baseline and 16 fC gain against the detector leakage from 0 to 50 nA, on the transistors,
+   made by ``make leakage`` (commit aa0ee5d).
 
 Linearity
 ---------
 
 The integral nonlinearity is the largest deviation of the held peak from its best-fit line over
-eight charges from 4 to 32 fC at the trimmed code. In the tsukra run it is at most 3.19 mV, at
+eight charges from 4 to 32 fC at the trimmed code. In the tsukra run it is at most 3.25 mV, at
 slow_cold, -20 C and 1.62 V, against the specification's 8 mV (1% of full scale). Under mismatch it
-reaches 2.87 mV over 30 samples at tt and 5.92 mV over 10 samples at slow_cold. The INL is set
+reaches 2.91 mV over 30 samples at tt and 5.72 mV over 10 samples at slow_cold. The INL is set
 there by the slew of the peak detector's charger where the two halves of its complementary input
-pair hand over (Design notes, "Detector handover step under mismatch"). The transfer curve in 0.5
-fC steps with its INL (linearity.png) is not run yet.
+pair hand over (Design notes, "Detector handover step under mismatch").
+
+Below 4 fC the transfer bends at fast_hot, where OUT sits above SH at the baseline reading and
+an event must close that gap before OUT follows. The held peak at fast_hot therefore
+has an intercept of -23 to -26 mV at 80 C, and the model's curve lies 27 mV above its line at
+1 fC. Above 32 fC the top of the range compresses at slow_cold.
+
+.. figure:: linearity.png
+   :alt: held peak and INL from 1 to 40 fC
+
+   Held peak above the baseline and its deviation from the line over 4 to 32 fC, from 1 to 40 fC
+   in 0.5 fC steps from the model and at 4, 16 and 32 fC on the transistors, at each corner's
+   trim code, made by ``make linearity`` (commit aa0ee5d). The dotted lines are the 8 mV limit.
 
 Power
 -----
 
-The idle channel draws 1.463 mW from 1.8 V at tt in the tsukra run, against the specification's
+The idle channel draws 1.476 mW from 1.8 V at tt in the tsukra run, against the specification's
 1.5 mW. Power is specified and run at tt only. The share of each block comes from block
 testbenches on the schematic and is given with the departures from the plan (Design review,
 "Departures from the plan").
@@ -507,13 +566,55 @@ adds directly to the 200 fF of Cf, is 0.14 fF against a budget of 0.5 fF.
 Model
 -----
 
-The model of the channel in numpy and scipy will give the charge gain, the gain error, the INL and
-the ENC from block simulations at each corner, and run the same trim search as the transistors.
-Its gain is compared with the transistor channel at each corner by the row model_agreement
-(-2 to 2%). The model, its agreement row and the long sweeps that use it are not run yet.
+The channel model (tsukra/model.py) is written in numpy and scipy. It takes its parameters from
+block simulations at each corner, twice: at the corner's process with 27 C and 1.8 V for its trim
+search, and at the corner's own supply and temperature for its gain, INL and noise charge. The
+preamplifier is Rf || Cf closed by a core with a finite gain, and the two shaper stages are their
+transfer functions fitted from .ac at every trim code. The held value for each charge comes from a
+transient of the shaper stages and the peak detector driven by the modelled preamplifier pulse,
+so the detector's slew error is in it. The noise is the preamplifier's input-referred voltage
+noise and the parallel noise of Rf and the leakage, weighted by the fitted transfers. The model
+bench builds the model, runs its trim search, and simulates the transistor channel at the
+model's code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure (tsukra run)
+     - tt (27 C, 1.8 V)
+     - slow_cold (-20 C, 1.62 V)
+     - fast_hot (80 C, 1.98 V)
+   * - code, model and trim bench
+     - 8 and 8
+     - 14 and 14
+     - 1 and 1
+   * - gain (mV/fC), model and transistors
+     - 25.170 and 25.200
+     - 24.781 and 24.808
+     - 25.434 and 25.384
+   * - gain error (model_agreement)
+     - -0.12%
+     - -0.11%
+     - +0.20%
+   * - INL (mV), model and transistors
+     - 1.27 and 1.37
+     - 3.06 and 3.25
+     - 1.29 and 1.38
+   * - ENC at 40 pF (e- rms), model
+     - 2972
+     - 2630
+     - 3364
+
+The model's search gains lie within 0.04 mV/fC of the transistors' at every code visited. The
+long sweeps of linearity, trim curve and noise against the detector capacitance use the model
+beside the transistors (Design notes, "Model" and "Long sweeps").
 
 Plots
 -----
+
+The plots are drawn by committed scripts, and each names its generator, commit and date in its
+footer. Each long sweep also writes a CSV file that opens with its command, date and commit.
 
 .. list-table::
    :header-rows: 1
@@ -521,29 +622,34 @@ Plots
 
    * - File
      - Content
-     - Status
+     - Made by
+   * - linearity.png, linearity.csv
+     - held peak from 1 to 40 fC with its INL, model and transistors
+     - ``make linearity``
    * - sh_pulse.png
      - SH for 16 fC at each corner's trim code
-     - sh_pulse run, above
+     - ``make sh-pulse``
+   * - enc-cdet.png, enc-cdet.csv
+     - ENC against the detector capacitance, model and transistors
+     - ``make enc-cdet``
+   * - trim-curve.png, trim-curve.csv
+     - gain against the trim code at every corner, model and transistors
+     - ``make trim-curve``
+   * - rate.png, rate.csv
+     - a second event after a full-scale one against its spacing, and OUT against the reset width
+     - ``make rate``
+   * - leakage.png, leakage.csv
+     - SH baseline and 16 fC gain against the detector leakage
+     - ``make leakage``
    * - csa_core_layout.png
      - the drawn preamplifier core
-     - above
-   * - linearity.png, linearity.csv
-     - transfer curve from 4 to 32 fC with its INL
-     - not run yet
-   * - trim_curve.png, trim_curve.csv
-     - gain against the trim code at every corner
-     - not run yet
-   * - enc_cdet.png, enc_cdet.csv
-     - ENC against the detector capacitance
-     - not run yet
-   * - rate.png, rate.csv
-     - the channel against the event rate
-     - not run yet
-   * - leakage.png, leakage.csv
-     - the channel against the detector leakage
-     - not run yet
+     - ``make layout-image``
+
+.. figure:: rate.png
+   :alt: second-event error against spacing and OUT against the reset width
+
+   Error of a 16 fC event against its spacing after a 32 fC one, and OUT against the reset width
+   after full scale and after VDD, made by ``make rate`` (commit 111a508).
 
 The electrical characteristics table is remade with ``make datasheet-table RUN=build/signoff/tsukra
-CORE_RUN=build/signoff/csa_core COMMIT=<commit of the runs>`` after a whole sign-off run, and the
-SH plot with ``make sh-pulse``.
+CORE_RUN=build/signoff/csa_core COMMIT=<commit of the runs>`` after a whole sign-off run.

@@ -108,9 +108,9 @@ Trim window under mismatch at fast_hot
    charger of L = 2 um and W = 16 um raised a mid-range residual at slow_cold to 7.58 mV. A
    0.2 ns time step in the trim testbench moved the gains at the four ends of fast_hot by at
    most 0.08% and took 4.3 times as long, so the testbenches keep their step. The row stays in
-   signoff/pending with its best figure, 25.752 mV/fC. A bleed of about 100 nA from the hold
-   capacitor to ground, cut off during hold so that the droop is kept, has not been tried. The
-   charger would then regulate OUT against it.
+   signoff/pending with its best figure, 25.752 mV/fC. A bleed from the hold capacitor to
+   ground while the detector tracks was considered and not built. It must exceed the creep, and
+   100 nA would pull OUT down by about 21 mV in the 465 ns between the SH peak and HOLD.
 
 Trim centring (review L3)
    R3 was re-spread three times. The margins work set 69.9 kohm fixed and 1.95 kohm steps on
@@ -163,9 +163,9 @@ Detector handover step under mismatch
    both moved the baseline overshoot after reset by 6 mV, which lowered the 32 fC search gain
    and flipped fast_hot samples to code 2 at 25.8 mV/fC. The comparing amplifier's PMOS tail is
    3x and the buffer's 4x, so the buffer stays ahead of the charger. Slow_cold's worst sample
-   is now 5.92 mV over 30 samples, for 28 uW more at tt. A detector deck that loaded OUT with
-   200 fF instead of the SAR's sample capacitor hid the buffer's slew, so detector decks load
-   OUT with sar_load.
+   was then 5.92 mV over 30 samples (5.72 mV over 10 in the run of commit 2291b37), for 28 uW
+   more at tt. A detector deck that loaded OUT with 200 fF instead of the SAR's sample capacitor
+   hid the buffer's slew, so detector decks load OUT with sar_load.
 
 Comparator offset
    A first pair of W = 30 um, L = 2 um gave an offset sigma near 2.6 mV. The pair is
@@ -372,21 +372,20 @@ The noise charge is the output noise at SH, integrated from 1 Hz to 10 GHz throu
 transfers, over the fitted chain's peak for the bench's 50 ns pulse, which is how the noise bench
 divides its .noise result by its transient's peak. It leaves out the noise of the shaper, the peak
 detector and every reference except VIN0. At another detector capacitance, Ctot moves one for one
-with the detector, and beta, the noise gain and the rise follow. The fitted Ctot is 38.6 pF at
-every corner, less than the 40 pF detector itself. A coupling from the non-inverting input to IN
-through the input pair would explain this, but it was not checked. The model therefore refuses a
-detector under about 1.6 pF, where no input capacitance would be left. At tt it gives 2704 e- for
-36 pF and 3224 e- for 44 pF.
+with the detector, and beta, the noise gain and the rise follow. The fitted Ctot is 38.7 pF at
+every corner in the run of commit 2291b37, less than the 40 pF detector itself. A coupling from
+the non-inverting input to IN through the input pair would explain this, but it was not checked.
+The model therefore refuses a detector under about 1.5 pF, where no input capacitance would be
+left.
 
 Agreement
 ~~~~~~~~~
 
-The model figures come from `signoff sim signoff/tsukra.toml model --corner CORNER -j 1` of
-commit 907fbb9 on 2026-12-23, at each corner's own point, with the merged extraction of the drawn
-core. The transistor gain and INL are printed by the same bench, which simulates the channel at the
-model's code. The trim bench's code comes from `signoff sim signoff/tsukra.toml trim --corner CORNER
---samples 0 --at temp=T --at vdd=V -j 1` and the noise bench's ENC from the same command with the
-noise bench, both of commit 907fbb9 at the same points, with the extracted core.
+The model figures come from the full run of commit 2291b37 on 2026-12-23 (`signoff run
+signoff/tsukra.toml`), at each corner's own point, with the merged extraction of the drawn core.
+The model bench prints the transistor gain and INL from the channel at the model's code. The trim
+bench's code comes from the same run, and the noise bench's ENC at 40 pF from the enc-cdet sweep
+of commit aa0ee5d at the same points (see "Long sweeps"), with the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -401,38 +400,34 @@ noise bench, both of commit 907fbb9 at the same points, with the extracted core.
      - 14 and 14
      - 1 and 1
    * - gain (mV/fC), model and transistors
-     - 25.220 and 25.126
-     - 24.827 and 24.809
-     - 25.480 and 25.429
+     - 25.170 and 25.200
+     - 24.781 and 24.808
+     - 25.434 and 25.384
    * - gain_error_pct
-     - +0.37
-     - +0.07
+     - -0.12
+     - -0.11
      - +0.20
    * - INL (mV), model and transistors
-     - 0.48 and 2.10
-     - 3.00 and 3.19
-     - 1.39 and 1.14
+     - 1.27 and 1.37
+     - 3.06 and 3.25
+     - 1.29 and 1.38
    * - ENC at 40 pF (e- rms), model and noise bench
-     - 2966 and 2961
-     - 2628 and 2626
-     - 3354 and 3336
-   * - wall time of the model bench
-     - 69 s
-     - 68 s
-     - 72 s
+     - 2972 and 2960
+     - 2630 and 2625
+     - 3364 and 3339
 
-The model's search gains at 27 C and 1.8 V are 24.47, 25.11 and 25.76 mV/fC for codes 13 to 15 at
-slow_cold and 24.48, 24.97 and 25.47 for codes 0 to 2 at fast_hot. The wall times were taken with
-the three corners running side by side on one thread each. At tt the transistors hold 1.8 mV less
-than the model at 24 fC and 3.5 mV less at 32 fC, and the model does not reproduce that INL. Its
-cause has not been traced.
+The model's search gains at 27 C and 1.8 V are 24.38, 25.02 and 25.67 mV/fC for codes 13 to 15 at
+slow_cold and 24.43, 24.91 and 25.41 for codes 0 to 2 at fast_hot, within 0.04 mV/fC of the trim
+bench's own search in the same run. A single run of the model bench at fast_hot took 42 s on one
+thread.
 
 The row model_gain_trimmed holds the model's gain to the same 24.25 to 25.75 mV/fC as the
 transistors, because a fault inside a block moves the model and the transistors alike and leaves
 gain_error_pct near zero. The planted fault c2_unit_missing drops one of the four C2 units of S1.
-On a copy of commit 907fbb9 with the patch applied, the model bench gives code 0 and 28.65 mV/fC
-at fast_hot, against a transistor gain of 28.66 mV/fC, so model_gain_trimmed fails while
-gain_error_pct stays at -0.04%. At tt the trim absorbs the fault (code 1, 25.14 mV/fC).
+In the full run of commit 2291b37 the patched copy gives code 0 and 28.67 mV/fC at fast_hot,
+against a transistor gain of 28.61 mV/fC, so model_gain_trimmed fails while gain_error_pct stays
+at +0.20%. At tt and slow_cold the trim absorbs the fault (code 1 and 25.08 mV/fC, code 8 and
+24.79 mV/fC).
 
 Design failures
 ~~~~~~~~~~~~~~~
@@ -442,8 +437,9 @@ Effective Cf of 177 fF
    an effective Cf of 177 fF. A fixed rise leaves out the feedback factor, which falls from 1 to
    Cf/Ctot across the band. The model now holds the core's gain and beta, and fits Ctot together
    with the noise gain, because the transimpedance alone cannot tell Ctot from the core's
-   unity-gain frequency. Cf comes out at 197.5 fF at tt. A residual of up to 0.8% near 1 to 2 MHz remains in
-   both fits, and its cause has not been traced.
+   unity-gain frequency. Cf then came out at 197.5 fF at tt (198.2 fF in the run of commit
+   2291b37). A residual of up to 0.8% near 1 to 2 MHz remains in both fits, and its cause has not
+   been traced.
 
 Shaper fits past 20 MHz
    Fitted to 30 MHz, S2 was 6% off near 18 MHz at codes 0 and 8, beyond the 5% that the fit
@@ -471,7 +467,8 @@ Preamplifier fit with one C2 unit lost
    -2% to +1.7% and back to -5.3% between 12 and 20 MHz, which follows S1's own loop as seen
    through C1 at S1's input, and the fault moves that loop. The preamplifier's two fits now end
    at 10 MHz. On a patched copy at slow_cold they are then within 2.0% and the shaper fits within
-   4.7%, and the model gives 25.85 mV/fC, so model_gain_trimmed fails there as it should.
+   4.7%. In the full run of commit 2291b37 the fault is caught at fast_hot (next note for the
+   third pole that this change needed).
 
 Third pole at 1e38 Hz
    With the fits ending at 10 MHz, the run of commit 384abed found the model's search at fast_hot
@@ -495,9 +492,12 @@ its failure. Transistor figures come from the channel with the preamplifier core
 C-only extraction and every other block as its schematic (extracted core). Model figures come
 from tsukra/model.py, built from block simulations at each corner.
 
-The runs below are those of commit 334c0ef (linearity, trim-curve, enc-cdet, leakage) and of
-commit c2dcb23 (rate) on 2026-12-23, with `-j 3`, one corner a core. No point failed. The wall
-time is that of `signoff sim` alone, while other simulations shared the machine.
+The runs below are those of commit aa0ee5d (linearity, trim-curve, enc-cdet, leakage) and of
+commit 111a508 (rate) on 2026-12-23, with `-j 3`, one corner a core. The two commits hold the same
+circuit and model; 111a508 changed only the rate summary's wording. The first four ran side by
+side with `make -j5` on eight cores, with a rate run that the later one replaced, and the rate run
+of 111a508 shared the machine with `make crossings`. The wall time is that of each target's
+`signoff sim` while the others ran. No point failed.
 
 .. list-table::
    :header-rows: 1
@@ -509,134 +509,128 @@ time is that of `signoff sim` alone, while other simulations shared the machine.
      - slow_cold
      - fast_hot
    * - linearity: code, model and trim search
-     - 171 s
+     - 179 s
      - 8 and 8
      - 14 and 14
      - 1 and 1
    * - linearity: model INL over 4 to 32 fC
      -
-     - 0.62 mV
-     - 3.29 mV
-     - 1.98 mV
+     - 1.66 mV
+     - 3.31 mV
+     - 1.56 mV
    * - linearity: transistors less model at 4, 16 and 32 fC
      -
-     - +0.1, +0.3, -3.5 mV
-     - 0.0, 0.0, -0.6 mV
-     - +0.1, +0.1, -1.3 mV
+     - +0.2, +0.8, +1.1 mV
+     - +0.2, +0.8, +0.9 mV
+     - +0.1, +0.2, -1.3 mV
    * - trim-curve: gain at code 8, model slope at the corner
-     - 290 s
-     - 25.22 mV/fC
-     - 21.61 mV/fC (-14.3%)
-     - 29.55 mV/fC (+17.2%)
+     - 308 s
+     - 25.17 mV/fC
+     - 21.57 mV/fC (-14.3%)
+     - 29.51 mV/fC (+17.2%)
    * - trim-curve: gain at code 8, 32 fC at 27 C and 1.8 V, model and transistors
      -
-     - 25.16 and 25.05 mV/fC
-     - 21.73 and 21.73 mV/fC
-     - 28.93 and 28.92 mV/fC
+     - 25.08 and 25.11 mV/fC
+     - 21.66 and 21.68 mV/fC
+     - 28.88 and 28.88 mV/fC
    * - enc-cdet: ENC at 10, 40 and 80 pF, model
-     - 78 s
-     - 797, 2966, 5404 e-
-     - 693, 2628, 4853 e-
-     - 960, 3354, 6009 e-
+     - 95 s
+     - 804, 2972, 5406 e-
+     - 698, 2630, 4850 e-
+     - 972, 3364, 6018 e-
    * - enc-cdet: ENC at 10, 40 and 80 pF, transistors (.noise)
      -
-     - 1190, 2961, 5256 e-
-     - 1024, 2626, 4753 e-
-     - 1451, 3336, 5811 e-
+     - 1190, 2960, 5256 e-
+     - 1024, 2625, 4752 e-
+     - 1456, 3339, 5814 e-
    * - rate: second 16 fC event 1.54 us after 32 fC, benches' cycle
-     - 146 s
+     - 134 s
      - -0.06 mV
-     - -0.40 mV
+     - -0.28 mV
      - -0.03 mV
    * - rate: shortest spacing within 3.1 mV, benches' and designed cycle
      -
-     - 1.22 and 1.2 us
-     - 1.2 and 1.2 us
+     - 1.24 and 1.22 us
+     - 1.24 and 1.22 us
      - 1.24 and 1.22 us
    * - rate: empty cycle 1.54 us after 32 fC, against one after no event, benches' and designed cycle
      -
-     - -0.3 and -0.4 mV
-     - +67.3 and -0.8 mV
-     - -0.4 and -0.1 mV
+     - -0.2 and -0.2 mV
+     - -0.6 and -0.9 mV
+     - 0.0 and 0.0 mV
    * - rate: reset to within 3.1 mV, from full scale and from the rail
      -
-     - 300 and 300 ns
-     - 550 and 500 ns
-     - 200 and 250 ns
+     - 25 ns or less
+     - 25 ns or less
+     - 25 ns or less
    * - leakage: SH baseline at 0, 10 and 50 nA
-     - 32 s
+     - 38 s
      - 238, 286, 480 mV
      - 147, 207, 447 mV
      - 339, 377, 528 mV
    * - leakage: 16 fC gain at 0, 10 and 50 nA
      -
-     - 25.14, 25.11, 25.03 mV/fC
-     - 23.33, 24.98, 24.71 mV/fC
-     - 23.76, 23.82, 23.63 mV/fC
+     - 25.06, 25.04, 24.83 mV/fC
+     - 24.70, 24.93, 24.47 mV/fC
+     - 23.73, 23.80, 23.54 mV/fC
 
-A trim step is between 2.19% and 2.29% of gain at every corner, and the untrimmed spread of the
-transistors' 32 fC gain at code 8 is -13.3% to +15.5% against tt. The 16 fC gain of the leakage
-sweep is the held peak over 16 fC, so it carries the transfer's intercept, which is about -25 mV at
-fast_hot (see "OUT creeping up while tracking" below). The model's ENC agrees with the noise bench within
-1% at 40 pF, but is 32% to 34% low at 10 pF and 2% to 3.4% high at 80 pF. Its series noise is
-fitted at 40 pF, where it also takes up the noise of the shaper, the peak detector and the
-references, which does not scale with the detector. That is the likely cause, and it was not
-checked further.
+A trim step is between 2.26% and 2.30% of gain at every corner in the transistors' 32 fC gains, and
+their untrimmed spread at code 8 is -13.6% to +15.0% against tt. The 16 fC gain of the leakage
+sweep is the held peak over 16 fC, so it carries the transfer's intercept, which is -23 to -26 mV
+at fast_hot and 80 C (see "OUT creeping up while tracking" below). The model's ENC agrees with the
+noise bench within 0.8% at 40 pF, but is 32% to 33% low at 10 pF and 2.1% to 3.5% high at 80 pF.
+Its series noise is fitted at 40 pF, where it also takes up the noise of the shaper, the peak
+detector and the references, which does not scale with the detector. That is the likely cause,
+and it was not checked further. The shortest reset width run is 25 ns, and every corner is within
+3.1 mV there, so the rate sweep does not show how short the reset may be.
 
 The event cycle of the benches puts the hold 600 ns after the charge, the SAR sample 900 ns after
 it, and a 300 ns reset 1 us after it, and the channel bench spaces its events 2 us apart. The
 designed cycle keeps the benches' 300 ns between hold and SAR sample but asserts the hold 300 ns
 after the charge, well past the SH peak (at most 164 ns), and starts a 650 ns reset 20 ns after
-the sample, so the reset ends 1.27 us after the charge. It covers the widest reset that a corner
-needs and meets second events from 1.22 us apart at every corner, inside the 1.54 us (650 kHz)
-cycle of the reference front end. An empty cycle 1.54 us after a full-scale event samples OUT
-within 0.8 mV of an empty cycle after no event at every corner, where the benches' cycle leaves
-67.3 mV at slow_cold. The rate sweep judges an empty cycle against an idle one, because OUT at a
-sample differs from the baseline read before the event by the hold's own step and by the creep
-described below (1.8 to 11.1 mV).
+the sample, so the reset ends 1.27 us after the charge. Its reset was sized when the reset went
+to VRST and slow_cold needed 550 ns (next note). Both cycles meet second events from 1.24 and
+1.22 us apart at every corner, inside the 1.54 us (650 kHz) cycle of the reference front end,
+and an empty cycle 1.54 us after a full-scale event samples OUT within 0.9 mV of one after no
+event. The rate sweep judges an empty cycle against an idle one, because OUT at a sample differs
+from the baseline read before the event by the hold's own step and by the creep described below
+(0.9 to 11.1 mV).
 
 Reset too short at slow_cold
-   The benches' 300 ns reset leaves OUT 68 mV above its baseline after a full-scale event at
-   slow_cold, and 43 mV after a hold capacitor at the rail, where 550 ns and 500 ns are needed.
-   The reset dumps the hold capacitor onto VRST, which has about 34 kohm at its divider's tap
-   and a MOS filter capacitor. A single deck at slow_cold shows VRST rising by about 310 mV and
-   settling with a time constant near 220 ns while the hold is connected. At slow_cold VRST
-   stands only 80 mV below the OUT baseline (0.137 against 0.216 V), so the hold stays above the
-   baseline until VRST has fallen that far, and OUT keeps the difference after the reset is
-   released. A 16 fC second event rises above the
-   residue, so its error stays within 3.1 mV, but an event of less than about 2.7 fC after a
-   full-scale one would read as the residue. The designed cycle's 650 ns reset is the fix for
-   the event timing. The benches keep their 300 ns. A stiffer divider was not tried, because ten
-   times its current costs about 60 uW more against 37 uW left under the power row at tt, and a
-   lower VRST, which would widen the gap, was not tried either.
+   In the rate sweep of commit c2dcb23 the benches' 300 ns reset left OUT 68 mV above its
+   baseline after a full-scale event at slow_cold, and 43 mV after a hold capacitor at the rail,
+   where 550 ns and 500 ns were needed. The reset then dumped the hold capacitor onto VRST, whose
+   divider tap has about 34 kohm, and VRST rose by about 310 mV and settled with a time constant
+   near 220 ns. The reset now pulls the hold capacitor to ground (see "Baseline after a
+   full-scale reset at ff, 80 C and 1.62 V"), and in the rate sweep of commit 111a508 every corner
+   is within 3.1 mV after 25 ns from full scale and from the rail.
 
 Baseline without leakage at slow_cold
-   With no leakage the SH baseline at slow_cold falls to 147 mV, OUT cannot follow it below
-   about 178 mV, and the 16 fC gain falls 6.6% (23.33 against 24.98 mV/fC at 10 nA). From 5 nA
-   up the gain stays within 1.1% of its value at 10 nA at every corner. The chain is DC coupled,
-   so the leakage sets the baseline (4.8 mV/nA at tt, 6.0 at slow_cold, 3.8 at fast_hot). The
-   specification's detector leaks 10 nA at every corner, so nothing was changed, but a detector
-   whose leakage falls with the cold would need a higher VREF2 at slow_cold.
+   In the leakage sweep of commit 334c0ef, with no leakage, the SH baseline at slow_cold fell to
+   147 mV, OUT could not follow it below about 178 mV, and the 16 fC gain fell 6.6% against
+   10 nA. With the reset to ground, the sweep of commit aa0ee5d gives 24.70 against 24.93 mV/fC
+   (-0.9%), and from 0 to 50 nA the gain stays within 1.9% of its value at 10 nA at every corner.
+   The chain is DC coupled, so the leakage sets the baseline (4.8 mV/nA at tt, 6.0 at slow_cold,
+   3.8 at fast_hot).
 
 OUT creeping up while tracking
-   With no event, OUT rises while the peak detector tracks. At fast_hot it stands 26 mV above SH
-   100 ns after reset is released, 54 mV above SH at the benches' baseline reading 680 ns after
-   it, and 128 mV above SH 5.7 us after it. Between 2 and 6 us it still rises by about 12 mV/us,
-   which is about 26 nA into the 2.2 pF hold. Between 0.1 and 4.9 us after the release it rises
-   by 8 mV at tt and by 3 mV at slow_cold. The likely cause is the charger, which mirrors the
-   comparing amplifier's output current: at ff and 80 C what that amplifier still sources with
-   OUT above SH would charge the hold, and nothing discharges it until the next reset. The
-   charger's current was not probed. At fast_hot a held peak therefore sits
-   on a baseline that depends on the time since the reset, an event must raise SH by more than
-   the gap (about 2 fC) before OUT follows it, and the transfer has an intercept of about -25 mV
-   (the model's held peak is 27 mV above its line at 1 fC). The figures come from single decks
-   of the rate sweep's netlists at each corner with the reset moved past 6 us, run outside the
-   make targets. No fix was made here. A bleed of a few tens of nA from the hold to VRST while
-   the detector tracks, or an amplifier output that sinks its residue, would keep OUT at SH plus
-   the loop's offset.
+   With no event, OUT rises while the peak detector tracks. Single decks of the rate sweep's
+   netlists of commit c2dcb23, before the reset went to ground, with the reset moved past 6 us,
+   gave the following. At fast_hot OUT stood 26 mV above SH 100 ns after reset was released,
+   54 mV above SH at the benches' baseline reading 680 ns after it, and 128 mV above SH 5.7 us
+   after it. Between 2 and 6 us it still rose by about 12 mV/us, which is about 26 nA into the
+   2.2 pF hold. Between 0.1 and 4.9 us after the release it rose by 8 mV at tt and by 3 mV at
+   slow_cold. The likely cause is the lvt charger, which mirrors the comparing amplifier's output
+   current: at ff and 80 C what that amplifier still sources with OUT above SH charges the hold,
+   and nothing discharges it until the next reset. After the reset fix the lvt charger was found
+   to creep by about 66 nA at ff and 80 C, and the full run of commit 2291b37 still gives a
+   transfer intercept of -23 to -26 mV at fast_hot and 80 C. An event must raise SH by more than
+   the gap (about 1 to 2 fC) before OUT follows it. The same gap makes the trim search read low
+   at fast_hot (see "Trim window under mismatch at fast_hot").
 
 Held peak against the time step
-   At tt and code 8, the held 4, 16 and 32 fC peaks are 99.7, 401.7 and 801.5 mV with the
+   On the netlists of commit c2dcb23, before the reset went to ground, at tt and code 8, the
+   held 4, 16 and 32 fC peaks are 99.7, 401.7 and 801.5 mV with the
    benches' step (1 ns, at most 2 ns), 95.8, 397.7 and 801.0 mV at 0.2 ns and 97.8, 399.7 and
    803.0 mV at 0.1 ns (803.1 mV at 32 fC with 0.05 ns). A held value therefore carries about
    2 mV of step error, and the gain over 4 to 32 fC about 0.5%. The model's own block transient
@@ -644,4 +638,8 @@ Held peak against the time step
    accounts for the 3.5 mV at 32 fC between the model and the transistors at tt. The model and
    the transistors agree within 0.1 mV at every other code at 27 C and 1.8 V. The sweeps keep
    the benches' step, so that they repeat the figures of CI. These probe runs were made on
-   single decks outside the make targets.
+   single decks outside the make targets. In the linearity sweep of commit aa0ee5d the
+   transistors and the model differ by 1.1 mV at 32 fC at tt. A trim bench at fast_hot with a
+   0.2 ns step (`tran 0.2n 2u 0 0.2n`) on commit 1759ec4 gave 25.011, 25.169, 24.756 and
+   25.363 mV/fC at the four supply and temperature ends, against 25.001, 25.179, 24.772 and
+   25.384 mV/fC with the benches' step, and took 176 s against 41 s on four cores.

@@ -98,18 +98,20 @@ failing case, its severity, the fix or the reason for none, and the test or run 
      - The model takes the held value for each of the eight bench charges from a transient of
        the shaper stages, the peak detector, the comparator and the bias with their loads, driven
        on OUTA by the modelled preamplifier pulse, and fits the same slope over 4 to 32 fC. At
-       slow_cold, -20 C and 1.62 V its INL is 3.00 mV against the transistors' 3.19 mV, and its
-       gain is 0.07% from theirs.
-     - model_agreement at every corner, from the model bench
-       (`signoff sim signoff/tsukra.toml model --corner slow_cold -j 1`, commit 907fbb9)
+       slow_cold, -20 C and 1.62 V its INL is 3.06 mV against the transistors' 3.25 mV, and its
+       gain is 0.11% under theirs.
+     - model_agreement at every corner, from the model bench in the full run of commit 2291b37
+       (`signoff run signoff/tsukra.toml`): -0.12%, -0.11% and +0.20% at tt, slow_cold and
+       fast_hot
    * - L5
      - A model whose parameters come from the corner's own supply and temperature picks code 15
        at slow_cold where the transistors, searching at 27 C and 1.8 V, pick 14.
      - breaks the trim procedure of the model
      - The model bench runs its block simulations at the corner's process with 27 C and 1.8 V
        for the search, and again at the corner's own supply and temperature for the gain.
-     - the model bench's printed code against the trim bench's code, both at commit 907fbb9: tt
-       8 and 8, slow_cold 14 and 14, fast_hot 1 and 1, and model_agreement at every corner
+     - the model bench's printed code against the trim bench's code, both in the full run of
+       commit 2291b37: tt 8 and 8, slow_cold 14 and 14, fast_hot 1 and 1, and model_agreement at
+       every corner
 
 Runs outside CI
 ---------------
@@ -123,9 +125,9 @@ region sets on fast edges, which is what the INL row at slow_cold meets (see the
 
 Each block's shortest testbenches were run once at the crossings of the specification's ranges
 that the three corners leave out, with `make crossings` (benches/crossings.toml, which adds these
-corners to the channel's own configuration) on commit c202791, with the extracted core. The
-passives crossings run at both supply ends and at -20 and 80 C, and the table gives the range
-over those four points.
+corners to the channel's own configuration) on commit 2af3ca8, whose cells and testbenches are
+those of 2291b37, with the extracted core. The passives crossings run at both supply ends and at
+-20 and 80 C, and the table gives the range over those four points.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +145,7 @@ over those four points.
      - 24.25 to 25.75
      - 24.8
      - 25.1
-     - 24.5 to 25.2
+     - 24.5 to 25.1
      - 25.2 to 25.5
    * - shaper S2
      - trim code
@@ -156,16 +158,16 @@ over those four points.
      - INL (mV)
      - at most 8
      - 3.05
-     - 1.84
-     - 0.35 to 2.48
-     - 0.61 to 2.42
+     - 1.86
+     - 1.33 to 2.68
+     - 0.41 to 2.27
    * - preamplifier
      - ENC (e- rms)
      - at most 4000
-     - 2752
-     - 3216
-     - 2851 to 3410
-     - 2509 to 3072
+     - 2751
+     - 3220
+     - 2850 to 3411
+     - 2509 to 3074
    * - shaper
      - peaking time (ns)
      - 101.25 to 168.75
@@ -178,13 +180,13 @@ over those four points.
      - at most 3
      - 0.54
      - 0.61
-     - 0.72 to 0.79
+     - 0.76 to 0.79
      - 0.47 to 0.53
    * - preamplifier
      - phase margin (deg)
      - at least 55
      - 70.6 to 72.1
-     - 68.7 to 70.4
+     - 68.7 to 70.5
      - 66.5 to 70.6
      - 63.9 to 74.5
    * - shaper, detector
@@ -192,22 +194,22 @@ over those four points.
      - at least 45
      - 60.0
      - 57.4
-     - 49.7 to 54.4
+     - 49.8 to 54.4
      - 59.2 to 62.9
    * - bias
      - start-up (us)
      - at most 20
-     - 0.16
+     - 0.15
      - 0.01
      - 0 to 0.15
      - 0 to 0.09
    * - channel
      - held 16 fC at code 8 (mV)
      - 320 to 480
-     - 402.5
-     - 368.6
-     - 453.0 to 463.6
-     - 308.5 to 341.5
+     - 400.4
+     - 382.2
+     - 451.1 to 459.6
+     - 332.5 to 348.0
    * - comparator
      - events for 4 fC
      - 1
@@ -223,12 +225,12 @@ over those four points.
      - 0
      - 0
 
-Every row holds at every crossing but one. At ff with res and cap high, 80 C and 1.62 V the
-held 16 fC peak at the mid code is 308.5 mV, under the 320 mV of the function row. That row reads
-the untrimmed channel. The same point with nominal passives gives 368.6 mV, so the high res and
-cap corner takes 16% of the peak, and the trim brings this crossing to code 14 and 25.18 to
-25.50 mV/fC. The miss is listed in signoff/pending with its figure. The stretch row for the noise charge misses at the
-hot crossings as it does at fast_hot.
+Every row holds at every crossing. At ff with res and cap high, 80 C and 1.62 V the held 16 fC
+peak at the mid code is 332.5 mV, the lowest of the function row, which reads the untrimmed
+channel. It was 308.5 mV on commit c202791, under the row's 320 mV, until the reset of the hold
+capacitor went to ground (Design notes, "Baseline after a full-scale reset at ff, 80 C and
+1.62 V"). The trim brings this crossing to code 14 and 25.17 to 25.48 mV/fC. The stretch row for
+the noise charge misses at the hot crossings as it does at fast_hot.
 
 Trim budget
 -----------
@@ -236,7 +238,7 @@ Trim budget
 The trimmed gain must stay within 3% of 25 mV/fC. Three terms spend it: where the chosen code
 lands against 25 mV/fC at the search (27 C, 1.8 V, 32 fC), the drift of the gain from the search
 point to the corner's supply and temperature ends, and mismatch, which the search absorbs only
-as far as the code lands. The figures below come from the full sign-off run of commit c202791,
+as far as the code lands. The figures below come from the full sign-off run of commit 2291b37,
 with the extracted core.
 
 .. list-table::
@@ -248,31 +250,32 @@ with the extracted core.
      - tt (code 8)
      - fast_hot (code 1)
    * - code's gain at the search against 25 mV/fC
-     - +0.40%
-     - +0.19%
-     - -0.16%
+     - +0.18%
+     - +0.44%
+     - -0.33%
    * - half of the steps to the codes below and above
      - 1.31% and 1.30%
-     - 0.91% and 1.37%
+     - 1.14% and 1.16%
      - 0.99% and 1.00%
    * - drift from the search to the supply and temperature ends
-     - -1.15% to +0.54%
-     - -0.22% to +1.19%
-     - -0.65% to +1.88%
+     - -0.95% to +0.66%
+     - -0.49% to +0.69%
+     - -0.58% to +1.87%
    * - trimmed gain at the ends, nominal
-     - -0.76% to +0.93%
-     - -0.03% to +1.38%
-     - -0.81% to +1.72%
+     - -0.77% to +0.84%
+     - -0.05% to +1.13%
+     - -0.91% to +1.53%
    * - trimmed gain under mismatch at the corner's own point
-     - -1.87% to -0.36% (10 samples)
-     - -0.51% to +1.38% (30 samples)
-     - +1.05% to +2.64% (10 samples)
+     - -1.48% to +0.44% (10 samples)
+     - -0.66% to +1.41% (30 samples)
+     - +0.97% to +3.01% (10 samples)
 
 A code that landed at its flip point would spend half a step, up to 1.31% at the corner codes,
-and with the fast_hot drift of 1.88% that would reach 3.19%. The trim therefore keeps slow_cold
-and fast_hot clear of their flip points (review L3). The margin left against mismatch is 0.36%
-at fast_hot (sample 8 at 25.659 mV/fC). The causes of the drift are given in the design notes
-under "Trim drift after the search".
+and with the fast_hot drift of 1.87% that would reach 3.18%. The trim therefore keeps slow_cold
+and fast_hot clear of their flip points (review L3). Under mismatch, sample 10 of fast_hot lands
+on code 2 and reads 25.752 mV/fC at 80 C and 1.98 V, 0.01% past the window, and that row stands
+in signoff/pending. The causes of the drift are given in the design notes under "Trim drift after
+the search" and "Trim window under mismatch at fast_hot".
 
 Departures from the plan
 ------------------------

@@ -27,57 +27,59 @@ The channel runs from 1.62 to 1.98 V and from -20 to 80 C. Its reference manual 
 
 ## Results
 
-The channel's figures come from one run of `signoff run signoff/tsukra.toml` of commit c202791
-on 2026-12-22. In that run the preamplifier core is the merged C-only extraction of its drawn
+The channel's figures come from one run of `signoff run signoff/tsukra.toml` of commit 2291b37
+on 2026-12-23. In that run the preamplifier core is the merged C-only extraction of its drawn
 layout, and every other block is its schematic, so the source column reads "extracted core". The
-open-loop gain of the core alone comes from `signoff run signoff/csa_core.toml` of the same
-commit, on the extraction. The tt column gives the range over the four supply and temperature
-ends at the typical process (1.62 and 1.98 V, -20 and 80 C), or the single typical point where
-the row names only tt. The worst column is taken over tt, slow_cold (ss, res and cap high) and
-fast_hot (ff, res and cap low) at those ends. The noise charge is an estimate from .noise,
-because ngspice devices are silent in a transient.
+open-loop gain of the core alone comes from `signoff run signoff/csa_core.toml` on the same files,
+on the extraction. The tt column gives the range over the four supply and temperature ends at the
+typical process (1.62 and 1.98 V, -20 and 80 C), or the single typical point where the row names
+only tt. The worst column is taken over tt, slow_cold (ss, res and cap high) and fast_hot (ff, res
+and cap low) at those ends. The noise charge is an estimate from .noise, because ngspice devices
+are silent in a transient. The model rows compare the channel model, built from block simulations
+at each corner's own point, with the transistors at the model's trim code.
 
 | row | limit | tt | worst over the corners | source | status |
 |---|---|---|---|---|---|
-| gain_trimmed | 24.25 to 25.75 mV/fC | 24.99 to 25.34 | 24.80 (fast_hot, 80 C, 1.62 V), 25.43 (fast_hot, 80 C, 1.98 V) | extracted core | met |
+| gain_trimmed | 24.25 to 25.75 mV/fC | 24.99 to 25.28 | 24.77 (fast_hot, 80 C, 1.62 V), 25.38 (fast_hot, 80 C, 1.98 V) | extracted core | met |
 | trim_range | code 1 to 14 | 8 | 14 (slow_cold), 1 (fast_hot) | extracted core | met |
-| inl | at most 8 mV | 0.36 to 1.45 | 3.19 (slow_cold, -20 C, 1.62 V) | extracted core | met |
-| enc | at most 4000 e- rms | 2663 to 3244 | 3383 (fast_hot, 80 C, 1.62 V) | extracted core | met |
-| enc_stretch | at most 3000 e- rms | 2663 to 3244 | 3383 (fast_hot, 80 C, 1.62 V) | extracted core | missed, stretch |
-| peaking_time | 101.25 to 168.75 ns | 129.3 to 137.8 | 107.8 (fast_hot, -20 C, 1.98 V), 163.8 (slow_cold, 80 C, 1.62 V) | extracted core | met |
-| droop (80 C) | at most 3 mV | 0.61 to 0.67 | 0.67 (slow_cold, 1.62 V) | extracted core | met |
+| inl | at most 8 mV | 1.25 to 1.48 | 3.25 (slow_cold, -20 C, 1.62 V) | extracted core | met |
+| enc | at most 4000 e- rms | 2663 to 3246 | 3389 (fast_hot, 80 C, 1.62 V) | extracted core | met |
+| enc_stretch | at most 3000 e- rms | 2663 to 3246 | 3389 (fast_hot, 80 C, 1.62 V) | extracted core | missed, stretch |
+| peaking_time | 101.25 to 168.75 ns | 129.2 to 137.8 | 107.8 (fast_hot, -20 C, 1.98 V), 163.8 (slow_cold, 80 C, 1.62 V) | extracted core | met |
+| droop (80 C) | at most 3 mV | 0.60 to 0.67 | 0.67 (slow_cold, 1.62 V) | extracted core | met |
 | csa_phase_margin (36 and 44 pF) | at least 55 deg | 68.2 to 72.6 | 62.3 (fast_hot, 36 pF, 80 C, 1.98 V) | extracted core | met |
 | loops_phase_margin | at least 45 deg | 55.4 to 59.4 | 51.4 (fast_hot, 80 C, 1.98 V) | extracted core | met |
-| power | at most 1.5 mW | 1.463 | tt only | extracted core | met |
-| startup | at most 20 us | 0 to 0.11 | 0.15 (slow_cold, -20 C, 1.62 V) | extracted core | met |
-| function_tt | 320 to 480 mV | 402.0 | tt only | extracted core | met |
-| function | 320 to 480 mV | 384.4 to 402.6 | 328.2 (slow_cold, 80 C, 1.62 V), 466.2 (fast_hot, -20 C, 1.98 V) | extracted core | met |
+| power | at most 1.5 mW | 1.476 | tt only | extracted core | met |
+| startup | at most 20 us | 0 to 0.11 | 0.16 (slow_cold, -20 C, 1.62 V) | extracted core | met |
+| function_tt | 320 to 480 mV | 400.7 | tt only | extracted core | met |
+| function | 320 to 480 mV | 393.2 to 400.8 | 344.8 (slow_cold, -20 C, 1.98 V), 463.1 (fast_hot, -20 C, 1.62 V) | extracted core | met |
 | comparator_fires | 1 event | 1 | 1 | extracted core | met |
 | comparator_quiet | 0 events | 0 | 0 | extracted core | met |
 | comparator_fires_mismatch | 1 event, 30 samples | 1 in every sample | tt only | extracted core | met |
 | comparator_quiet_mismatch | 0 events, 30 samples | 0 in every sample | tt only | extracted core | met |
-| gain_trimmed_mismatch | 24.25 to 25.75 mV/fC, 30 samples | 24.87 to 25.35 | tt only | extracted core | met |
-| inl_mismatch | at most 8 mV, 30 samples | 0.54 to 2.87 | tt only | extracted core | met |
-| gain_trimmed_corner_mismatch | 24.25 to 25.75 mV/fC, 10 samples | - | 24.53 (slow_cold), 25.66 (fast_hot) | extracted core | met |
-| trim_range_corner_mismatch | code 1 to 14, 10 samples | - | 14 (slow_cold), 1 (fast_hot) | extracted core | met |
-| inl_corner_mismatch | at most 8 mV, 10 samples | - | 5.92 (slow_cold, sample 10) | extracted core | met |
+| gain_trimmed_mismatch | 24.25 to 25.75 mV/fC, 30 samples | 24.83 to 25.35 | tt only | extracted core | met |
+| inl_mismatch | at most 8 mV, 30 samples | 0.58 to 2.91 | tt only | extracted core | met |
+| gain_trimmed_corner_mismatch | 24.25 to 25.75 mV/fC, 10 samples | - | 24.63 (slow_cold, sample 10), 25.752 (fast_hot, sample 10) | extracted core | missed in 1 of 20 points, pending |
+| trim_range_corner_mismatch | code 1 to 14, 10 samples | - | 14 (slow_cold), 1 and 2 (fast_hot) | extracted core | met |
+| inl_corner_mismatch | at most 8 mV, 10 samples | - | 5.72 (slow_cold, sample 9) | extracted core | met |
 | comparator_fires_corner_mismatch | 1 event, 10 samples | - | 1 in every sample | extracted core | met |
 | comparator_quiet_corner_mismatch | 0 events, 10 samples | - | 0 in every sample | extracted core | met |
 | open_loop_gain (core alone) | at least 86 dB | 89.4 to 95.9 | 86.3 (fast_hot, 80 C, 1.62 V) | extracted core | met |
-| model_agreement | -2 to 2% | +0.37 | +0.07 (slow_cold), +0.20 (fast_hot) | model against extracted core | met |
-| model_gain_trimmed | 24.25 to 25.75 mV/fC | 25.22 | 24.83 (slow_cold), 25.48 (fast_hot) | model | met |
+| model_agreement | -2 to 2% | -0.12 | -0.11 (slow_cold), +0.20 (fast_hot) | model against extracted core | met |
+| model_gain_trimmed | 24.25 to 25.75 mV/fC | 25.17 | 24.78 (slow_cold), 25.43 (fast_hot) | model | met |
 
-The two model rows come from single runs of the model bench of commit 907fbb9 at each corner's
-own point, not from the full run (the design notes, "Model").
-
-The channel's verdict is SIGNOFF OPEN: everything that failed stands in signoff/pending, which
-also lists the part of the specification that is not built yet (the datasheet) and the misses
-of the runs outside CI: the untrimmed 16 fC peak at ff with res and cap high, 80 C and 1.62 V (the
-design review, "Runs outside CI"), the reset width at slow_cold and OUT's creep while tracking at
-fast_hot (the design notes, "Long sweeps"). The drawn core's own configuration gives SIGNOFF
-PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, its row at
-every corner, and the layout fault (a missing via3 on the Miller capacitor's top plate) caught
-by LVS. The rows named mismatch and corner_mismatch belong to the project's own configuration.
+The channel's verdict is SIGNOFF OPEN, because one row misses and stands in signoff/pending with
+its best figure: sample 10 of fast_hot trims to code 2 and reads 25.752 mV/fC at 80 C and 1.98 V.
+Its 32 fC search shot at 27 C and 1.8 V reads 1.6% under its best-fit slope, because OUT sits
+above SH at the baseline at ff, and no trim step is left to absorb that (the design notes, "Trim
+window under mismatch at fast_hot"). Both circuit faults are caught: a Cf unit lost from the
+preamplifier's feedback, and a C2 unit lost from S1, which moves the model's gain to 28.67 mV/fC
+at fast_hot. The drawn core's own configuration gives SIGNOFF PASS: zero DRC errors in Magic's
+full rules and the kit's KLayout deck, an LVS match, its row at every corner, and the layout fault
+(a missing via3 on the Miller capacitor's top plate) caught by LVS. The rows named mismatch and
+corner_mismatch belong to the project's own configuration. The runs outside CI, at the crossings
+of the specification's ranges and in the long sweeps, are in the design review ("Runs outside
+CI") and the design notes ("Long sweeps").
 
 ## Ports
 

@@ -162,8 +162,10 @@ files, and these equal the files of commit 2291b37.
      - 2026-12-23
      - schematic, with the merged C-only extraction of csa_core
 
-No cell, testbench or layout script changed between 2291b37 and the later commits. They changed
-only documents, the pending list, the datasheet table's generator and the rate sweep's summary.
+No cell, testbench deck or layout script changed between 2291b37 and the later commits. They
+changed documents, the pending list, the datasheet table's generator and the rate sweep's summary,
+and moved the trim bench's pin sources into a constant that the model's block decks share, which
+writes every deck as before.
 
 Each row of the electrical characteristics is a row of the specification's locked limits or of
 the project's own configurations. Min and Max are taken over every corner, supply and temperature

@@ -6,7 +6,7 @@ import numpy as np
 
 from tsukra.fit import MeasurementError
 from tsukra.ngspice import parse_records, run
-from tsukra.trim import held_peaks_mv
+from tsukra.trim import PINS, held_peaks_mv
 
 AC_START_HZ = 1e3
 AC_STOP_HZ = 100e6
@@ -24,18 +24,7 @@ STOP_TIME_S = 2e-6
 # the full-scale edge into C1 moves OUTA by under 0.2 mV across 50 ohm
 SOURCE_OHMS = 50
 
-FIXTURE = """
-.param code=8 charge=16
-
-vdd vdd 0 {vdd}
-xpins trim3 trim2 trim1 trim0 0 trim_pins code={code} level={vdd}
-vreset reset_source 0 pulse({vdd} 0 300n 1n 1n 10u)
-rreset reset_source reset 1k
-vhold hold_source 0 pulse(0 {vdd} 1.6u 1n 1n 10u)
-rhold hold_source hold 1k
-vvth vth_source 0 {0.45*vdd}
-rvth vth_source vth 1k
-"""
+FIXTURE = PINS
 
 # the channel after the preamplifier, wired and loaded as in cells/tsukra.spice
 CHANNEL = """

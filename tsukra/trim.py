@@ -14,7 +14,8 @@ MID_CODE = 8
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.8
 
-BENCH = """
+# supply, trim code, reset, hold and threshold; the model's block decks share them
+PINS = """
 .param code=8 charge=16
 
 vdd vdd 0 {vdd}
@@ -25,7 +26,9 @@ vhold hold_source 0 pulse(0 {vdd} 1.6u 1n 1n 10u)
 rhold hold_source hold 1k
 vvth vth_source 0 {0.45*vdd}
 rvth vth_source vth 1k
-iq in 0 pulse(0 {charge*1e-15/50e-9} 1u 1n 1n 49n 10u)
+"""
+
+BENCH = PINS + """iq in 0 pulse(0 {charge*1e-15/50e-9} 1u 1n 1n 49n 10u)
 
 xdetector in 0 detector cdet=40p
 xdut in out event trim3 trim2 trim1 trim0 hold reset vth vdd 0 tsukra

@@ -6,9 +6,10 @@ import pytest
 
 from tsukra import blocks
 from tsukra.fit import MeasurementError
+from tsukra.ngspice import header_supply, header_temperature
 from tsukra.model import (ELECTRON, ChannelModel, FirstStage, Preamplifier, SecondStage, SeriesNoise,
                           Transfer, charge_pulse, check_fit, cr_rc, fit_first_stage, fit_preamplifier,
-                          fit_second_stage, fit_series_noise, header_temperature, noise_charge,
+                          fit_second_stage, fit_series_noise, noise_charge,
                           parallel_density, peak_per_coulomb)
 
 CASES = Path(__file__).parent / "cases"
@@ -301,11 +302,15 @@ def test_garbled_or_missing_operating_point_fails(text):
 
 def test_header_temperature_and_supply():
     assert header_temperature(HEADER) == -20.0
-    assert blocks.header_supply(HEADER) == 1.62
+    assert header_supply(HEADER) == 1.62
     with pytest.raises(MeasurementError):
         header_temperature(HEADER.replace(".temp -20\n", ""))
     with pytest.raises(MeasurementError):
-        blocks.header_supply(HEADER.replace(".param vdd=1.62\n", ""))
+        header_supply(HEADER.replace(".param vdd=1.62\n", ""))
+    with pytest.raises(MeasurementError):
+        header_temperature(HEADER.replace(".temp -20", ".temp cold"))
+    with pytest.raises(MeasurementError):
+        header_supply(HEADER.replace("vdd=1.62", "vdd=1.62V"))
 
 
 def test_ac_deck_sets_the_code_bits_in_order():

@@ -1,11 +1,10 @@
 import math
-import re
 from pathlib import Path
 
 import numpy as np
 
 from tsukra.fit import MeasurementError
-from tsukra.ngspice import parse_records, run
+from tsukra.ngspice import header_supply, parse_records, run
 from tsukra.trim import PINS, held_peaks_mv
 
 AC_START_HZ = 1e3
@@ -53,16 +52,6 @@ xdetector in 0 detector cdet=40p
 vseries vin0 vin0_csa dc 0 ac 0
 xcsa in outa vin0_csa vdd 0 ib_csa csa
 """
-
-
-def header_supply(header):
-    match = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", header, re.IGNORECASE | re.MULTILINE)
-    if not match:
-        raise MeasurementError("header has no vdd line")
-    try:
-        return float(match.group(1))
-    except ValueError:
-        raise MeasurementError(f"unparsed supply: {match.group(1)}") from None
 
 
 def includes(netlist, root, cells):

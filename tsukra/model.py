@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,7 +11,7 @@ from scipy import optimize, signal
 
 from tsukra import blocks
 from tsukra.fit import MeasurementError, bisect_code, line_fit
-from tsukra.ngspice import override_header
+from tsukra.ngspice import header_temperature, override_header
 from tsukra.trim import SEARCH_CHARGE_FC, SEARCH_TEMP, SEARCH_VDD, SWEEP_CHARGES_FC, TARGET_MV_FC, simulate
 
 BOLTZMANN = 1.380649e-23
@@ -329,16 +328,6 @@ def noise_charge(series, parallel, noise_gain, transimpedance, shaper, volts_per
 
 
 # the channel at one supply and temperature
-
-def header_temperature(header):
-    match = re.search(r"^\.temp\s+(\S+)", header, re.IGNORECASE | re.MULTILINE)
-    if not match:
-        raise MeasurementError("header has no .temp line")
-    try:
-        return float(match.group(1))
-    except ValueError:
-        raise MeasurementError(f"unparsed temperature: {match.group(1)}") from None
-
 
 class Point:
     """Fitted blocks and the preamplifier's pulse at one supply and temperature."""

@@ -16,6 +16,24 @@ set ngbehavior=hsa
 RECORD = re.compile(r"^(?P<tag>[a-z_]+):\s+(?P<body>.*)$")
 
 
+def header_number(header, pattern, what):
+    match = re.search(pattern, header, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise MeasurementError(f"header has no {what} line")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise MeasurementError(f"unparsed {what}: {match.group(1)}") from None
+
+
+def header_temperature(header):
+    return header_number(header, r"^\.temp\s+(\S+)", ".temp")
+
+
+def header_supply(header):
+    return header_number(header, r"^\.param\s+vdd\s*=\s*(\S+)", "vdd")
+
+
 def override_header(header, temp=None, vdd=None):
     """The corner's header with its temperature and supply replaced."""
     lines = header.splitlines()

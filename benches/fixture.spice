@@ -29,3 +29,15 @@ rbit2 bit2 trim2 1k
 rbit1 bit1 trim1 1k
 rbit0 bit0 trim0 1k
 .ends
+
+.subckt threshold_source vth sh track vss above=75m
+* the bench's threshold: sh sampled while track is high, plus the height asked for, through
+* the driver's 1 kohm; the sense is a controlled source, so sh carries no load
+esense sense vss sh vss 1
+ssample sense stored track vss sampler
+cstored stored vss 10p
+estored level vss stored vss 1
+vabove source level {above}
+rsource source vth 1k
+.model sampler sw vt=0.5 vh=0.2 ron=10 roff=1e15
+.ends

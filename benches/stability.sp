@@ -31,7 +31,7 @@ iprobe_s2 0 s2_amp dc 0 ac 0
 * detector loop opened at its buffer output, with 2 uA drawn from the hold
 * capacitor so that the charger conducts as it does on a rising edge. The
 * buffer's own loop is opened at the same output, reached through a 0 V link.
-xpeak s2_return pd_amp pd_minus buffer_return pd_held hold reset vdd 0 ib_pd peak_detector_loop
+xpeak s2_return pd_amp pd_minus buffer_return pd_held event hold reset vdd 0 ib_pd peak_detector_loop
 idraw pd_held 0 dc 2u
 vprobe_pd pd_return pd_amp dc 0 ac 0
 iprobe_pd 0 pd_amp dc 0 ac 0

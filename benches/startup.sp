@@ -22,7 +22,7 @@ vmeter_shaper ib_shaper shaper_ib 0
 vmeter_pd ib_pd pd_ib 0
 xcsa in outa vin0 vdd 0 csa_ib csa
 xshaper outa sh trim3 trim2 trim1 trim0 vref1 vref2 vdd 0 shaper_ib shaper
-xpeak sh out hold reset vdd 0 pd_ib peak_detector
+xpeak sh out event hold reset vdd 0 pd_ib peak_detector
 * the comparator's hysteresis switches a current at its bias pin, so its input
 * current is no measure of the bias block
 xcomparator sh vth event vdd 0 ib_comp comparator

@@ -22,7 +22,7 @@ xmp_out out sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w={sum_width*(tail_n+tail_p)
 .ends peak_detector_amplifier
 
 
-.subckt peak_detector_loop sh out ret follow held hold reset vdd vss ib
+.subckt peak_detector_loop sh out ret follow held event hold reset vdd vss ib
 * bias
 xmn_bias ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_pbias pbias ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -2,7 +2,7 @@
 xbias vdd vss ib_csa ib_shaper ib_pd ib_comp vin0 vref1 vref2 bias
 xcsa in outa vin0 vdd vss ib_csa csa
 xshaper outa sh trim3 trim2 trim1 trim0 vref1 vref2 vdd vss ib_shaper shaper
-xpeak sh out hold reset vdd vss ib_pd peak_detector
+xpeak sh out event hold reset vdd vss ib_pd peak_detector
 xcomparator sh vth event vdd vss ib_comp comparator
 
 * estimated wire loads between blocks

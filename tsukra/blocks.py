@@ -29,7 +29,7 @@ FIXTURE = PINS
 CHANNEL = """
 xbias vdd 0 ib_csa ib_shaper ib_pd ib_comp vin0 vref1 vref2 bias
 xshaper outa sh trim3 trim2 trim1 trim0 vref1 vref2 vdd 0 ib_shaper shaper
-xpeak sh out hold reset vdd 0 ib_pd peak_detector
+xpeak sh out event hold reset vdd 0 ib_pd peak_detector
 xcomparator sh vth event vdd 0 ib_comp comparator
 cw_outa outa 0 20f
 cw_sh sh 0 30f

@@ -28,13 +28,44 @@ xmn_bias ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xmn_pbias pbias ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp_pbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* release when neither hold nor reset
-xmp_nor_hold nor_mid hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp_nor_reset release reset nor_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_nor_hold release hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_nor_reset release reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_block block release vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_block block release vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* phase latch
+* armed is set while event is low and peak is set by event's rising edge once armed, so an event
+* still high when reset falls never enters the peak phase; reset clears both
+xmp_event_inv eventb event vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_event_inv eventb event vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xarm_set armedb eventb armed vdd vss peak_detector_nor
+xarm_clear armed reset armedb vdd vss peak_detector_nor
+xpeak_edge set eventb armedb vdd vss peak_detector_nor
+xpeak_set peakb set peak vdd vss peak_detector_nor
+xpeak_clear peak reset peakb vdd vss peak_detector_nor
+* power-up in the follow phase: peak starts low and peakb rises with the supply
+xmn_peak_start vss peak vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_peakb_start vdd peakb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* follow phase while neither peak nor hold
+xfollow_gate following peak hold vdd vss peak_detector_nor
+xmp_following_inv followingb following vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_following_inv followingb following vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* hold and reset
+xrelease release hold reset vdd vss peak_detector_nor
+xmp_release_inv releaseb release vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_release_inv releaseb release vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* charger cut-off in the peak phase
+* the sense copies the charger current against about 200 nA, well above the comparing
+* amplifier's residual of about 70 nA at ff and 80 C; once cut, the amplifier sleeps, so the
+* cut stands until reset
+xmp_sense sense gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_sense sense ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_charging_inv chargingb sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_charging_inv chargingb sense vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmp_charging charging chargingb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_charging charging chargingb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcut cut peakb charging vdd vss peak_detector_nor
+xconnect connect releaseb cut vdd vss peak_detector_nor
+xmp_block block connect vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_block block connect vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * comparing amplifier
 * long fold and summing mirrors keep the systematic offset flat across the handover
@@ -43,14 +74,47 @@ xmn_block block release vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 * the pmos half alone charges the hold below the handover, and a 2x tail gave it only
 * 8 uA at ss and -20 C, so the held value lagged the sh peak by up to 15 mV there
 * a 4x tail overshot the baseline after reset by 6 mV more and moved fast_hot trim codes
-xcompare ret sh gate vdd vss ib pbias peak_detector_amplifier n_width=8 n_length=1 p_width=16 p_length=1 tail_n=4 tail_p=3 fold_width=4 fold_length=2 sum_width=8 sum_length=1
+xcompare ret sh gate vdd vss compare_nbias compare_pbias peak_detector_amplifier n_width=8 n_length=1 p_width=16 p_length=1 tail_n=4 tail_p=3 fold_width=4 fold_length=2 sum_width=8 sum_length=1
+
+* comparing amplifier off once the charger is cut and while hold is high
+* with out near full scale its nmos half draws about 50 uA for nothing, which would take the
+* channel over its power limit until the hold ends
+xidle_gate awake hold cut vdd vss peak_detector_nor
+xmp_idle_inv idle awake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_idle_inv idle awake vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmn_nbias_pass ib awake compare_nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_nbias_off compare_nbias idle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmp_pbias_pass pbias idle compare_pbias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_pbias_off compare_pbias awake vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * charger
-* the series switch sits in the charger source so its channel charge does not land on the hold capacitor
+* the series switch sits in the charger source so its channel charge does not land on the hold
+* capacitor; it opens for hold and reset only, because opening it while the charger conducts
+* empties its node onto the hold capacitor
+* the peak phase cuts the charger at its gate instead, which leaves the diode free to show
+* the amplifier's demand to the sense up to the cut
 xmp_diode gate gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ l=1 for off current at 80 C
-xmp_charge held gate supply vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_series supply block vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the gate swings from about 0.6 V to vdd, so its switch is a transmission gate with an lvt pmos
+xmn_gate_pass gate connect charger_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_gate_pass gate block charger_gate vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_gate_off charger_gate connect vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_charge held charger_gate supply vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_series supply releaseb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_series_dummy supply release supply vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ takes back the switch's channel charge
 xmp_off gate release vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* discharge while following
+* about 250 nA, so out follows the baseline's noise down at about 100 mV/us; the gate is
+* switched rather than the drain, so no channel charge lands on the hold capacitor
+xmn_follow_pass ib following sink_gate vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmn_follow_off sink_gate followingb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmn_sink held sink_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* follow level raised to the peak phase's
+* the charger's gate swings back through its own diode after the sh peak, which carries about
+* 5 mV more onto the hold capacitor than the follow phase sees; about 0.7 uA drawn from the gate
+* while following makes the amplifier source it, which lifts out by the same amount
+xmn_lift gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * hold capacitor
 xc_hold1 held vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
@@ -70,3 +134,11 @@ xmn_reset_bottom reset_mid reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58
 * the handover let the charger run up to 10 mV past the sh peak
 xbuffer held follow out vdd vss ib pbias peak_detector_amplifier n_width=10 n_length=0.5 p_width=20 p_length=0.5 tail_n=4.5 tail_p=4 fold_width=4 fold_length=1 sum_width=8 sum_length=0.5
 .ends peak_detector_loop
+
+
+.subckt peak_detector_nor out a b vdd vss
+xmp_a middle a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_b out b middle vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_a out a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmn_b out b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends peak_detector_nor

@@ -12,14 +12,14 @@ vreset reset_source 0 pulse({vdd} 0 300n 1n 1n 10u)
 rreset reset_source reset 1k
 vhold hold_source 0 pulse(0 {vdd} 1.6u 1n 1n 10u)
 rhold hold_source hold 1k
-vvth vth_source 0 {0.45*vdd}
-rvth vth_source vth 1k
+vtrack track 0 pwl(0 1 0.95u 1 0.951u 0)
 iq in 0 pulse(0 {charge*1e-15/50e-9} 1u 1n 1n 49n 10u)
 
 xdetector in 0 detector cdet={cdet}
 xdut in out event trim3 trim2 trim1 trim0 hold reset vth vdd 0 tsukra
 xsar out vdd 0 sar_load
 xgate event vdd 0 gate_load
+xthreshold vth xdut.sh track 0 threshold_source above=75m
 
 .control
 save v(out)

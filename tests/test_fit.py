@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from tsukra.fit import MeasurementError, bisect_code, line_fit, nearest_code
+from tsukra.fit import MeasurementError, bisect_code, interpolated_gain, line_fit, nearest_code
 
 CHARGES = [4, 8, 12, 16, 20, 24, 28, 32]
 
@@ -131,3 +131,30 @@ def test_bisection_beyond_either_end():
 def test_bisection_refuses_a_flat_broken_or_garbled_gain(table):
     with pytest.raises(MeasurementError):
         bisect_code(table.__getitem__, 25.0)
+
+
+def test_interpolated_gain_between_the_nearest_codes():
+    gains = {0: 16.0, 7: 23.0, 11: 27.0, 15: 35.0}
+    assert interpolated_gain(gains, 8) == pytest.approx(24.0)
+    assert interpolated_gain(gains, 13) == pytest.approx(31.0)
+    assert interpolated_gain(gains, 7) == pytest.approx(23.0)
+
+
+def test_interpolated_gain_in_either_order_and_on_a_falling_gain():
+    rising = {0: 16.0, 15: 35.0, 7: 23.0}
+    assert interpolated_gain(dict(reversed(list(rising.items()))), 9) == pytest.approx(26.0)
+    assert interpolated_gain(rising, 9) == pytest.approx(26.0)
+    falling = {15: 20.0, 0: 35.0}
+    assert interpolated_gain(falling, 8) == pytest.approx(27.0)
+
+
+@pytest.mark.parametrize("gains, code", [
+    ({}, 8),
+    ({0: 16.0, 15: math.nan}, 8),
+    ({0: 16.0, 15: "35"}, 8),
+    ({3: 20.0, 15: 35.0}, 2),
+    ({0: 16.0, 7: 23.0}, 8),
+])
+def test_interpolated_gain_refuses_what_it_cannot_read(gains, code):
+    with pytest.raises(MeasurementError):
+        interpolated_gain(gains, code)

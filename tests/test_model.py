@@ -194,9 +194,11 @@ class FakePoint:
         self.gain_of_code = gain_of_code
         self.bumps = bumps or {}
         self.calls = []
+        self.thresholds = []
 
-    def held_mv(self, shots):
+    def held_mv(self, shots, thresholds_mv=None):
         self.calls.append(list(shots))
+        self.thresholds.append(thresholds_mv)
         return [self.gain_of_code[code] * charge + self.bumps.get(charge, 0.0) for code, charge in shots]
 
 
@@ -245,6 +247,19 @@ def test_held_mv_uses_the_model_code_and_runs_each_shot_once():
     assert model.held_mv([32.0, 4.0], code=3) == [pytest.approx(32.0 * table[3]), pytest.approx(4.0 * table[3])]
     model.held_mv([32.0, 4.0], code=3)
     assert own.calls == [[(7, 32.0)], [(3, 32.0), (3, 4.0)]]
+
+
+def test_held_mv_sets_3_fc_of_each_code_gain():
+    # the trimmed code at the target gain, code 3 at its own 22.1 mV/fC, code 12 at 28.4 mV/fC
+    table = {code: 20.0 + 0.7 * code for code in range(16)}
+    own = FakePoint(table)
+    model = ChannelModel(FakePoint(table), own)
+    model.held_mv([4.0])
+    model.held_mv([4.0], code=3)
+    model.held_mv([4.0], code=12)
+    assert own.thresholds[0] == {7: pytest.approx(75.0)}
+    assert own.thresholds[1] == {3: pytest.approx(66.3)}
+    assert own.thresholds[2] == {12: pytest.approx(85.2)}
 
 
 # block-simulation parsers

@@ -4,7 +4,7 @@ import pytest
 
 from tsukra.fit import MeasurementError, nearest_code
 from tsukra.ngspice import override_header, parse_records
-from tsukra.trim import deck, held_peaks_mv
+from tsukra.trim import deck, held_peaks_mv, shot_thresholds_v, threshold_mv
 
 CASES = Path(__file__).parent / "cases"
 SEARCH = [(code, 32.0) for code in range(16)]
@@ -79,3 +79,35 @@ def test_deck_sets_code_and_charge():
 def test_deck_refuses_a_code_outside_four_bits(code):
     with pytest.raises(MeasurementError):
         deck(HEADER, "/tmp/cells.spice", "/project", [(code, 12.0)])
+
+
+def test_threshold_is_3_fc_of_the_gain_that_the_code_has():
+    gains = {0: 16.0, 7: 23.0, 11: 27.0, 15: 35.0}
+    assert threshold_mv(7, 7, gains) == pytest.approx(75.0)
+    assert threshold_mv(8, 7, gains) == pytest.approx(72.0)
+    assert threshold_mv(8, 11, gains) == pytest.approx(72.0)
+    assert threshold_mv(11, 11, gains) == pytest.approx(75.0)
+    assert threshold_mv(13, 7, gains) == pytest.approx(93.0)
+
+
+def test_threshold_refuses_a_gain_that_is_not_positive():
+    with pytest.raises(MeasurementError):
+        threshold_mv(8, 7, {0: -10.0, 15: -40.0})
+
+
+def test_deck_sets_each_shot_threshold_in_volts():
+    text = deck(HEADER, "/tmp/cells.spice", "/project", [(7, 4.0), (8, 4.0)], {7: 75.0, 8: 84.6})
+    first, second = text.split("alterparam code=")[1:]
+    assert "alterparam above=0.075\n" in first
+    assert "alterparam above=0.0846\n" in second
+    assert "xthreshold vth xdut.sh track 0 threshold_source above={above}" in text
+
+
+def test_deck_without_a_table_takes_75_mv_at_every_code():
+    assert shot_thresholds_v([(0, 32.0), (15, 32.0)]) == [pytest.approx(0.075), pytest.approx(0.075)]
+
+
+@pytest.mark.parametrize("thresholds", [{8: 80.0}, {7: float("nan")}, {7: -75.0}, {7: 0.0}, {7: "75"}])
+def test_deck_refuses_a_missing_or_garbled_threshold(thresholds):
+    with pytest.raises(MeasurementError):
+        shot_thresholds_v([(7, 4.0)], thresholds)

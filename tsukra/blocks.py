@@ -5,7 +5,7 @@ import numpy as np
 
 from tsukra.fit import MeasurementError
 from tsukra.ngspice import header_supply, parse_records, run
-from tsukra.trim import PINS, held_peaks_mv
+from tsukra.trim import PINS, held_peaks_mv, shot_thresholds_v
 
 AC_START_HZ = 1e3
 AC_STOP_HZ = 100e6
@@ -31,6 +31,7 @@ xbias vdd 0 ib_csa ib_shaper ib_pd ib_comp vin0 vref1 vref2 bias
 xshaper outa sh trim3 trim2 trim1 trim0 vref1 vref2 vdd 0 ib_shaper shaper
 xpeak sh out event hold reset vdd 0 ib_pd peak_detector
 xcomparator sh vth event vdd 0 ib_comp comparator
+xthreshold vth sh track 0 threshold_source above={above}
 cw_outa outa 0 20f
 cw_sh sh 0 30f
 cw_vin0 vin0 0 15f
@@ -114,6 +115,7 @@ def pulse_source(outa_op, times_s, volts_per_fc):
 
 SHOT = """alterparam code={code}
 alterparam charge={charge}
+alterparam above={above:.6g}
 reset
 tran 1n {stop} 0 2n
 meas tran base find v(out) at={base}
@@ -123,18 +125,16 @@ destroy all
 """
 
 
-def transient_deck(header, netlist, root, outa_op, times_s, volts_per_fc, shots):
+def transient_deck(header, netlist, root, outa_op, times_s, volts_per_fc, shots, thresholds_mv=None):
     """Shaper stages and peak detector driven by the modelled preamplifier pulse.
 
     The bias block's ib_csa and vin0 outputs have no core to feed here.
     """
-    for code, _ in shots:
-        if code not in TRIM_CODES:
-            raise MeasurementError(f"trim code {code} is outside 0 to 15")
+    volts = shot_thresholds_v(shots, thresholds_mv)
     control = "".join(
-        SHOT.format(code=code, charge=charge, stop=f"{STOP_TIME_S:g}", base=f"{BASE_TIME_S:g}",
+        SHOT.format(code=code, charge=charge, above=above, stop=f"{STOP_TIME_S:g}", base=f"{BASE_TIME_S:g}",
                     held=f"{HELD_TIME_S:g}")
-        for code, charge in shots)
+        for (code, charge), above in zip(shots, volts))
     return (
         "tsukra model blocks, held peaks\n"
         + header
@@ -211,6 +211,7 @@ def simulate_ac(header, netlist, root, folder, name):
     return result
 
 
-def simulate_held(header, netlist, root, folder, name, outa_op, times_s, volts_per_fc, shots):
-    deck = transient_deck(header, netlist, root, outa_op, times_s, volts_per_fc, shots)
+def simulate_held(header, netlist, root, folder, name, outa_op, times_s, volts_per_fc, shots,
+                  thresholds_mv=None):
+    deck = transient_deck(header, netlist, root, outa_op, times_s, volts_per_fc, shots, thresholds_mv)
     return held_peaks_mv(run(deck, Path(folder) / name, name), shots)

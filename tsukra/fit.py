@@ -82,3 +82,21 @@ def bisect_code(gain_of, target, lowest=0, highest=15):
     if any(sense * (later - earlier) <= 0 for earlier, later in zip(ordered, ordered[1:])):
         raise MeasurementError(f"the gain is not monotonic in the code: {gains}")
     return nearest_code({low: gains[low], high: gains[high]}, target), gains
+
+
+def interpolated_gain(gains, code):
+    """Gain at a code, linear between the nearest codes that were measured on either side."""
+    if not gains:
+        raise MeasurementError("no gain was measured")
+    for measured, gain in gains.items():
+        if not isinstance(gain, (int, float)) or not math.isfinite(gain):
+            raise MeasurementError(f"gain at code {measured} is not a finite number")
+    if code in gains:
+        return float(gains[code])
+    below = [measured for measured in gains if measured < code]
+    above = [measured for measured in gains if measured > code]
+    if not below or not above:
+        raise MeasurementError(f"code {code} lies outside the measured codes {sorted(gains)}")
+    low, high = max(below), min(above)
+    share = (code - low) / (high - low)
+    return float(gains[low] + share * (gains[high] - gains[low]))

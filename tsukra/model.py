@@ -12,7 +12,8 @@ from scipy import optimize, signal
 from tsukra import blocks
 from tsukra.fit import MeasurementError, bisect_code, line_fit
 from tsukra.ngspice import header_temperature, override_header
-from tsukra.trim import SEARCH_CHARGE_FC, SEARCH_TEMP, SEARCH_VDD, SWEEP_CHARGES_FC, TARGET_MV_FC, simulate
+from tsukra.trim import (SEARCH_CHARGE_FC, SEARCH_TEMP, SEARCH_VDD, SWEEP_CHARGES_FC, TARGET_MV_FC, simulate,
+                         threshold_mv)
 
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
@@ -369,11 +370,11 @@ class Point:
         """Linear SH peak above its baseline from the fitted transfers alone."""
         return peak_per_coulomb(self.chain(code)) * charge_fc * 1e-15 * 1000.0
 
-    def held_mv(self, shots):
+    def held_mv(self, shots, thresholds_mv=None):
         self.shots += 1
         return blocks.simulate_held(self.header, self.netlist, self.root, self.folder,
                                     f"{self.name}_held_{self.shots}", self.outa_op,
-                                    self.pulse_times, self.pulse_volts, shots)
+                                    self.pulse_times, self.pulse_volts, shots, thresholds_mv)
 
     def enc_e(self, cdet, code):
         preamplifier = self.preamplifier
@@ -405,13 +406,15 @@ class ChannelModel:
     def held_mv(self, charges_fc, code=None):
         """Held peaks above baseline (mV) at the corner's own supply and temperature.
 
-        Charges not simulated before at this code run as one more block transient deck.
+        Charges not simulated before at this code run as one more block transient deck, with the
+        threshold at 3 fC of the code's gain as in the trim bench.
         """
         code = self.code if code is None else code
         missing = [(code, float(charge)) for charge in charges_fc if (code, float(charge)) not in self.held]
         missing = list(dict.fromkeys(missing))
         if missing:
-            for shot, peak in zip(missing, self.own.held_mv(missing)):
+            thresholds = {code: threshold_mv(code, self.code, self.search_gains)}
+            for shot, peak in zip(missing, self.own.held_mv(missing, thresholds)):
                 self.held[shot] = peak
         return [self.held[(code, float(charge))] for charge in charges_fc]
 

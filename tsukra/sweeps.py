@@ -52,16 +52,18 @@ COLUMNS = {
                 "gain_mv_fc", "failure"],
 }
 
+# the threshold samples SH until 50 ns before the first charge and again from the reset's end
+# until 50 ns before the second, and with less room than that it keeps the first sample
 EVENTS = """
-.param code=8 first=32 second=0 spacing=2e-6 width=300e-9 leak=10n hold_at=1.6e-6 reset_at=2e-6
+.param code=8 first=32 second=0 spacing=2e-6 width=300e-9 leak=10n hold_at=1.6e-6 reset_at=2e-6 above=75m
 
 vdd vdd 0 {{vdd}}
 xpins trim3 trim2 trim1 trim0 0 trim_pins code={{code}} level={{vdd}}
 {sources}
 rreset reset_source reset 1k
 rhold hold_source hold 1k
-vvth vth_source 0 {{0.45*vdd}}
-rvth vth_source vth 1k
+vtrack track 0 pwl(0 1 0.95u 1 0.951u 0 {{reset_at+width+2e-9}} 0 {{reset_at+width+3e-9}} {{(1e-6+spacing-50e-9 > reset_at+width+3e-9) ? 1 : 0}}
++ {{max(1e-6+spacing-50e-9, reset_at+width+4e-9)}} {{(1e-6+spacing-50e-9 > reset_at+width+3e-9) ? 1 : 0}} {{max(1e-6+spacing-49e-9, reset_at+width+5e-9)}} 0)
 iqa in 0 pulse(0 {{first*1e-15/50e-9}} 1u 1n 1n 49n 10u)
 iqb in 0 pulse(0 {{second*1e-15/50e-9}} {{1e-6+spacing}} 1n 1n 49n 10u)
 
@@ -69,6 +71,7 @@ xdetector in 0 detector cdet=40p leak={{leak}}
 xdut in out event trim3 trim2 trim1 trim0 hold reset vth vdd 0 tsukra
 xsar out vdd 0 sar_load
 xgate event vdd 0 gate_load
+xthreshold vth xdut.sh track 0 threshold_source above={{above}}
 """
 
 # hold and reset after the first event, then hold for the second

@@ -590,7 +590,7 @@ vwire metal3 -166.0 $ib_y $qres_mid
 via2 -166.0 $ib_y
 port_label ib metal3 -166.0 30.0
 
-set db_length 17.73
+set db_length 14.13
 set db_x -52.0
 set db_y [expr {$bias_source + $db_length / 2.0 - 1.08}]
 place degen_bias sky130_fd_pr__res_high_po_0p35 [expr {$db_x - 2.4}] [expr {$db_y - ($db_length + 1.13) / 2.0}] \

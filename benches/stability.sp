@@ -47,7 +47,11 @@ xgate event vdd 0 gate_load
 
 * Middlebrook's double injection: a voltage run, then a current run at the same
 * break, combined as T = (Tv Ti - 1) / (Tv + Ti + 2). The preamplifier comes
-* first and stays out of loops_pm_deg. After the detector loop, lret and cret
+* first and stays out of loops_pm_deg. The phase margin is read at the last
+* falling 0 dB crossing, because S1's loop gain dips near 0 dB and rises again
+* before it crosses for good. The gain margin is read at the first fall of the
+* phase through -180 deg above that crossover. Where the phase stays above
+* -180 deg up to 1 GHz, the loop gain at 1 GHz is printed, a lower bound. After the detector loop, lret and cret
 * turn from a short and an open into an AC open and an AC ground, so the detector
 * loop stays closed at DC only while its buffer is measured. The detector loads
 * SH with a gate alone, so the shaper loops do not see the change.
@@ -70,10 +74,20 @@ foreach loop csa pd buffer s1 s2
   let gain_db = db(loop_gain)
   let phase_deg = 180 / pi * cph(loop_gain)
   let phase_deg = phase_deg - 360 * floor((phase_deg[0] + 180) / 360)
-  meas ac crossover when gain_db = 0 fall = 1
+  meas ac crossover when gain_db = 0 fall = last
   meas ac phase_at_crossover find phase_deg at = crossover
   let margin = 180 + phase_at_crossover
   echo "{$loop}_pm_deg = $&margin"
+  let beyond = frequency ge crossover
+  let phase_beyond = phase_deg + 1000 * (1 - beyond)
+  if vecmin(phase_beyond) lt -180
+    meas ac phase_crossover when phase_deg = -180 fall = 1 from = crossover
+    meas ac gain_at_phase_crossover find gain_db at = phase_crossover
+    let gain_margin = -gain_at_phase_crossover
+  else
+    let gain_margin = -gain_db[length(gain_db) - 1]
+  end
+  echo "{$loop}_gm_db = $&gain_margin"
   if index gt 1
     if margin lt loops_pm_deg
       let loops_pm_deg = margin

@@ -17,6 +17,7 @@ xbias_leg pcascode quiet vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725
 
 * cascode gate biases
 * the pmos cascode bias drops across its own resistor, so the load keeps its drain-source voltage as the degeneration moves with the resistor corner.
+* 67 um shares the load's headroom with its cascode, which is thinnest at ff, 80 C and 1.98 V. A longer resistor starves the cascode there, a shorter one the load at ss and 1.62 V.
 xdegen_bias vdd degen_bias vss sky130_fd_pr__res_high_po w=0.35 l=67
 xpcascode pcascode pcascode degen_bias vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnsource ncascode pcascode degen_bias vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

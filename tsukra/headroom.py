@@ -162,10 +162,13 @@ def probe(device, instance="xcore"):
 
 
 def deck(header, netlist, root, groups):
+    # a probe of a missing device is silently skipped, so both values start at zero for each finger
     control = ["op"]
     for index, group in enumerate(GROUPS):
         for device in groups[group]:
             control += [
+                "let vds = 0",
+                "let vdsat = 0",
                 f"let vds = {probe(device)}[vds]",
                 f"let vdsat = {probe(device)}[vdsat]",
                 f'echo "finger: group={index} vds=$&vds vdsat=$&vdsat"',
@@ -189,8 +192,8 @@ def margins_mv(log, groups):
         raise MeasurementError(f"expected {len(expected)} fingers in order, parsed {len(records)}")
     margins = {}
     for record in records:
-        if record["vdsat"] == 0:
-            raise MeasurementError("a finger reports no vdsat")
+        if record["vds"] == 0 or record["vdsat"] == 0:
+            raise MeasurementError("a finger reports no vds or vdsat, so its probe found no device")
         group = GROUPS[int(record["group"])]
         margin = 1000.0 * (abs(record["vds"]) - abs(record["vdsat"]))
         margins[group] = min(margins.get(group, margin), margin)

@@ -1,7 +1,6 @@
 """Drain-source headroom of the preamplifier core's cascodes, run by signoff as a command bench."""
 
 import os
-import re
 import sys
 from pathlib import Path
 

@@ -47,14 +47,16 @@ xgate event vdd 0 gate_load
 
 * Middlebrook's double injection: a voltage run, then a current run at the same
 * break, combined as T = (Tv Ti - 1) / (Tv + Ti + 2). The preamplifier comes
-* first and stays out of loops_pm_deg. The phase margin is read at the last
-* falling 0 dB crossing, because S1's loop gain dips near 0 dB and rises again
-* before it crosses for good. The gain margin is read at the first fall of the
-* phase through -180 deg above that crossover. Where the phase stays above
-* -180 deg up to 1 GHz, the loop gain at 1 GHz is printed, a lower bound. After the detector loop, lret and cret
+* first and stays out of loops_pm_deg. After the detector loop, lret and cret
 * turn from a short and an open into an AC open and an AC ground, so the detector
 * loop stays closed at DC only while its buffer is measured. The detector loads
 * SH with a gate alone, so the shaper loops do not see the change.
+
+* The phase margin is read at the last falling 0 dB crossing, because S1's loop
+* gain dips to 0 dB and rises again before it crosses for good. The gain margin
+* is read where the phase first falls through -180 deg above that crossing. Where
+* the phase stays above -180 deg up to 1 GHz, the loop gain at 1 GHz is printed
+* as a lower bound.
 .control
 let index = 0
 let loops_pm_deg = 360

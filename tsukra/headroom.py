@@ -26,11 +26,10 @@ xs1 outa s1_out s1_out vref1 vdd 0 ib_shaper shaper_s1
 
 
 class Mos:
-    def __init__(self, name, drain, gate, source, bulk, model):
+    def __init__(self, name, drain, gate, source, model):
         self.name = name
         self.gate = gate
         self.channel = {drain, source}
-        self.bulk = bulk
         self.model = model
         self.kind = "pfet" if "pfet" in model else "nfet"
 
@@ -89,8 +88,8 @@ def parse_devices(text):
             continue
         if not model.startswith("sky130_fd_pr__") or len(nodes) != 5:
             raise MeasurementError(f"unparsed MOS line: {line}")
-        drain, gate, source, bulk = (node.lower() for node in nodes[:4])
-        devices.append(Mos(words[0].lower(), drain, gate, source, bulk, model))
+        drain, gate, source = (node.lower() for node in nodes[:3])
+        devices.append(Mos(words[0].lower(), drain, gate, source, model))
     if not devices:
         raise MeasurementError(f"{CELL} has no MOS devices")
     return devices

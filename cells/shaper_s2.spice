@@ -28,13 +28,13 @@ xc_comp comp out sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 .subckt shaper_s2 in out ret vref select3 select2 select1 select0 vdd vss nbias
 
 * r3, fixed part then binary trim segments toward the summing node
-* 69.7 kohm fixed and steps of 1.96 kohm, contact heads included, leave slow_cold on code 14
-* and fast_hot on code 1 with at least 0.5% to either flip point of the search
-xr3 in r3_8 vss sky130_fd_pr__res_high_po w=0.69 l=146.66
-xr3_8 r3_8 r3_4 vss sky130_fd_pr__res_high_po w=0.69 l=32.14
-xr3_4 r3_4 r3_2 vss sky130_fd_pr__res_high_po w=0.69 l=15.51
-xr3_2 r3_2 r3_1 vss sky130_fd_pr__res_high_po w=0.69 l=7.20
-xr3_1 r3_1 sum vss sky130_fd_pr__res_high_po w=0.69 l=3.04
+* 69.53 kohm fixed and steps of 2.06 kohm, contact heads included, leave slow_cold on code 14
+* and fast_hot on code 1 with about 0.7 of a step to either flip point of the search
+xr3 in r3_8 vss sky130_fd_pr__res_high_po w=0.69 l=146.35
+xr3_8 r3_8 r3_4 vss sky130_fd_pr__res_high_po w=0.69 l=33.83
+xr3_4 r3_4 r3_2 vss sky130_fd_pr__res_high_po w=0.69 l=16.36
+xr3_2 r3_2 r3_1 vss sky130_fd_pr__res_high_po w=0.69 l=7.62
+xr3_1 r3_1 sum vss sky130_fd_pr__res_high_po w=0.69 l=3.25
 
 * trim switches, closed for a high trim bit
 xs3 r3_8 select3 r3_4 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58

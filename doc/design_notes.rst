@@ -203,8 +203,123 @@ Comparator overdrive at slow_cold
    draws, so every sample number names a different draw from the runs before it.
 
 
+Two-phase peak detector
+-----------------------
+
+The figures in this section come from single decks of the channel at the named corner and end,
+with the extracted core and every other block on the schematic, on the cells of the commit that
+introduced the two-phase detector and its successors, unless a signoff run is named.
+
+OUT creeping above SH while the detector tracked
+   The charge-only detector left OUT 27 mV above SH at tt, 80 C and 1.98 V 0.7 us after a reset
+   and 90 mV above it after 20 us, so a 4 fC event 20 us after the reset held 29 mV above OUT's
+   level instead of 92 mV (wait_error -60 to -83 mV at tt and fast_hot, 80 C, in the wait
+   testbench on the old detector). The charger mirrors the comparing amplifier's output current
+   through a diode, whose gate never came within a few tens of mV of VDD, so the amplifier's
+   residual current was copied onto the hold capacitor. Every testbench placed its charge
+   0.7 us after the reset, which hid it. The detector now follows SH both ways until EVENT's
+   rising edge, with a discharge of about 250 nA (about 120 mV/us) beside the charger, and
+   charges only after that edge. The 4 fC events 0.7 us and 20 us after the reset then hold
+   within 0.2 mV of each other at every corner and end tried.
+
+Charger cut at its source
+   The first cut-off in the peak phase opened the series switch in the charger's source while
+   the charger still conducted, and the switch's node emptied onto the hold capacitor. OUT
+   rose 10 mV after the cut. The charger is cut at its gate instead, by a transmission gate
+   between the diode and the charger and a pull-up on the charger's gate, and the series switch
+   opens for hold and reset only. A plain pfet_01v8 as the gate switch did not conduct at ss and
+   -20 C, where the gate sits near 0.6 V against a PMOS threshold near 1 V, and the charger gate
+   lagged by 0.2 V, so the switch is a transmission gate with an lvt PMOS.
+
+Hold step of 2.3 mV
+   Asserting HOLD raised OUT by 2.0 to 2.5 mV at 80 C. The 8/0.5 um series switch turned off
+   with its channel charge on the charger's source node, which rose above VDD and turned the
+   charger on for a moment. A 2/0.15 um switch with a half-size dummy driven in antiphase
+   brings the step to 0.06 mV at tt and 0.26 mV at fast_hot, 80 C and 1.98 V.
+
+Peak level 5 to 7 mV above the follow level
+   After the SH peak the charger's gate swings back towards VDD through its own diode, and the
+   charger copies that current onto the hold capacitor until the sense cuts it. The held value
+   stood 5 to 7 mV further above SH than OUT does while following, at every corner, which made
+   the intercept of the best-fit line +7 to +10 mV. Drawing about 0.7 uA from the charger's
+   gate while following makes the amplifier source it, which lifts the follow level by the same
+   amount. Over six corner and end points the intercept became -1.0 to +2.4 mV. A lift of 1 uA
+   gave -0.6 mV at tt, 80 C, 1.98 V but +3.2 mV at tt, -20 C, 1.62 V, and 1.6 to 2.4 uA
+   overshot to -6 to -11 mV.
+
+Cut-off threshold
+   The sense compares a copy of the charger's current with about 200 nA. Raising the threshold
+   to 1.7 uA or more, so that the cut comes sooner after the peak, cut the charger during the
+   rise of small events: the intercept at tt, 80 C and 1.98 V went to -6 to -19 mV with an INL
+   of 2 to 11 mV. A quarter-size sense device with a quarter of the reference current lost its
+   operating point at ss, -20 C and 1.62 V.
+
+Power during an event
+   With the comparing amplifier asleep in hold only, the channel drew 1.434 mW following,
+   1.568 mW from the charge to HOLD and 1.410 mW holding at tt, because OUT near full scale
+   wakes the NMOS half of the amplifier for the whole event. The amplifier now also sleeps from
+   the charger's cut to the reset, which brings the event to 1.453 mW. The cut therefore stands
+   until RESET, and a second charge before HOLD is not followed.
+
+Creep in the peak phase
+   After the cut the charger's gate sits at VDD and the series switch stays closed, so the lvt
+   charger's own leakage reaches the hold capacitor: 0.92 mV over 290 ns for 4 fC at fast_hot,
+   80 C and 1.98 V, about 6.4 nA, under the 14 nA that keeps the time between the SH peak and
+   HOLD within 1 LSB. The series switch opens with HOLD and the droop over 1 us of hold is
+   0.62 mV there.
+
+Trim centring after the creep
+   The 32 fC search shot at fast_hot had read 1.6% under the slope because of the creep. With
+   the creep gone the fast_hot search gains rose by 1.2% (24.72 mV/fC at code 0, 25.21 at code 1),
+   fast_hot sat 0.3% from flipping to code 0, and 11 of 26 mismatch samples chose code 0, outside
+   trim_range_corner_mismatch. R3 was re-spread from 69.7 kohm and 1.96 kohm steps to
+   69.53 kohm and 2.06 kohm steps, which leaves slow_cold and fast_hot about 0.7 of a step from
+   their flip points. All 20 samples at slow_cold and fast_hot then chose codes 13, 14 and 1.
+   The larger step costs slow_cold 0.1% of half-step error.
+
+Intercept under mismatch
+   In the 10-sample trim runs at fast_hot and slow_cold the intercept of the best-fit line lies
+   between -2.6 and +4.5 mV, and four of the 20 samples miss the 3.1 mV of the intercept row
+   (fast_hot samples 3, 4 and 7 at 4.20, 3.20 and 4.48 mV, slow_cold sample 3 at 4.00 mV). The
+   follow level is set by the PMOS half of the comparing amplifier near the baseline, and large
+   charges by its NMOS half, so the offset step between the halves (about 5.6 mV sigma) moves
+   the fitted intercept by about a third of the step. An input offset common to both halves
+   cancels: 10 mV in series with the amplifier's input moved the intercept at fast_hot by
+   0.2 mV. Three attempts were recorded. The design as built gives the figures above. Pairs of
+   four times the area at twice the length (NMOS 16/2 um, PMOS 32/2 um) raised the INL at ss,
+   -20 C and 1.62 V to 7.3 mV and the intercept there to 6.2 mV at nominal. Pairs four times
+   as wide at the same length (32/1 and 64/1 um) raised them to 11.8 and 11.1 mV, because the
+   handover region charges more gate capacitance. The row stays in signoff/pending with its best
+   figure, 4.48 mV.
+
+Phase latch in the stability testbench
+   The stability testbench ties RESET low, and at fast_hot, 80 C and 1.62 V the operating point
+   settled with the latch in the peak phase. The charger was cut and the detector's loop had no
+   0 dB crossing, so the measure failed. The testbench sets the latch to the follow phase with
+   .nodeset, and the cell starts in the follow phase at power-up through a MOS capacitor on
+   each side of the latch.
+
+
 Testbenches
 -----------
+
+Stability taken at the first 0 dB crossing (review D5)
+   S1's loop gain at slow_cold, 36 pF, -20 C and 1.62 V dips to about 0 dB near 18 MHz before it
+   crosses for good near 45 MHz, and the testbench took the first crossing and reported 114.7
+   degrees. The margin is now read at the last falling crossing (64.5 degrees there), the gain
+   margin where the phase first falls through -180 degrees above that crossing, and the loops
+   run at 36 and 44 pF as well as at 40 pF.
+
+Device probes that fail silently
+   A let on an @device parameter that does not exist leaves the vector's old value and reports
+   nothing. The headroom testbench clears vds and vdsat before each probe and fails on a zero.
+
+Power read on a detector that was never reset (review D3)
+   The power testbench tied RESET low, so the hold capacitor started wherever leakage put it
+   (OUT at 1.74 V in the tt deck) and the bench read 1.476 mW, between the 1.430 mW of a
+   following detector and the 1.571 mW of a held full-scale peak. The testbench now resets,
+   then averages the supply current following, from a 32 fC charge to HOLD, and holding that
+   peak, and p_mw is the largest of the three.
 
 Stage subcircuits in files of their own
    The stability testbench opens each loop between an amplifier's output and its feedback
@@ -315,6 +430,24 @@ IN-to-OUT coupling (review L3)
    the 0.5% margin that the trim keeps to its flip points. The extraction gives 0.14 fF between
    inn and out and no coupling from inn to stage1 or to the Miller node, because the pair's gates
    are led out on the left, away from the output stage on the right.
+
+
+PMOS load cascodes out of saturation at fast_hot (review D4)
+   On the extracted core at fast_hot, 80 C and 1.98 V the mirror-side load cascode stood
+   14.5 mV under its saturation edge. pcascode sat about 1.14 V below VDD at every corner,
+   because the drop on its 85 um bias resistor rises with temperature as the diode's gate
+   voltage falls, while the cascode's own gate voltage falls by about 200 mV from ss cold to ff
+   hot. The short NMOS bias leg also adds 15% of current from 1.62 to 1.98 V, against 6% in the
+   load. A 67 um resistor raises pcascode by 62 to 84 mV, which moves headroom from the loads to
+   the cascodes: the cascodes' worst Vds - Vdsat is 57.8 mV (fast_hot, 80 C, 1.98 V) and the
+   loads' 35.7 mV (slow_cold, 80 C, 1.62 V), against 91 mV before. A longer resistor (100 and
+   105 um) made the cascodes worse (-65 and -80 mV), and three bias variants meant to track the
+   corners (a longer leg, a long diode with a 30 um resistor, a wide diode with 110 to 140 um)
+   gave a wider spread. The two share about 152 mV above saturation at that end, and the load's
+   share moves about 60 mV across the ends, so no single resistor gives both 60 mV. The
+   open-loop gain's worst moved from 86.33 to 86.76 dB and the noise charge at fast_hot from
+   3389 to 3392 e-. These figures come from single benches of the core's and the channel's
+   configurations.
 
 
 Model

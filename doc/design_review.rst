@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it by hand, with the PDK's model parameters, and reported only faults that
 they could show. A second review of the plan later added one case (S1), and a review of the plan
-for the drawn preamplifier core and the model added L1 to L5. Each row below gives the
-failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+for the drawn preamplifier core and the model added L1 to L5. A review of the built channel added
+D1 to D5, and a review of the plan for the two-phase detector added P1, P2 and P5. Each row below
+gives the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -112,6 +114,72 @@ failing case, its severity, the fix or the reason for none, and the test or run 
      - the model bench's printed code against the trim bench's code, both in the full run of
        commit 2291b37: tt 8 and 8, slow_cold 14 and 14, fast_hot 1 and 1, and model_agreement at
        every corner
+   * - D1
+     - OUT crept above SH without bound while the detector tracked: 27 mV 0.7 us after the reset
+       and 62 mV after 8 us at tt, 80 C and 1.98 V, so 4 fC placed 8 us after the reset held
+       57 mV above OUT's level instead of about 92 mV, and 14 mV at fast_hot. Every testbench
+       placed its charge 0.7 us after the reset.
+     - breaks gain and function under random arrival
+     - The detector works in two phases. It follows SH both ways, with a discharge of about
+       250 nA beside the charger, until EVENT's rising edge, then charges only and cuts its
+       charger at the gate once its current falls under about 200 nA, until RESET.
+     - wait testbench (4 fC 0.7 us and 20 us after a reset) at every corner and end, the row
+       wait_error, and the planted fault follow_discharge_swapped
+   * - D2
+     - The gain and INL rows fit a free intercept, which hid -25.8 mV at fast_hot, 80 C and
+       1.98 V, and the one-shot trim search divides by its charge, so the offset moved the code.
+     - hides a risk
+     - A row on the intercept of the best-fit line, within 1 LSB, at every corner and end, and
+       in the 10-sample runs at slow_cold and fast_hot.
+     - the rows intercept and intercept_corner_mismatch (the latter in signoff/pending)
+   * - D3
+     - The power testbench tied RESET low, so the hold capacitor started at 1.74 V. At tt the
+       channel drew 1.430 mW following and 1.571 mW holding a 32 fC peak.
+     - breaks the power row's meaning
+     - The testbench resets, then takes the largest of following, a 32 fC event up to HOLD and
+       holding it. The comparing amplifier sleeps from the charger's cut and in hold.
+     - power at tt
+   * - D4
+     - The preamplifier's PMOS load cascodes left saturation at fast_hot, 80 C and 1.98 V (Vds
+       0.174 V against Vdsat 0.191 V), and open_loop_gain's worst was 86.33 dB against 86 dB.
+     - thins a margin
+     - The pcascode bias resistor is 67 um instead of 85 um, which raises pcascode by 62 to
+       84 mV and gives the cascodes 57.8 mV above saturation at their worst end.
+     - the headroom testbench and the row cascode_headroom (at least 50 mV) at every corner and
+       end of the core's configuration, and open_loop_gain
+   * - D5
+     - The stability testbench took the first 0 dB crossing, and S1's loop gain is not
+       monotonic: 114.7 degrees at 17.4 MHz at slow_cold, 36 pF, -20 C, 1.62 V where the final
+       crossing gives about 65 degrees. The loops ran at 40 pF only.
+     - hides a risk
+     - Each margin is read at the last falling crossing, each loop prints its gain margin, and
+       the loops run at 36 and 44 pF.
+     - loops_phase_margin and the row loops_phase_margin_cdet
+   * - P1
+     - A detector phase taken from EVENT's level releases the peak 250 to 500 ns after the
+       charge, before HOLD, and with a threshold of 0.45 VDD no charge under about 21 fC ever
+       enters the peak phase.
+     - breaks the held value
+     - The phase is latched on EVENT's rising edge, armed only while EVENT is low, and cleared by
+       RESET. Every testbench that measures charges sets VTH 3 fC above the SH baseline through
+       the fixture's sampled threshold source.
+     - trim, hold, channel and wait testbenches, and the model's block transients
+   * - P2
+     - In the peak phase the charger keeps creeping until HOLD, about 66 nA at ff and 80 C,
+       which adds 14.7 mV between the SH peak and HOLD.
+     - breaks the intercept row at fast_hot
+     - The charger's gate is pulled to VDD by a switch once the sense sees its current fall
+       under about 200 nA. The charger's own leakage left after the cut is about 6.4 nA at
+       fast_hot, 80 C and 1.98 V.
+     - intercept at fast_hot
+   * - P5
+     - A detector that only charges rides the noise peaks of the baseline, so its empty level
+       stands several mV above the mean even where a noiseless transient reads zero.
+     - breaks the intercept on silicon
+     - The follow phase discharges at about 120 mV/us. The pedestal and the held peak's noise
+       bias are estimated from a transient with seeded noise at the preamplifier's input, sized
+       from .noise.
+     - make noise-pedestal, outside CI, recorded in the design notes
 
 Runs outside CI
 ---------------

@@ -289,7 +289,9 @@ Intercept under mismatch
    four times the area at twice the length (NMOS 16/2 um, PMOS 32/2 um) raised the INL at ss,
    -20 C and 1.62 V to 7.3 mV and the intercept there to 6.2 mV at nominal. Pairs four times
    as wide at the same length (32/1 and 64/1 um) raised them to 11.8 and 11.1 mV, because the
-   handover region charges more gate capacitance. The row stays in signoff/pending with its best
+   handover region charges more gate capacitance. Enlarging one half alone (NMOS 16/1 or 16/2 um,
+   or PMOS 32/1 um) left the intercept at ss or tt, -20 C and 1.62 V at 3.0 to 4.4 mV at nominal
+   and the INL at slow_cold at up to 6.5 mV. The row stays in signoff/pending with its best
    figure, 4.48 mV.
 
 Phase latch in the stability testbench

@@ -3,13 +3,28 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/tsukra.toml
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test signoff lock clean layout extract layout-image crossings
+LAYOUT_SCRIPT ?= layout/csa_core.tcl
+EXTRACT_SCRIPT ?= layout/extract.tcl
+LOG_TAIL := 40
 
-sim: extract
+.PHONY: sim test signoff lock clean layout extract layout-image crossings packages
+
+sim: packages extract
 	signoff sim $(CONFIG) channel --corner tt
 
-test:
+test: packages
 	$(PYTHON) -m pytest -q tests
+
+# python packages from requirements.txt, installed only where one is missing
+packages:
+	@if $(PYTHON) -c 'import importlib.metadata as m, sys; [m.version(name) for name in sys.argv[1:]]' \
+		$$(sed 's/#.*//' requirements.txt) 2>/dev/null; then \
+		echo "python packages: already installed"; \
+	else \
+		echo "python packages: installing requirements.txt"; \
+		PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_ROOT_USER_ACTION=ignore \
+			$(PYTHON) -m pip install -q -r requirements.txt; \
+	fi
 
 signoff: extract
 	signoff run $(CONFIG)
@@ -20,14 +35,29 @@ lock:
 clean:
 	rm -rf build
 
+# Magic's output goes to a log, and only its tail is shown on a failure. Magic leaves a
+# script at its first Tcl error and still exits 0, so the run must also end with the script's
+# own last line, "wrote FILE".
+define magic_run
+	@mkdir -p build/layout
+	@rm -f $(2)
+	@if magic -dnull -noconsole -rcfile $(MAGIC_RC) $(1) </dev/null >$(3) 2>&1 \
+		&& grep -qx "wrote $(2)" $(3) && [ -s $(2) ]; then \
+		echo "$(1): wrote $(2), log in $(3)"; \
+	else \
+		tail -n $(LOG_TAIL) $(3); \
+		echo "$(1) failed, log in $(3)" >&2; \
+		exit 1; \
+	fi
+endef
+
 # the drawn preamplifier core: GDS from the Magic script
 layout:
-	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/csa_core.tcl </dev/null
+	$(call magic_run,$(LAYOUT_SCRIPT),build/layout/csa_core.gds,build/layout/layout.log)
 
 # its merged C-only extraction, the netlist that the channel's benches simulate
 extract: layout
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl </dev/null
+	$(call magic_run,$(EXTRACT_SCRIPT),build/layout/csa_core.spice,build/layout/extract.log)
 
 layout-image: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/csa_core.gds doc/csa_core_layout.png

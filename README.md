@@ -110,15 +110,17 @@ CI") and the design notes ("Long sweeps").
 
 The project needs ngspice 45, Magic, netgen and KLayout, the SKY130A PDK under `$PDK_ROOT`,
 Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command of this
-machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+machine. The Python packages are listed in requirements.txt, and `make sim` and `make test` install
+from PyPI with pip any that are missing (`make packages`). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in signoff/pending.
 
 | command | what it runs |
 |---|---|
 | `make sim` | `make extract`, then the channel testbench at the typical corner |
 | `make test` | the pytest cases of the measurement code (the README's test command) |
-| `make layout` | draws the preamplifier core into build/layout/csa_core.gds |
-| `make extract` | the layout, then its merged C-only extraction build/layout/csa_core.spice, which every bench of the channel simulates |
+| `make packages` | installs the packages of requirements.txt with pip where one is missing |
+| `make layout` | draws the preamplifier core into build/layout/csa_core.gds, with Magic's output in build/layout/layout.log |
+| `make extract` | the layout, then its merged C-only extraction build/layout/csa_core.spice, which every bench of the channel simulates, with Magic's output in build/layout/extract.log |
 | `make signoff` | `make extract`, then `signoff run signoff/tsukra.toml`, every bench at every corner |
 | `make crossings` | the runs outside CI at the crossings of the specification's ranges (about 4 minutes on 7 cores) |
 | `make linearity` | held peak from 1 to 40 fC at every corner from the model, and at 4, 16 and 32 fC on transistors, into doc/linearity.csv and doc/linearity.png (about 3 minutes on 3 cores) |
@@ -129,7 +131,7 @@ stands in signoff/pending.
 | `make layout-image` | redraws doc/csa_core_layout.png from the GDS with KLayout's Python module (`PYTHON_EXE`) |
 | `make datasheet-table RUN=build/signoff/tsukra CORE_RUN=build/signoff/csa_core COMMIT=...` | rewrites doc/characteristics.rst from the values.csv of whole sign-off runs of the channel and the core; COMMIT names the commit of those runs |
 | `make sh-pulse` | `make extract`, then the SH waveform of a 16 fC event at tt, slow_cold and fast_hot, each at its trim code (8, 14, 1), drawn into doc/sh_pulse.png (about 1 minute) |
-| `.ci/run` | what CI runs: installs the Python packages, `make test`, `make extract`, then `signoff run` on every configuration in signoff/ |
+| `.ci/run` | what CI runs: `make packages`, `make test`, `make extract`, then `signoff run` on every configuration in signoff/ |
 
 ## References
 

@@ -65,7 +65,7 @@ at each corner's own point, with the transistors at the model's trim code.
 | comparator_fires_corner_mismatch | 1 event, 10 samples | - | 1 in every sample | extracted core | met |
 | comparator_quiet_corner_mismatch | 0 events, 10 samples | - | 0 in every sample | extracted core | met |
 | open_loop_gain (core alone) | at least 86 dB | 89.4 to 95.9 | 86.3 (fast_hot, 80 C, 1.62 V) | extracted core | met |
-| model_agreement | -2 to 2% | -0.12 | -0.11 (slow_cold), +0.20 (fast_hot) | model against extracted core | met |
+| model_agreement | -2 to 2% | -0.12 | -0.12 (tt), +0.20 (fast_hot) | model against extracted core | met |
 | model_gain_trimmed | 24.25 to 25.75 mV/fC | 25.17 | 24.78 (slow_cold), 25.43 (fast_hot) | model | met |
 
 The channel's verdict is SIGNOFF OPEN, because one row misses and stands in signoff/pending with

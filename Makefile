@@ -90,6 +90,14 @@ $(SWEEP_TARGETS): extract
 	$(PYTHON) -m tsukra.collect $@ build/sweeps/$@ --command "$$command" --seconds $$(( $$(date +%s) - start )) || status=1; \
 	exit $$status
 
+# a sweep's plot drawn again from its committed CSV file, with no simulation
+SWEEP_PLOTS := $(addsuffix -plot,$(SWEEP_TARGETS))
+
+.PHONY: $(SWEEP_PLOTS)
+
+$(SWEEP_PLOTS): packages
+	$(PYTHON) -m tsukra.collect $(@:-plot=) --redraw
+
 # the datasheet's electrical characteristics from whole sign-off runs of the channel and the core,
 # which COMMIT must name because the runs do not record it
 RUN ?= build/signoff/tsukra

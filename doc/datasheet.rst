@@ -482,7 +482,7 @@ The noise charge grows with the detector capacitance, from 1024 to 1456 e- rms a
 4752 to 5814 e- rms at 80 pF over the three corners on the transistors. The model follows the
 transistors within 0.8% at 40 pF, but reads 32% to 33% low at 10 pF (Design notes, "Long
 sweeps"). The leakage sets the DC-coupled chain's baseline, by 4.8 mV/nA at tt, and moves the
-16 fC gain by at most 1.9% between 0 and 50 nA.
+held 16 fC peak by at most 1.9% between 0 and 50 nA.
 
 .. figure:: enc-cdet.png
    :alt: ENC against the detector capacitance
@@ -491,10 +491,12 @@ sweeps"). The leakage sets the DC-coupled chain's baseline, by 4.8 mV/nA at tt, 
    transistors' .noise and from the model, made by ``make enc-cdet`` (commit aa0ee5d).
 
 .. figure:: leakage.png
-   :alt: SH baseline and 16 fC gain against the detector leakage
+   :alt: SH baseline and held 16 fC peak against the detector leakage
 
-   SH baseline and 16 fC gain against the detector leakage from 0 to 50 nA, on the transistors,
-   made by ``make leakage`` (commit aa0ee5d).
+   SH baseline, and the held 16 fC peak above OUT's empty level, against the detector leakage from
+   0 to 50 nA on the transistors, from the run of ``make leakage`` (commit aa0ee5d), redrawn from
+   leakage.csv by ``make leakage-plot``. The held peak carries the transfer's intercept, so at
+   fast_hot it stands about 20 mV under 16 fC times the 25 mV/fC slope (dotted).
 
 Linearity
 ---------
@@ -641,8 +643,8 @@ footer. Each long sweep also writes a CSV file that opens with its command, date
      - a second event after a full-scale one against its spacing, and OUT against the reset width
      - ``make rate``
    * - leakage.png, leakage.csv
-     - SH baseline and 16 fC gain against the detector leakage
-     - ``make leakage``
+     - SH baseline and held 16 fC peak against the detector leakage
+     - ``make leakage``, ``make leakage-plot`` (plot only)
    * - csa_core_layout.png
      - the drawn preamplifier core
      - ``make layout-image``

@@ -4,13 +4,14 @@ from pathlib import Path
 
 import pytest
 
-from tsukra.collect import (check_row, gather, main, read_csv, read_part, summary_leakage, summary_linearity,
-                            summary_rate, summary_trim_curve)
+from tsukra.collect import (check_row, gather, main, read_csv, read_part, read_written, summary_leakage,
+                            summary_linearity, summary_rate, summary_trim_curve)
 from tsukra.fit import MeasurementError
 from tsukra.sweeps import COLUMNS
 
 CASES = Path(__file__).parent / "cases"
 RUNS = CASES / "sweep_runs"
+WRITTEN = CASES / "written"
 
 
 def copy_runs(tmp_path):
@@ -229,3 +230,55 @@ def test_trim_curve_summary_spread_and_step():
     assert "an untrimmed spread of -15.0% to +16.0% against tt" in transistors
     assert "a code step is 2.00% to 2.00%" in transistors
     assert model.startswith("model, 32 fC at 27 C and 1.8 V: code 8 gives tt 25.00, slow_cold 21.25, fast_hot 29.00")
+
+
+def test_written_sweep_reads_back_with_its_numbers():
+    rows, commit, date = read_written(WRITTEN / "leakage.csv", "leakage")
+    assert (commit, date) == ("0123abc", "2026-12-23 02:29 UTC")
+    assert [row["corner"] for row in rows] == ["tt", "tt", "slow_cold", "slow_cold", "fast_hot"]
+    assert rows[1]["held_16fc_mv"] == 398.0 and rows[1]["out_base_mv"] == 300.0 and rows[1]["code"] == 8
+    assert rows[3]["failure"].startswith("MeasurementError") and rows[3]["held_16fc_mv"] == ""
+
+
+@pytest.mark.parametrize("case", ["garbled_number.csv", "no_commit.csv", "wrong_columns.csv", "short_row.csv",
+                                  "unknown_corner.csv", "no_rows.csv", "missing.csv"])
+def test_bad_written_sweep_fails(case):
+    with pytest.raises(MeasurementError):
+        read_written(WRITTEN / case, "leakage")
+
+
+def test_written_sweep_of_another_target_fails():
+    with pytest.raises(MeasurementError):
+        read_written(WRITTEN / "leakage.csv", "rate")
+
+
+def test_leakage_plot_shows_the_held_peak_above_out(tmp_path, monkeypatch):
+    import matplotlib.figure
+
+    drawn = []
+    monkeypatch.setattr(matplotlib.figure.Figure, "savefig", lambda figure, *args, **kwargs: drawn.append(figure))
+    shutil.copy(WRITTEN / "leakage.csv", tmp_path / "leakage.csv")
+    assert main(["leakage", "--redraw", "--doc", str(tmp_path)]) == 0
+    left, right = drawn[0].axes
+    assert "above OUT" in right.get_ylabel()
+    fast_hot = [line for line in right.get_lines() if line.get_label() == "fast_hot"][0]
+    assert list(fast_hot.get_ydata()) == [380.8]
+    tt = [line for line in left.get_lines() if line.get_label() == "tt"][0]
+    assert list(tt.get_xdata()) == [0.0, 10.0] and list(tt.get_ydata()) == [240.0, 290.0]
+    footer = drawn[0].texts[0].get_text()
+    assert "--redraw from leakage.csv" in footer and "commit 0123abc, 2026-12-23 02:29 UTC" in footer
+
+
+def test_redraw_writes_a_small_png(tmp_path):
+    shutil.copy(WRITTEN / "leakage.csv", tmp_path / "leakage.csv")
+    assert main(["leakage", "--redraw", "--doc", str(tmp_path)]) == 0
+    png = tmp_path / "leakage.png"
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert png.stat().st_size < 80_000
+
+
+def test_redraw_takes_no_run(tmp_path):
+    with pytest.raises(SystemExit):
+        main(["leakage", str(RUNS), "--redraw", "--doc", str(tmp_path)])
+    with pytest.raises(MeasurementError):
+        main(["leakage", "--redraw", "--doc", str(tmp_path)])

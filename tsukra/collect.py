@@ -350,6 +350,42 @@ def read_csv(path):
     return comments, list(csv.DictReader(body))
 
 
+def read_written(path, name):
+    """Rows of a written sweep with their numbers, and the commit and date of its run."""
+    try:
+        comments, rows = read_csv(path)
+        header = next(line for line in Path(path).read_text().splitlines() if not line.startswith("#"))
+    except (OSError, StopIteration) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+    if header.split(",") != COLUMNS[name]:
+        raise MeasurementError(f"{path} does not have the columns of {name}")
+    stamps = {}
+    for line in comments:
+        key, separator, value = line.lstrip("# ").partition(": ")
+        if separator and key in ("commit", "date"):
+            stamps[key] = value.strip()
+    if set(stamps) != {"commit", "date"}:
+        raise MeasurementError(f"{path} does not name the commit and date of its run")
+    if not rows:
+        raise MeasurementError(f"{path} holds no rows")
+
+    checked = []
+    for number, row in enumerate(rows, start=2):
+        if None in row or None in row.values():
+            raise MeasurementError(f"{path}: row {number} has the wrong number of fields")
+        if row["corner"] not in CORNERS:
+            raise MeasurementError(f"{path}: row {number} names no corner of the sweep")
+        for column in COLUMNS[name]:
+            if column in TEXT_COLUMNS or row[column] == "":
+                continue
+            try:
+                row[column] = float(row[column])
+            except ValueError:
+                raise MeasurementError(f"{path}: row {number} has {column} = {row[column]!r}") from None
+        checked.append(check_row(name, row, row["corner"]))
+    return checked, stamps["commit"], stamps["date"]
+
+
 # plots
 
 def plot(path, name, rows, footer):
@@ -452,14 +488,15 @@ def plot(path, name, rows, footer):
             if points:
                 leaks = [row["leak_na"] for row in points]
                 left.plot(leaks, [row["sh_base_mv"] for row in points], "o-", color=colour, ms=3, label=corner)
-                right.plot(leaks, [row["gain_mv_fc"] for row in points], "o-", color=colour, ms=3, label=corner)
+                right.plot(leaks, [row["held_16fc_mv"] for row in points], "o-", color=colour, ms=3, label=corner)
         for axis in (left, right):
             axis.axvline(10, color="0.5", ls=":")
             axis.set_xlabel("detector leakage (nA)")
             axis.grid(alpha=0.3)
             axis.legend(fontsize=7)
+        right.axhline(16 * 25, color="0.4", ls=":")
         left.set_ylabel("SH baseline (mV)")
-        right.set_ylabel("16 fC gain (mV/fC)")
+        right.set_ylabel("held 16 fC above OUT's empty level (mV)")
     else:
         raise MeasurementError(f"no plot for {name}")
 
@@ -469,14 +506,33 @@ def plot(path, name, rows, footer):
     plt.close(figure)
 
 
+def redraw(target, doc):
+    """Draws doc/TARGET.png again from doc/TARGET.csv, with no simulation."""
+    name = bench_name(target)
+    rows, commit, date = read_written(Path(doc) / f"{target}.csv", name)
+    sources = sorted({row["source"] for row in rows if row["source"]})
+    footer = (f"redrawn by python3 -m tsukra.collect {target} --redraw from {target}.csv, whose run was "
+              f"commit {commit.split()[0]}, {date}; {' and '.join(sources) if sources else 'no source'}")
+    plot(Path(doc) / f"{target}.png", name, rows, footer)
+    print(f"redrew {Path(doc) / f'{target}.png'} from {len(rows)} rows of commit {commit.split()[0]}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tsukra.collect")
     parser.add_argument("target", choices=["linearity", "trim-curve", "enc-cdet", "rate", "leakage"])
-    parser.add_argument("runs", help="the --out folder of the signoff sim run")
-    parser.add_argument("--command", required=True, help="the simulation command, as run")
-    parser.add_argument("--seconds", type=int, required=True, help="wall time of that command")
+    parser.add_argument("runs", nargs="?", help="the --out folder of the signoff sim run")
+    parser.add_argument("--command", help="the simulation command, as run")
+    parser.add_argument("--seconds", type=int, help="wall time of that command")
     parser.add_argument("--doc", default="doc")
+    parser.add_argument("--redraw", action="store_true", help="only redraw the plot from the written CSV file")
     arguments = parser.parse_args(argv)
+    if arguments.redraw:
+        if arguments.runs or arguments.command or arguments.seconds is not None:
+            parser.error("--redraw reads the CSV file only and takes no run, command or seconds")
+        return redraw(arguments.target, arguments.doc)
+    if arguments.runs is None or arguments.command is None or arguments.seconds is None:
+        parser.error("a collection needs the run folder, --command and --seconds")
 
     name = bench_name(arguments.target)
     root = Path.cwd()

@@ -127,7 +127,8 @@ stands in signoff/pending.
 | `make trim-curve` | gain against trim code at every corner, from the model and the transistors (about 5 minutes) |
 | `make enc-cdet` | ENC against detector capacitance, 10 to 80 pF, from the model and the noise bench (about 1.5 minutes) |
 | `make rate` | a second event after a full-scale one at shrinking spacing, and the reset width (about 2.5 minutes) |
-| `make leakage` | SH baseline and 16 fC gain against detector leakage, 0 to 50 nA (about 1 minute) |
+| `make leakage` | SH baseline and held 16 fC peak against detector leakage, 0 to 50 nA (about 1 minute) |
+| `make NAME-plot` | redraws doc/NAME.png of a long sweep (linearity, trim-curve, enc-cdet, rate, leakage) from its committed doc/NAME.csv, with no simulation |
 | `make layout-image` | redraws doc/csa_core_layout.png from the GDS with KLayout's Python module (`PYTHON_EXE`) |
 | `make datasheet-table RUN=build/signoff/tsukra CORE_RUN=build/signoff/csa_core COMMIT=...` | rewrites doc/characteristics.rst from the values.csv of whole sign-off runs of the channel and the core; COMMIT names the commit of those runs |
 | `make sh-pulse` | `make extract`, then the SH waveform of a 16 fC event at tt, slow_cold and fast_hot, each at its trim code (8, 14, 1), drawn into doc/sh_pulse.png (about 1 minute) |

@@ -103,7 +103,7 @@ $(SWEEP_PLOTS): packages
 RUN ?= build/signoff/tsukra
 CORE_RUN ?= build/signoff/csa_core
 
-.PHONY: datasheet-table sh-pulse
+.PHONY: datasheet-table sh-pulse noise-pedestal
 
 datasheet-table:
 	@test -n "$(COMMIT)" || { echo "COMMIT must name the commit of the runs in $(RUN) and $(CORE_RUN)"; exit 1; }
@@ -121,3 +121,10 @@ sh-pulse: extract
 	done
 	$(PYTHON) -m tsukra.sh_pulse_plot --commit "$$(git describe --always --dirty)" doc/sh_pulse.png \
 		$(foreach point,$(SH_PULSE_CODES),build/signoff/sh_pulse.$(firstword $(subst :, ,$(point))))
+
+# seeded input noise at tt, printed as an estimate: ngspice devices are silent in a transient
+PEDESTAL_RUN := build/signoff/noise_pedestal
+
+noise-pedestal: packages extract
+	signoff sim benches/plots.toml noise_pedestal --corner tt --samples 0 -j 1 --out $(PEDESTAL_RUN)
+	@cat $(PEDESTAL_RUN)/spec/noise_pedestal/tt/command.log

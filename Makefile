@@ -103,7 +103,7 @@ $(SWEEP_PLOTS): packages
 RUN ?= build/signoff/tsukra
 CORE_RUN ?= build/signoff/csa_core
 
-.PHONY: datasheet-table sh-pulse noise-pedestal
+.PHONY: datasheet-table sh-pulse noise-pedestal timing-diagram
 
 datasheet-table:
 	@test -n "$(COMMIT)" || { echo "COMMIT must name the commit of the runs in $(RUN) and $(CORE_RUN)"; exit 1; }
@@ -128,3 +128,8 @@ PEDESTAL_RUN := build/signoff/noise_pedestal
 noise-pedestal: packages extract
 	signoff sim benches/plots.toml noise_pedestal --corner tt --samples 0 -j 1 --out $(PEDESTAL_RUN)
 	@cat $(PEDESTAL_RUN)/spec/noise_pedestal/tt/command.log
+
+# one 16 fC event at tt, drawn into doc/timing.png outside CI
+timing-diagram: packages extract
+	signoff sim benches/plots.toml timing --corner tt --samples 0 -j 1 --out build/signoff/timing
+	$(PYTHON) -m tsukra.timing_plot --commit "$$(git describe --always --dirty)" doc/timing.png build/signoff/timing

@@ -103,7 +103,7 @@ $(SWEEP_PLOTS): packages
 RUN ?= build/signoff/tsukra
 CORE_RUN ?= build/signoff/csa_core
 
-.PHONY: datasheet-table sh-pulse noise-pedestal timing-diagram
+.PHONY: datasheet-table sh-pulse noise-pedestal timing-diagram input-levels
 
 datasheet-table:
 	@test -n "$(COMMIT)" || { echo "COMMIT must name the commit of the runs in $(RUN) and $(CORE_RUN)"; exit 1; }
@@ -133,3 +133,8 @@ noise-pedestal: packages extract
 timing-diagram: packages extract
 	signoff sim benches/plots.toml timing --corner tt --samples 0 -j 1 --out build/signoff/timing
 	$(PYTHON) -m tsukra.timing_plot --commit "$$(git describe --always --dirty)" doc/timing.png build/signoff/timing
+
+# switching points of HOLD, RESET and TRIM3 and the dc level of IN at each corner and supply end
+input-levels: packages extract
+	signoff sim benches/plots.toml input_levels --corner tt,slow_cold,fast_hot --at vdd=1.62,1.98 --samples 0 \
+		-j 2 --out build/signoff/input_levels

@@ -100,8 +100,8 @@ CI") and the design notes ("Long sweeps").
 |---|---|
 | cells/ | one subcircuit a file, hand-written SPICE on sky130_fd_pr devices; csa.spice, shaper.spice, peak_detector.spice and tsukra.spice are the parents |
 | layout/ | the Magic script that draws the preamplifier core, its extraction script, and the script that draws doc/csa_core_layout.png |
-| benches/ | ngspice testbenches, run as they are by `signoff sim` and `signoff run`, crossings.toml, the corners of the runs outside CI, sweeps.toml, the long sweeps, and plots.toml with sh_pulse.sp, the SH waveform for the datasheet |
-| tsukra/ | the trim search and its line fit, the channel model with its block simulations, and the long sweeps, each a command bench, with the sweeps' collector; datasheet.py, which writes the datasheet's electrical characteristics from whole sign-off runs; sh_pulse_plot.py, which draws doc/sh_pulse.png |
+| benches/ | ngspice testbenches, run as they are by `signoff sim` and `signoff run`, crossings.toml, the corners of the runs outside CI, sweeps.toml, the long sweeps, and plots.toml with the datasheet's benches (sh_pulse.sp, timing.sp, input_levels.sp and the noise pedestal) |
+| tsukra/ | the trim search and its line fit, the channel model with its block simulations, and the long sweeps, each a command bench, with the sweeps' collector; datasheet.py, which writes the datasheet's electrical characteristics from whole sign-off runs; sh_pulse_plot.py and timing_plot.py, which draw doc/sh_pulse.png and doc/timing.png; pedestal.py, the noise pedestal estimate |
 | signoff/ | the sign-off configurations (the channel, and the drawn core alone), the locked limits and the pending list |
 | tests/ | pytest cases for the measurement code, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | the datasheet with its generated table (characteristics.rst) and plots, the design review table, the design notes, the layout image, and the CSV file and plot of each long sweep |
@@ -111,8 +111,10 @@ CI") and the design notes ("Long sweeps").
 The project needs ngspice 45, Magic, netgen and KLayout, the SKY130A PDK under `$PDK_ROOT`,
 Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command of this
 machine. The Python packages are listed in requirements.txt, and `make sim` and `make test` install
-from PyPI with pip any that are missing (`make packages`). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-stands in signoff/pending.
+any that are missing from PyPI with pip (`make packages`). `make layout` and `make extract` print
+one line each and keep Magic's output in build/layout/, and a failed Magic run prints the last 40
+lines of its log. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed stands in signoff/pending.
 
 | command | what it runs |
 |---|---|
@@ -132,6 +134,9 @@ stands in signoff/pending.
 | `make layout-image` | redraws doc/csa_core_layout.png from the GDS with KLayout's Python module (`PYTHON_EXE`) |
 | `make datasheet-table RUN=build/signoff/tsukra CORE_RUN=build/signoff/csa_core COMMIT=...` | rewrites doc/characteristics.rst from the values.csv of whole sign-off runs of the channel and the core; COMMIT names the commit of those runs |
 | `make sh-pulse` | `make extract`, then the SH waveform of a 16 fC event at tt, slow_cold and fast_hot, each at its trim code (8, 14, 1), drawn into doc/sh_pulse.png (about 1 minute) |
+| `make noise-pedestal` | `make extract`, then 12 seeded records of the input noise from .noise drive the channel at tt, and OUT's empty level above SH's mean and the noise bias of a held 16 fC are printed as an estimate (about 2.5 minutes on 2 cores) |
+| `make timing-diagram` | `make extract`, then one 16 fC event at tt with VTH 3 fC above SH's baseline, drawn into doc/timing.png (about 1 minute) |
+| `make input-levels` | `make extract`, then the switching points of HOLD, RESET and TRIM3 and the DC level of IN at tt, slow_cold and fast_hot at both supply ends (about 5 minutes on 2 cores) |
 | `.ci/run` | what CI runs: `make packages`, `make test`, `make extract`, then `signoff run` on every configuration in signoff/ |
 
 ## References

@@ -468,6 +468,32 @@ points where their codes would flip, is in the design review (Design review, "Tr
    made by ``make trim-curve`` (commit aa0ee5d). A code step is 2.26% to 2.30% of gain in the
    transistors' 32 fC gains at 27 C and 1.8 V.
 
+Trim procedure
+~~~~~~~~~~~~~~
+
+Every die is trimmed once, at 27 C and 1.8 V, with a known charge of 32 fC from the tester. The
+charge is delivered into IN as a 50 ns current pulse of 0.64 uA, with the 40 pF detector or an
+equivalent capacitance in place, so that the preamplifier sees its working load. The code is
+never searched again at another supply or temperature.
+
+Each shot at a code runs the cycle of the testbenches:
+
+1. The code is applied to TRIM3..TRIM0, and RESET is asserted for at least 300 ns and released.
+2. OUT is read 20 ns before the charge pulse starts, 700 ns after RESET is released.
+3. HOLD is asserted 600 ns after the start of the pulse, and OUT is read again 300 ns later.
+4. The gain at that code is the second reading less the first, divided by 32 fC.
+
+The gain rises with the code, and the search brackets 25 mV/fC by bisection. Codes 0 and 15 are
+shot first, and where 25 mV/fC lies outside their gains the nearer end code is kept. Otherwise
+the interval between them is halved until two adjacent codes remain, which takes six shots in
+all, and the one of the two whose gain lies nearest 25 mV/fC is chosen (the lower code on a tie).
+The trim bench chose codes 8, 14 and 1 at tt, slow_cold and fast_hot.
+
+The chosen code is stored outside the channel, in fuses or a register of the host die, and is
+driven onto TRIM3..TRIM0 as static levels (Input levels). It is held over the whole supply and
+temperature range, where the trimmed gain stays within 24.77 to 25.38 mV/fC. The trim pins feed
+only CMOS gates and draw no DC current.
+
 Noise
 -----
 

@@ -143,6 +143,7 @@ def test_summary_signs_and_order():
         assert estimate["seeds"] == 2
         assert estimate["pedestal_mv"] == pytest.approx(44.0)
         assert estimate["pedestal_noiseless_mv"] == pytest.approx(23.0)
+        assert estimate["sh_mean_mv"] == pytest.approx(286.0) and estimate["sh_mean_noiseless_mv"] == pytest.approx(286.0)
         assert estimate["noise_bias_mv"] == pytest.approx(-19.0)
         assert estimate["sh_rms_mv"] == pytest.approx(math.sqrt((10 ** 2 + 14 ** 2) / 2))
         assert estimate["pedestal_spread_mv"] == pytest.approx(math.sqrt(2) * 4.0)

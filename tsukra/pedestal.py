@@ -211,6 +211,7 @@ def summarize(noisy, noiseless):
     return {
         "seeds": len(noisy),
         "sh_mean_mv": 1e3 * float(np.mean([cycle["sh_mean"] for cycle in noisy])),
+        "sh_mean_noiseless_mv": 1e3 * noiseless["sh_mean"],
         "sh_rms_mv": 1e3 * float(np.sqrt(np.mean([cycle["sh_rms"] ** 2 for cycle in noisy]))),
         "vth_above_sh_mv": 1e3 * float(np.mean([cycle["vth"] - cycle["sh_mean"] for cycle in noisy])),
         "pedestal_mv": 1e3 * float(np.mean(pedestals)),
@@ -266,7 +267,7 @@ def main():
     print(f"seeds = {estimate['seeds']}")
     print(f"input_noise_rms_uv = {record_rms * 1e6:.2f}")
     print(f"sh_noise_analysis_mv = {totals['sh_noise'] * 1e3:.3f}")
-    for name in ("sh_mean_mv", "sh_rms_mv", "vth_above_sh_mv", "pedestal_mv", "pedestal_spread_mv",
+    for name in ("sh_mean_mv", "sh_mean_noiseless_mv", "sh_rms_mv", "vth_above_sh_mv", "pedestal_mv", "pedestal_spread_mv",
                  "pedestal_noiseless_mv", "held_16fc_mv", "held_16fc_noiseless_mv", "noise_bias_mv",
                  "noise_bias_spread_mv"):
         print(f"{name} = {estimate[name]:.3f}")

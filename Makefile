@@ -18,7 +18,7 @@ test: packages
 # python packages from requirements.txt, installed only where one is missing
 packages:
 	@if $(PYTHON) -c 'import importlib.metadata as m, sys; [m.version(name) for name in sys.argv[1:]]' \
-		$$(sed 's/#.*//' requirements.txt) 2>/dev/null; then \
+		$$(sed 's/[#<>=!~;[ ].*//' requirements.txt) 2>/dev/null; then \
 		echo "python packages: already installed"; \
 	else \
 		echo "python packages: installing requirements.txt"; \
@@ -26,7 +26,7 @@ packages:
 			$(PYTHON) -m pip install -q -r requirements.txt; \
 	fi
 
-signoff: extract
+signoff: packages extract
 	signoff run $(CONFIG)
 
 lock:
@@ -68,7 +68,7 @@ CROSSINGS := benches/crossings.toml
 CROSSING_BENCHES := stability pulse hold trim channel startup noise
 JOBS ?= 3
 
-crossings: extract
+crossings: packages extract
 	status=0; \
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner ss_nominal_passives --at temp=-20 --at vdd=1.62 --samples 0 -j $(JOBS) --out build/signoff/crossings.ss_nominal || status=1; \
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner ff_nominal_passives --at temp=80 --at vdd=1.62 --samples 0 -j $(JOBS) --out build/signoff/crossings.ff_nominal || status=1; \
@@ -83,7 +83,7 @@ SWEEP_TARGETS := linearity trim-curve enc-cdet rate leakage
 
 .PHONY: $(SWEEP_TARGETS)
 
-$(SWEEP_TARGETS): extract
+$(SWEEP_TARGETS): packages extract
 	status=0; start=$$(date +%s); \
 	command="signoff sim $(SWEEPS) $(subst -,_,$@) --corner tt,slow_cold,fast_hot --samples 0 -j $(JOBS) --out build/sweeps/$@"; \
 	$$command || status=1; \
@@ -105,7 +105,7 @@ CORE_RUN ?= build/signoff/csa_core
 
 .PHONY: datasheet-table sh-pulse noise-pedestal timing-diagram input-levels
 
-datasheet-table:
+datasheet-table: packages
 	@test -n "$(COMMIT)" || { echo "COMMIT must name the commit of the runs in $(RUN) and $(CORE_RUN)"; exit 1; }
 	$(PYTHON) -m tsukra.datasheet --commit $(COMMIT) --out doc/characteristics.rst \
 		signoff/tsukra.toml=$(RUN) signoff/csa_core.toml=$(CORE_RUN)
@@ -113,7 +113,7 @@ datasheet-table:
 # SH for 16 fC at each corner's trim code, drawn into doc/sh_pulse.png outside CI
 SH_PULSE_CODES := tt:8 slow_cold:14 fast_hot:1
 
-sh-pulse: extract
+sh-pulse: packages extract
 	for point in $(SH_PULSE_CODES); do \
 		corner=$${point%%:*}; code=$${point##*:}; \
 		signoff sim benches/plots.toml sh_pulse --corner $$corner --at code=$$code --samples 0 -j 1 \
@@ -134,7 +134,10 @@ timing-diagram: packages extract
 	signoff sim benches/plots.toml timing --corner tt --samples 0 -j 1 --out build/signoff/timing
 	$(PYTHON) -m tsukra.timing_plot --commit "$$(git describe --always --dirty)" doc/timing.png build/signoff/timing
 
-# switching points of HOLD, RESET and TRIM3 and the dc level of IN at each corner and supply end
+# switching points of HOLD, RESET and TRIM3 and the dc level of IN at each corner and supply end,
+# then a held 32 fC with every input at 0.3 and 0.7 of the supply
 input-levels: packages extract
 	signoff sim benches/plots.toml input_levels --corner tt,slow_cold,fast_hot --at vdd=1.62,1.98 --samples 0 \
 		-j 2 --out build/signoff/input_levels
+	signoff sim benches/plots.toml input_margin --corner tt,slow_cold,fast_hot --at vdd=1.62,1.98 --samples 0 \
+		-j 2 --out build/signoff/input_margin

@@ -299,6 +299,15 @@ first event should follow the supply by at least 75 us.
    sh_pulse run. The peaks are 403.7, 397.9 and 409.6 mV at 132.25, 159.75 and 110.25 ns. SH is an
    internal node (xdut.sh in the testbenches).
 
+.. figure:: timing.png
+   :alt: SH, VTH, OUT, RESET, HOLD and EVENT for one 16 fC event
+
+   SH, VTH and OUT (top) with RESET, HOLD and EVENT (bottom) for one 16 fC event at tt, 1.8 V,
+   27 C and code 8, drawn by ``make timing-diagram`` (commit 8a9a286, extracted core). VTH is
+   sampled from SH before the event and set 75 mV (3 fC) above it. EVENT is high from 70 to 378 ns
+   after the start of the charge pulse, and the held peak stands 398.4 mV above OUT's level before
+   the event.
+
 Gain trim
 ---------
 
@@ -510,6 +519,51 @@ transistors within 0.8% at 40 pF, but reads 32% to 33% low at 10 pF (Design note
 sweeps"). The leakage sets the DC-coupled chain's baseline, by 4.8 mV/nA at tt, and moves the
 held 16 fC peak by at most 1.9% between 0 and 50 nA.
 
+Noise pedestal
+~~~~~~~~~~~~~~
+
+The SAR reads OUT against OUT's own level in an empty cycle. A detector that only charges rides
+up on the baseline noise, so its empty level stands above SH's mean and a held peak reads low
+against it. Because ngspice devices are silent in a transient, ``make noise-pedestal`` estimates
+both from seeded noise. The input-referred noise from .noise at tt (white and 1/f, 1 kHz to
+100 MHz, referred to a series source at the core's non-inverting input) is synthesized as 12
+records of 8 us with fixed seeds and driven through that source. VTH is sampled from SH before the
+noise starts and set 75 mV above it. After 7 us of following, a 16 fC event is held and read as in
+the testbenches. A run without noise gives the reference.
+
+The run of commit 55350bd, with the extracted core at tt and code 8 on the present peak detector,
+gives the following estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure (mV)
+     - With noise
+     - Without noise
+     - Spread over seeds
+   * - SH mean while empty
+     - 286.2
+     - 286.3
+     -
+   * - SH rms while empty (12.0 from .noise at SH)
+     - 11.6
+     -
+     -
+   * - OUT's empty level above SH's mean (pedestal)
+     - 40.1
+     - 23.1
+     - 3.9
+   * - Held 16 fC above OUT's empty level
+     - 372.9
+     - 393.0
+     - 9.8
+
+The noise adds 17.0 mV to the pedestal and takes 20.0 mV off the held 16 fC peak (noise bias),
+whose mean over the 12 seeds is known to about 2.8 mV. Without noise, OUT already stands 23.1 mV
+above SH, because the present detector creeps upward while it follows. The shaper's own noise is
+left out of the records, which .noise at SH shows to be small (12.0 against 11.6 mV rms).
+
 .. figure:: enc-cdet.png
    :alt: ENC against the detector capacitance
 
@@ -659,6 +713,9 @@ footer. Each long sweep also writes a CSV file that opens with its command, date
    * - sh_pulse.png
      - SH for 16 fC at each corner's trim code
      - ``make sh-pulse``
+   * - timing.png
+     - SH, VTH, OUT, RESET, HOLD and EVENT for one 16 fC event at tt
+     - ``make timing-diagram``
    * - enc-cdet.png, enc-cdet.csv
      - ENC against the detector capacitance, model and transistors
      - ``make enc-cdet``

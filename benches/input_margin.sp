@@ -39,6 +39,8 @@ meas tran start find v(out) at=1.65u
 meas tran finish find v(out) at=2.65u
 let held_rails_mv = (start - base) * 1000
 let droop_rails_mv = abs(start - finish) * 1000
+echo "held_rails_mv = $&held_rails_mv"
+echo "droop_rails_mv = $&droop_rails_mv"
 
 alterparam low=0.3
 alterparam high=0.7
@@ -49,11 +51,9 @@ meas tran start_levels find v(out) at=1.65u
 meas tran finish_levels find v(out) at=2.65u
 let held_levels_mv = (start_levels - base_levels) * 1000
 let droop_levels_mv = abs(start_levels - finish_levels) * 1000
-let held_change_mv = held_levels_mv - held_rails_mv
-echo "held_rails_mv = $&held_rails_mv"
+let held_change_mv = held_levels_mv - tran1.held_rails_mv
 echo "held_levels_mv = $&held_levels_mv"
 echo "held_change_mv = $&held_change_mv"
-echo "droop_rails_mv = $&droop_rails_mv"
 echo "droop_levels_mv = $&droop_levels_mv"
 .endc
 .end

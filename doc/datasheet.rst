@@ -125,6 +125,79 @@ detector, except the preamplifier's phase margin, which is taken at 36 and 44 pF
 testbench drives the digital and reference pins through 1 kohm with 1 ns edges, loads OUT with
 the SAR's sample switch and capacitor and loads EVENT with an inverter.
 
+Input levels
+------------
+
+HOLD, RESET and TRIM3..TRIM0 are CMOS inputs between VSS and VDD, and draw no DC current. HOLD
+and RESET enter the peak detector through one NOR gate, and RESET also drives the two series
+switches that discharge the hold capacitor. Each trim pin enters the shaper through an inverter
+and a buffer, and the four are the same devices. The inputs must be driven to these levels:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Input
+     - VIL, max
+     - VIH, min
+   * - HOLD, RESET, TRIM3..TRIM0
+     - 0.3 VDD
+     - 0.7 VDD
+
+The switching points of the input gates were found with ``make input-levels`` on commit 8a9a286,
+with the extracted core. It sweeps each input alone through 1 kohm in a DC analysis of the whole
+channel, with the other inputs idle, and takes the input level where the gate's output crosses
+VDD/2. Every switching point lies between 0.46 and 0.55 VDD, at least 0.24 V inside VIL and VIH.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner and supply
+     - HOLD (V)
+     - RESET (V)
+     - TRIM3 (V)
+     - IN (mV)
+   * - tt, 27 C, 1.62 V
+     - 0.782
+     - 0.783
+     - 0.891
+     - 809.99
+   * - tt, 27 C, 1.98 V
+     - 0.931
+     - 0.912
+     - 1.012
+     - 990.00
+   * - slow_cold, -20 C, 1.62 V
+     - 0.745
+     - 0.752
+     - 0.890
+     - 810.00
+   * - slow_cold, -20 C, 1.98 V
+     - 0.907
+     - 0.901
+     - 1.015
+     - 990.01
+   * - fast_hot, 80 C, 1.62 V
+     - 0.823
+     - 0.814
+     - 0.884
+     - 809.96
+   * - fast_hot, 80 C, 1.98 V
+     - 0.956
+     - 0.928
+     - 1.002
+     - 989.98
+
+Detector input
+--------------
+
+IN is held by the preamplifier's loop at VIN0, which the bias block sets at VDD/2. The last
+column of the table above is the operating point of IN with the 40 pF detector and its 10 nA
+leakage, from the same run, and lies within 0.04 mV of VIN0 at every corner and supply end. The
+leakage flows through the feedback resistor and moves OUTA, not IN. The detector must stay
+reverse-biased with its node at this level. In the testbenches its other side sits 1 V below VSS.
+
 Electrical characteristics
 --------------------------
 

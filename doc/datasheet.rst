@@ -140,14 +140,27 @@ and a buffer, and the four are the same devices. The inputs must be driven to th
    * - Input
      - VIL, max
      - VIH, min
-   * - HOLD, RESET, TRIM3..TRIM0
+   * - HOLD, TRIM3..TRIM0
      - 0.3 VDD
      - 0.7 VDD
+   * - RESET
+     - 0.1 VDD
+     - 0.7 VDD
 
-The switching points of the input gates were found with ``make input-levels`` on commit 8a9a286,
-with the extracted core. It sweeps each input alone through 1 kohm in a DC analysis of the whole
-channel, with the other inputs idle, and takes the input level where the gate's output crosses
-VDD/2. Every switching point lies between 0.46 and 0.55 VDD, at least 0.24 V inside VIL and VIH.
+RESET's low level is tighter than its gate needs, because the discharge switches on the hold
+capacitor begin to conduct well below the gate's switching point. Over 1 us of hold, a held
+32 fC peak moves by at most 0.08 mV more with RESET at 0.1 VDD than at 0 V, but by up to 0.92 mV
+at 0.15 VDD and 8.8 mV at 0.2 VDD (fast_hot, 80 C, 1.98 V).
+
+The switching points of the input gates come from the DC half of ``make input-levels``, run on
+commit 8a9a286 with the extracted core. It sweeps each input alone through 1 kohm in a DC
+analysis of the whole channel, with the other inputs idle, and takes the input level where the
+gate's output crosses VDD/2. Every switching point lies between 0.46 and 0.55 VDD, at least
+0.24 V inside VIL and VIH. The transient half, run on commit fd087a8 at the same corners and
+supply ends, holds a 32 fC event with HOLD and the trim pins at 0.3 and 0.7 VDD and RESET high
+at 0.7 VDD. The held peak then lies within -0.70 to +1.11 mV of the same shot with every input
+at the rails, its droop over 1 us changes by under 0.02 mV, and the next reset brings OUT back
+within 0.07 mV of its level before the event, as it does from the rails.
 
 .. list-table::
    :header-rows: 1
@@ -604,7 +617,7 @@ records of 8 us with fixed seeds and driven through that source. VTH is sampled 
 noise starts and set 75 mV above it. After 7 us of following, a 16 fC event is held and read as in
 the testbenches. A run without noise gives the reference.
 
-The run of commit 55350bd, with the extracted core at tt and code 8 on the present peak detector,
+The run of commit 35a1e9b, with the extracted core at tt and code 8 on the present peak detector,
 gives the following estimate.
 
 .. list-table::
@@ -616,8 +629,8 @@ gives the following estimate.
      - Without noise
      - Spread over seeds
    * - SH mean while empty
-     - 286.2
-     - 286.3
+     - 286.16
+     - 286.25
      -
    * - SH rms while empty (12.0 from .noise at SH)
      - 11.6
@@ -628,14 +641,14 @@ gives the following estimate.
      - 23.1
      - 3.9
    * - Held 16 fC above OUT's empty level
-     - 372.9
+     - 373.3
      - 393.0
-     - 9.8
+     - 9.7
 
-The noise adds 17.0 mV to the pedestal and takes 20.0 mV off the held 16 fC peak (noise bias),
+The noise adds 17.0 mV to the pedestal and takes 19.7 mV off the held 16 fC peak (noise bias),
 whose mean over the 12 seeds is known to about 2.8 mV. Without noise, OUT already stands 23.1 mV
-above SH, because the present detector creeps upward while it follows. The shaper's own noise is
-left out of the records, which .noise at SH shows to be small (12.0 against 11.6 mV rms).
+above SH, because the present detector creeps upward while it follows. The records leave out the
+shaper's own noise, which .noise at SH includes (12.0 mV rms against the records' 11.6 mV).
 
 .. figure:: enc-cdet.png
    :alt: ENC against the detector capacitance

@@ -136,7 +136,7 @@ that everything that failed stands in signoff/pending.
 | `make sh-pulse` | `make extract`, then the SH waveform of a 16 fC event at tt, slow_cold and fast_hot, each at its trim code (8, 14, 1), drawn into doc/sh_pulse.png (about 1 minute) |
 | `make noise-pedestal` | `make extract`, then 12 seeded records of the input noise from .noise drive the channel at tt, and OUT's empty level above SH's mean and the noise bias of a held 16 fC are printed as an estimate (about 2.5 minutes on 2 cores) |
 | `make timing-diagram` | `make extract`, then one 16 fC event at tt with VTH 3 fC above SH's baseline, drawn into doc/timing.png (about 1 minute) |
-| `make input-levels` | `make extract`, then the switching points of HOLD, RESET and TRIM3 and the DC level of IN at tt, slow_cold and fast_hot at both supply ends (about 5 minutes on 2 cores) |
+| `make input-levels` | `make extract`, then the switching points of HOLD, RESET and TRIM3 and the DC level of IN, and a held 32 fC with the inputs at their specified levels, at tt, slow_cold and fast_hot at both supply ends (about 7 minutes on 2 cores) |
 | `.ci/run` | what CI runs: `make packages`, `make test`, `make extract`, then `signoff run` on every configuration in signoff/ |
 
 ## References

@@ -586,8 +586,7 @@ The trim bench chose codes 8, 14 and 1 at tt, slow_cold and fast_hot.
 
 The chosen code is stored outside the channel, in fuses or a register of the host die, and is
 driven onto TRIM3..TRIM0 as static levels (Input levels). It is held over the whole supply and
-temperature range, where the trimmed gain stays within 24.77 to 25.38 mV/fC. The trim pins feed
-only CMOS gates and draw no DC current.
+temperature range, where the trimmed gain stays within 24.77 to 25.38 mV/fC.
 
 Noise
 -----
@@ -611,11 +610,12 @@ Noise pedestal
 The SAR reads OUT against OUT's own level in an empty cycle. A detector that only charges rides
 up on the baseline noise, so its empty level stands above SH's mean and a held peak reads low
 against it. Because ngspice devices are silent in a transient, ``make noise-pedestal`` estimates
-both from seeded noise. The input-referred noise from .noise at tt (white and 1/f, 1 kHz to
-100 MHz, referred to a series source at the core's non-inverting input) is synthesized as 12
-records of 8 us with fixed seeds and driven through that source. VTH is sampled from SH before the
-noise starts and set 75 mV above it. After 7 us of following, a 16 fC event is held and read as in
-the testbenches. A run without noise gives the reference.
+both from seeded noise. The input-referred noise that .noise gives at tt, referred to a series
+source at the core's non-inverting input, is synthesized as 12 records of 8 us with fixed seeds
+and driven through that source. The records carry its white and 1/f parts from 125 kHz (the
+inverse of their length) to 100 MHz. VTH is sampled from SH before the noise starts and set
+75 mV above it. After 7.7 us of following, the last 7 us of it with noise, a 16 fC event is held
+and read as in the testbenches. A run without noise gives the reference.
 
 The run of commit 35a1e9b, with the extracted core at tt and code 8 on the present peak detector,
 gives the following estimate.

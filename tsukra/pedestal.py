@@ -259,8 +259,8 @@ def main():
 
     record_rms = math.sqrt(band_power(frequencies, density, 1 / duration, 1 / (2 * NOISE_STEP_S)))
     print(f"an estimate: ngspice devices are silent in a transient, so {len(SEEDS)} seeded records of "
-          f"{duration * 1e6:g} us of the input noise from .noise (white and 1/f, {frequencies[0]:g} Hz to "
-          f"{frequencies[-1]:g} Hz, none outside) drive a series source at the core's non-inverting input")
+          f"{duration * 1e6:g} us of the input noise from .noise (white and 1/f, {1 / duration:g} Hz to "
+          f"{frequencies[-1]:g} Hz) drive a series source at the core's non-inverting input")
     print(f"code {CODE}, VTH sampled from SH before the noise starts plus {THRESHOLD_ABOVE_V * 1e3:g} mV, "
           f"statistics from {STATS_START_S * 1e6:g} to {EMPTY_S * 1e6:g} us, {CHARGE_FC} fC at "
           f"{EVENT_S * 1e6:g} us, HOLD at {HOLD_S * 1e6:g} us, read at {READ_S * 1e6:g} us")

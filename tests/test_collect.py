@@ -86,8 +86,8 @@ def test_leakage_summary_known_slopes():
     rows, _ = gather(RUNS, "leakage")
     tt, slow_cold, fast_hot = summary_leakage(rows)
     assert "baseline slope 5.00 mV/nA" in tt
-    assert "gain slope -0.0429 %/nA" in tt
-    assert "0 nA 240 mV and 25.000 mV/fC" in tt
+    assert "held slope -0.0429 %/nA" in tt
+    assert "0 nA 240 mV and 400.0 mV, 10 nA 290 mV and 400.0 mV, 50 nA 490 mV and 392.0 mV" in tt
     assert "baseline slope 4.00 mV/nA" in slow_cold
     assert fast_hot == "fast_hot: too few points"
 

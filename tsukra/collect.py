@@ -309,15 +309,16 @@ def summary_leakage(rows):
             lines.append(f"{corner}: too few points")
             continue
         by_leak = {row["leak_na"]: row for row in points}
-        parts = [f"{leak:g} nA {by_leak[leak]['sh_base_mv']:.0f} mV and {by_leak[leak]['gain_mv_fc']:.3f} mV/fC"
+        parts = [f"{leak:g} nA {by_leak[leak]['sh_base_mv']:.0f} mV and {by_leak[leak]['held_16fc_mv']:.1f} mV"
                  for leak in (0, 10, 50) if leak in by_leak]
         leaks = [row["leak_na"] for row in points]
         base_slope = slope_per(leaks, [row["sh_base_mv"] for row in points])
         design = by_leak.get(10)
-        text = f"{corner}: SH baseline and 16 fC gain " + ", ".join(parts) + f"; baseline slope {base_slope:.2f} mV/nA"
+        text = (f"{corner}: SH baseline and held 16 fC above OUT's level " + ", ".join(parts)
+                + f"; baseline slope {base_slope:.2f} mV/nA")
         if design:
-            gain_slope = slope_per(leaks, [100.0 * (row["gain_mv_fc"] / design["gain_mv_fc"] - 1) for row in points])
-            text += f", gain slope {gain_slope:+.4f} %/nA"
+            held_slope = slope_per(leaks, [100.0 * (row["held_16fc_mv"] / design["held_16fc_mv"] - 1) for row in points])
+            text += f", held slope {held_slope:+.4f} %/nA"
         lines.append(text)
     return lines
 

@@ -648,9 +648,10 @@ gives the following estimate.
 The noise adds 17.0 mV to the pedestal and takes 19.7 mV off the held 16 fC peak (noise bias),
 whose mean over the 12 seeds is known to about 2.8 mV. Reruns after a new ``make extract`` moved
 the held figure with noise by up to 0.3 mV, because Magic writes the same coupling capacitors in
-another order each time, and the noisy transient is sensitive to that order. Without noise, OUT already stands 23.1 mV
-above SH, because the present detector creeps upward while it follows. The records leave out the
-shaper's own noise, which .noise at SH includes (12.0 mV rms against the records' 11.6 mV).
+another order each time, and the noisy transient is sensitive to that order. Without noise, OUT
+already stands 23.1 mV above SH, because the present detector creeps upward while it follows. The
+records leave out the shaper's own noise, which .noise at SH includes (12.0 mV rms against the
+records' 11.6 mV).
 
 .. figure:: enc-cdet.png
    :alt: ENC against the detector capacitance

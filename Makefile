@@ -3,15 +3,30 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/tsukra.toml
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test signoff lock clean layout extract layout-image crossings
+LAYOUT_SCRIPT ?= layout/csa_core.tcl
+EXTRACT_SCRIPT ?= layout/extract.tcl
+LOG_TAIL := 40
 
-sim: extract
+.PHONY: sim test signoff lock clean layout extract layout-image crossings packages
+
+sim: packages extract
 	signoff sim $(CONFIG) channel --corner tt
 
-test:
+test: packages
 	$(PYTHON) -m pytest -q tests
 
-signoff: extract
+# python packages from requirements.txt, installed only where one is missing
+packages:
+	@if $(PYTHON) -c 'import importlib.metadata as m, sys; [m.version(name) for name in sys.argv[1:]]' \
+		$$(sed 's/[#<>=!~;[ ].*//' requirements.txt) 2>/dev/null; then \
+		echo "python packages: already installed"; \
+	else \
+		echo "python packages: installing requirements.txt"; \
+		PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_ROOT_USER_ACTION=ignore \
+			$(PYTHON) -m pip install -q -r requirements.txt; \
+	fi
+
+signoff: packages extract
 	signoff run $(CONFIG)
 
 lock:
@@ -20,14 +35,29 @@ lock:
 clean:
 	rm -rf build
 
+# Magic's output goes to a log, and only its tail is shown on a failure. Magic leaves a
+# script at its first Tcl error and still exits 0, so the run must also end with the script's
+# own last line, "wrote FILE".
+define magic_run
+	@mkdir -p build/layout
+	@rm -f $(2)
+	@if magic -dnull -noconsole -rcfile $(MAGIC_RC) $(1) </dev/null >$(3) 2>&1 \
+		&& grep -qx "wrote $(2)" $(3) && [ -s $(2) ]; then \
+		echo "$(1): wrote $(2), log in $(3)"; \
+	else \
+		tail -n $(LOG_TAIL) $(3); \
+		echo "$(1) failed, log in $(3)" >&2; \
+		exit 1; \
+	fi
+endef
+
 # the drawn preamplifier core: GDS from the Magic script
 layout:
-	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/csa_core.tcl </dev/null
+	$(call magic_run,$(LAYOUT_SCRIPT),build/layout/csa_core.gds,build/layout/layout.log)
 
 # its merged C-only extraction, the netlist that the channel's benches simulate
 extract: layout
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl </dev/null
+	$(call magic_run,$(EXTRACT_SCRIPT),build/layout/csa_core.spice,build/layout/extract.log)
 
 layout-image: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/csa_core.gds doc/csa_core_layout.png
@@ -38,7 +68,7 @@ CROSSINGS := benches/crossings.toml
 CROSSING_BENCHES := stability pulse hold trim channel startup noise
 JOBS ?= 3
 
-crossings: extract
+crossings: packages extract
 	status=0; \
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner ss_nominal_passives --at temp=-20 --at vdd=1.62 --samples 0 -j $(JOBS) --out build/signoff/crossings.ss_nominal || status=1; \
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner ff_nominal_passives --at temp=80 --at vdd=1.62 --samples 0 -j $(JOBS) --out build/signoff/crossings.ff_nominal || status=1; \
@@ -53,21 +83,29 @@ SWEEP_TARGETS := linearity trim-curve enc-cdet rate leakage
 
 .PHONY: $(SWEEP_TARGETS)
 
-$(SWEEP_TARGETS): extract
+$(SWEEP_TARGETS): packages extract
 	status=0; start=$$(date +%s); \
 	command="signoff sim $(SWEEPS) $(subst -,_,$@) --corner tt,slow_cold,fast_hot --samples 0 -j $(JOBS) --out build/sweeps/$@"; \
 	$$command || status=1; \
 	$(PYTHON) -m tsukra.collect $@ build/sweeps/$@ --command "$$command" --seconds $$(( $$(date +%s) - start )) || status=1; \
 	exit $$status
 
+# a sweep's plot drawn again from its committed CSV file, with no simulation
+SWEEP_PLOTS := $(addsuffix -plot,$(SWEEP_TARGETS))
+
+.PHONY: $(SWEEP_PLOTS)
+
+$(SWEEP_PLOTS): packages
+	$(PYTHON) -m tsukra.collect $(@:-plot=) --redraw
+
 # the datasheet's electrical characteristics from whole sign-off runs of the channel and the core,
 # which COMMIT must name because the runs do not record it
 RUN ?= build/signoff/tsukra
 CORE_RUN ?= build/signoff/csa_core
 
-.PHONY: datasheet-table sh-pulse
+.PHONY: datasheet-table sh-pulse noise-pedestal timing-diagram input-levels
 
-datasheet-table:
+datasheet-table: packages
 	@test -n "$(COMMIT)" || { echo "COMMIT must name the commit of the runs in $(RUN) and $(CORE_RUN)"; exit 1; }
 	$(PYTHON) -m tsukra.datasheet --commit $(COMMIT) --out doc/characteristics.rst \
 		signoff/tsukra.toml=$(RUN) signoff/csa_core.toml=$(CORE_RUN)
@@ -75,7 +113,7 @@ datasheet-table:
 # SH for 16 fC at each corner's trim code, drawn into doc/sh_pulse.png outside CI
 SH_PULSE_CODES := tt:8 slow_cold:14 fast_hot:1
 
-sh-pulse: extract
+sh-pulse: packages extract
 	for point in $(SH_PULSE_CODES); do \
 		corner=$${point%%:*}; code=$${point##*:}; \
 		signoff sim benches/plots.toml sh_pulse --corner $$corner --at code=$$code --samples 0 -j 1 \
@@ -83,3 +121,23 @@ sh-pulse: extract
 	done
 	$(PYTHON) -m tsukra.sh_pulse_plot --commit "$$(git describe --always --dirty)" doc/sh_pulse.png \
 		$(foreach point,$(SH_PULSE_CODES),build/signoff/sh_pulse.$(firstword $(subst :, ,$(point))))
+
+# seeded input noise at tt, printed as an estimate: ngspice devices are silent in a transient
+PEDESTAL_RUN := build/signoff/noise_pedestal
+
+noise-pedestal: packages extract
+	signoff sim benches/plots.toml noise_pedestal --corner tt --samples 0 -j 1 --out $(PEDESTAL_RUN)
+	@cat $(PEDESTAL_RUN)/spec/noise_pedestal/tt/command.log
+
+# one 16 fC event at tt, drawn into doc/timing.png outside CI
+timing-diagram: packages extract
+	signoff sim benches/plots.toml timing --corner tt --samples 0 -j 1 --out build/signoff/timing
+	$(PYTHON) -m tsukra.timing_plot --commit "$$(git describe --always --dirty)" doc/timing.png build/signoff/timing
+
+# switching points of HOLD, RESET and TRIM3 and the dc level of IN at each corner and supply end,
+# then a held 32 fC with every input at 0.3 and 0.7 of the supply
+input-levels: packages extract
+	signoff sim benches/plots.toml input_levels --corner tt,slow_cold,fast_hot --at vdd=1.62,1.98 --samples 0 \
+		-j 2 --out build/signoff/input_levels
+	signoff sim benches/plots.toml input_margin --corner tt,slow_cold,fast_hot --at vdd=1.62,1.98 --samples 0 \
+		-j 2 --out build/signoff/input_margin

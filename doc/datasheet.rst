@@ -125,6 +125,92 @@ detector, except the preamplifier's phase margin, which is taken at 36 and 44 pF
 testbench drives the digital and reference pins through 1 kohm with 1 ns edges, loads OUT with
 the SAR's sample switch and capacitor and loads EVENT with an inverter.
 
+Input levels
+------------
+
+HOLD, RESET and TRIM3..TRIM0 are CMOS inputs between VSS and VDD, and draw no DC current. HOLD
+and RESET enter the peak detector through one NOR gate, and RESET also drives the two series
+switches that discharge the hold capacitor. Each trim pin enters the shaper through an inverter
+and a buffer, and the four are the same devices. The inputs must be driven to these levels:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Input
+     - VIL, max
+     - VIH, min
+   * - HOLD, TRIM3..TRIM0
+     - 0.3 VDD
+     - 0.7 VDD
+   * - RESET
+     - 0.1 VDD
+     - 0.7 VDD
+
+RESET's low level is tighter than its gate needs, because the discharge switches on the hold
+capacitor begin to conduct well below the gate's switching point. Over 1 us of hold, a held
+32 fC peak moves by at most 0.08 mV more with RESET at 0.1 VDD than at 0 V, but by up to 0.92 mV
+at 0.15 VDD and 8.8 mV at 0.2 VDD (fast_hot, 80 C, 1.98 V).
+
+The switching points of the input gates come from the DC half of ``make input-levels``, run on
+commit 8a9a286 with the extracted core. It sweeps each input alone through 1 kohm in a DC
+analysis of the whole channel, with the other inputs idle, and takes the input level where the
+gate's output crosses VDD/2. Every switching point lies between 0.46 and 0.55 VDD, at least
+0.24 V inside VIL and VIH. The transient half, run on commit fd087a8 at the same corners and
+supply ends, holds a 32 fC event with HOLD and the trim pins at 0.3 and 0.7 VDD and RESET high
+at 0.7 VDD. The held peak then lies within -0.70 to +1.11 mV of the same shot with every input
+at the rails, its droop over 1 us changes by under 0.02 mV, and the next reset brings OUT back
+within 0.07 mV of its level before the event, as it does from the rails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner and supply
+     - HOLD (V)
+     - RESET (V)
+     - TRIM3 (V)
+     - IN (mV)
+   * - tt, 27 C, 1.62 V
+     - 0.782
+     - 0.783
+     - 0.891
+     - 809.99
+   * - tt, 27 C, 1.98 V
+     - 0.931
+     - 0.912
+     - 1.012
+     - 990.00
+   * - slow_cold, -20 C, 1.62 V
+     - 0.745
+     - 0.752
+     - 0.890
+     - 810.00
+   * - slow_cold, -20 C, 1.98 V
+     - 0.907
+     - 0.901
+     - 1.015
+     - 990.01
+   * - fast_hot, 80 C, 1.62 V
+     - 0.823
+     - 0.814
+     - 0.884
+     - 809.96
+   * - fast_hot, 80 C, 1.98 V
+     - 0.956
+     - 0.928
+     - 1.002
+     - 989.98
+
+Detector input
+--------------
+
+IN is held by the preamplifier's loop at VIN0, which the bias block sets at VDD/2. The last
+column of the table above is the operating point of IN with the 40 pF detector and its 10 nA
+leakage, from the same run, and lies within 0.04 mV of VIN0 at every corner and supply end. The
+leakage flows through the feedback resistor and moves OUTA, not IN. The detector must stay
+reverse-biased with its node at this level. In the testbenches its other side sits 1 V below VSS.
+
 Electrical characteristics
 --------------------------
 
@@ -299,6 +385,15 @@ first event should follow the supply by at least 75 us.
    sh_pulse run. The peaks are 403.7, 397.9 and 409.6 mV at 132.25, 159.75 and 110.25 ns. SH is an
    internal node (xdut.sh in the testbenches).
 
+.. figure:: timing.png
+   :alt: SH, VTH, OUT, RESET, HOLD and EVENT for one 16 fC event
+
+   SH, VTH and OUT (top) with RESET, HOLD and EVENT (bottom) for one 16 fC event at tt, 1.8 V,
+   27 C and code 8, drawn by ``make timing-diagram`` (commit 8a9a286, extracted core). VTH is
+   sampled from SH before the event and set 75 mV (3 fC) above it. EVENT is high from 70 to 378 ns
+   after the start of the charge pulse, and the held peak stands 398.4 mV above OUT's level before
+   the event.
+
 Gain trim
 ---------
 
@@ -468,6 +563,31 @@ points where their codes would flip, is in the design review (Design review, "Tr
    made by ``make trim-curve`` (commit aa0ee5d). A code step is 2.26% to 2.30% of gain in the
    transistors' 32 fC gains at 27 C and 1.8 V.
 
+Trim procedure
+~~~~~~~~~~~~~~
+
+Every die is trimmed once, at 27 C and 1.8 V, with a known charge of 32 fC from the tester. The
+charge is delivered into IN as a 50 ns current pulse of 0.64 uA, with the 40 pF detector or an
+equivalent capacitance in place, so that the preamplifier sees its working load. The code is
+never searched again at another supply or temperature.
+
+Each shot at a code runs the cycle of the testbenches:
+
+1. The code is applied to TRIM3..TRIM0, and RESET is asserted for at least 300 ns and released.
+2. OUT is read 20 ns before the charge pulse starts, 700 ns after RESET is released.
+3. HOLD is asserted 600 ns after the start of the pulse, and OUT is read again 300 ns later.
+4. The gain at that code is the second reading less the first, divided by 32 fC.
+
+The gain rises with the code, and the search brackets 25 mV/fC by bisection. Codes 0 and 15 are
+shot first, and where 25 mV/fC lies outside their gains the nearer end code is kept. Otherwise
+the interval between them is halved until two adjacent codes remain, which takes six shots in
+all, and the one of the two whose gain lies nearest 25 mV/fC is chosen (the lower code on a tie).
+The trim bench chose codes 8, 14 and 1 at tt, slow_cold and fast_hot.
+
+The chosen code is stored outside the channel, in fuses or a register of the host die, and is
+driven onto TRIM3..TRIM0 as static levels (Input levels). It is held over the whole supply and
+temperature range, where the trimmed gain stays within 24.77 to 25.38 mV/fC.
+
 Noise
 -----
 
@@ -482,7 +602,56 @@ The noise charge grows with the detector capacitance, from 1024 to 1456 e- rms a
 4752 to 5814 e- rms at 80 pF over the three corners on the transistors. The model follows the
 transistors within 0.8% at 40 pF, but reads 32% to 33% low at 10 pF (Design notes, "Long
 sweeps"). The leakage sets the DC-coupled chain's baseline, by 4.8 mV/nA at tt, and moves the
-16 fC gain by at most 1.9% between 0 and 50 nA.
+held 16 fC peak by at most 1.9% between 0 and 50 nA.
+
+Noise pedestal
+~~~~~~~~~~~~~~
+
+The SAR reads OUT against OUT's own level in an empty cycle. A detector that only charges rides
+up on the baseline noise, so its empty level stands above SH's mean and a held peak reads low
+against it. Because ngspice devices are silent in a transient, ``make noise-pedestal`` estimates
+both from seeded noise. The input-referred noise that .noise gives at tt, referred to a series
+source at the core's non-inverting input, is synthesized as 12 records of 8 us with fixed seeds
+and driven through that source. The records carry its white and 1/f parts from 125 kHz (the
+inverse of their length) to 100 MHz. VTH is sampled from SH before the noise starts and set
+75 mV above it. After 7.7 us of following, the last 7 us of it with noise, a 16 fC event is held
+and read as in the testbenches. A run without noise gives the reference.
+
+The run of commit 35a1e9b, with the extracted core at tt and code 8 on the present peak detector,
+gives the following estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure (mV)
+     - With noise
+     - Without noise
+     - Spread over seeds
+   * - SH mean while empty
+     - 286.16
+     - 286.25
+     -
+   * - SH rms while empty (12.0 from .noise at SH)
+     - 11.6
+     -
+     -
+   * - OUT's empty level above SH's mean (pedestal)
+     - 40.1
+     - 23.1
+     - 3.9
+   * - Held 16 fC above OUT's empty level
+     - 373.3
+     - 393.0
+     - 9.7
+
+The noise adds 17.0 mV to the pedestal and takes 19.7 mV off the held 16 fC peak (noise bias),
+whose mean over the 12 seeds is known to about 2.8 mV. Reruns after a new ``make extract`` moved
+the held figure with noise by up to 0.3 mV, because Magic writes the same coupling capacitors in
+another order each time, and the noisy transient is sensitive to that order. Without noise, OUT
+already stands 23.1 mV above SH, because the present detector creeps upward while it follows. The
+records leave out the shaper's own noise, which .noise at SH includes (12.0 mV rms against the
+records' 11.6 mV).
 
 .. figure:: enc-cdet.png
    :alt: ENC against the detector capacitance
@@ -491,10 +660,12 @@ sweeps"). The leakage sets the DC-coupled chain's baseline, by 4.8 mV/nA at tt, 
    transistors' .noise and from the model, made by ``make enc-cdet`` (commit aa0ee5d).
 
 .. figure:: leakage.png
-   :alt: SH baseline and 16 fC gain against the detector leakage
+   :alt: SH baseline and held 16 fC peak against the detector leakage
 
-   SH baseline and 16 fC gain against the detector leakage from 0 to 50 nA, on the transistors,
-   made by ``make leakage`` (commit aa0ee5d).
+   SH baseline, and the held 16 fC peak above OUT's empty level, against the detector leakage from
+   0 to 50 nA on the transistors, from the run of ``make leakage`` (commit aa0ee5d), redrawn from
+   leakage.csv by ``make leakage-plot``. The held peak carries the transfer's intercept, so at
+   fast_hot it stands about 20 mV under 16 fC times the 25 mV/fC slope (dotted).
 
 Linearity
 ---------
@@ -631,6 +802,9 @@ footer. Each long sweep also writes a CSV file that opens with its command, date
    * - sh_pulse.png
      - SH for 16 fC at each corner's trim code
      - ``make sh-pulse``
+   * - timing.png
+     - SH, VTH, OUT, RESET, HOLD and EVENT for one 16 fC event at tt
+     - ``make timing-diagram``
    * - enc-cdet.png, enc-cdet.csv
      - ENC against the detector capacitance, model and transistors
      - ``make enc-cdet``
@@ -641,8 +815,8 @@ footer. Each long sweep also writes a CSV file that opens with its command, date
      - a second event after a full-scale one against its spacing, and OUT against the reset width
      - ``make rate``
    * - leakage.png, leakage.csv
-     - SH baseline and 16 fC gain against the detector leakage
-     - ``make leakage``
+     - SH baseline and held 16 fC peak against the detector leakage
+     - ``make leakage``, ``make leakage-plot`` (plot only)
    * - csa_core_layout.png
      - the drawn preamplifier core
      - ``make layout-image``

@@ -65,7 +65,7 @@ at each corner's own point, with the transistors at the model's trim code.
 | comparator_fires_corner_mismatch | 1 event, 10 samples | - | 1 in every sample | extracted core | met |
 | comparator_quiet_corner_mismatch | 0 events, 10 samples | - | 0 in every sample | extracted core | met |
 | open_loop_gain (core alone) | at least 86 dB | 89.4 to 95.9 | 86.3 (fast_hot, 80 C, 1.62 V) | extracted core | met |
-| model_agreement | -2 to 2% | -0.12 | -0.11 (slow_cold), +0.20 (fast_hot) | model against extracted core | met |
+| model_agreement | -2 to 2% | -0.12 | -0.12 (tt), +0.20 (fast_hot) | model against extracted core | met |
 | model_gain_trimmed | 24.25 to 25.75 mV/fC | 25.17 | 24.78 (slow_cold), 25.43 (fast_hot) | model | met |
 
 The channel's verdict is SIGNOFF OPEN, because one row misses and stands in signoff/pending with
@@ -100,8 +100,8 @@ CI") and the design notes ("Long sweeps").
 |---|---|
 | cells/ | one subcircuit a file, hand-written SPICE on sky130_fd_pr devices; csa.spice, shaper.spice, peak_detector.spice and tsukra.spice are the parents |
 | layout/ | the Magic script that draws the preamplifier core, its extraction script, and the script that draws doc/csa_core_layout.png |
-| benches/ | ngspice testbenches, run as they are by `signoff sim` and `signoff run`, crossings.toml, the corners of the runs outside CI, sweeps.toml, the long sweeps, and plots.toml with sh_pulse.sp, the SH waveform for the datasheet |
-| tsukra/ | the trim search and its line fit, the channel model with its block simulations, and the long sweeps, each a command bench, with the sweeps' collector; datasheet.py, which writes the datasheet's electrical characteristics from whole sign-off runs; sh_pulse_plot.py, which draws doc/sh_pulse.png |
+| benches/ | ngspice testbenches, run as they are by `signoff sim` and `signoff run`, crossings.toml, the corners of the runs outside CI, sweeps.toml, the long sweeps, and plots.toml with the datasheet's benches (sh_pulse.sp, timing.sp, input_levels.sp and the noise pedestal) |
+| tsukra/ | the trim search and its line fit, the channel model with its block simulations, and the long sweeps, each a command bench, with the sweeps' collector; datasheet.py, which writes the datasheet's electrical characteristics from whole sign-off runs; sh_pulse_plot.py and timing_plot.py, which draw doc/sh_pulse.png and doc/timing.png; pedestal.py, the noise pedestal estimate |
 | signoff/ | the sign-off configurations (the channel, and the drawn core alone), the locked limits and the pending list |
 | tests/ | pytest cases for the measurement code, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | the datasheet with its generated table (characteristics.rst) and plots, the design review table, the design notes, the layout image, and the CSV file and plot of each long sweep |
@@ -110,26 +110,34 @@ CI") and the design notes ("Long sweeps").
 
 The project needs ngspice 45, Magic, netgen and KLayout, the SKY130A PDK under `$PDK_ROOT`,
 Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command of this
-machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-stands in signoff/pending.
+machine. The Python packages are listed in requirements.txt, and `make sim` and `make test` install
+any that are missing from PyPI with pip (`make packages`). `make layout` and `make extract` print
+one line each and keep Magic's output in build/layout/, and a failed Magic run prints the last 40
+lines of its log. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed stands in signoff/pending.
 
 | command | what it runs |
 |---|---|
 | `make sim` | `make extract`, then the channel testbench at the typical corner |
 | `make test` | the pytest cases of the measurement code (the README's test command) |
-| `make layout` | draws the preamplifier core into build/layout/csa_core.gds |
-| `make extract` | the layout, then its merged C-only extraction build/layout/csa_core.spice, which every bench of the channel simulates |
+| `make packages` | installs the packages of requirements.txt with pip where one is missing |
+| `make layout` | draws the preamplifier core into build/layout/csa_core.gds, with Magic's output in build/layout/layout.log |
+| `make extract` | the layout, then its merged C-only extraction build/layout/csa_core.spice, which every bench of the channel simulates, with Magic's output in build/layout/extract.log |
 | `make signoff` | `make extract`, then `signoff run signoff/tsukra.toml`, every bench at every corner |
 | `make crossings` | the runs outside CI at the crossings of the specification's ranges (about 4 minutes on 7 cores) |
 | `make linearity` | held peak from 1 to 40 fC at every corner from the model, and at 4, 16 and 32 fC on transistors, into doc/linearity.csv and doc/linearity.png (about 3 minutes on 3 cores) |
 | `make trim-curve` | gain against trim code at every corner, from the model and the transistors (about 5 minutes) |
 | `make enc-cdet` | ENC against detector capacitance, 10 to 80 pF, from the model and the noise bench (about 1.5 minutes) |
 | `make rate` | a second event after a full-scale one at shrinking spacing, and the reset width (about 2.5 minutes) |
-| `make leakage` | SH baseline and 16 fC gain against detector leakage, 0 to 50 nA (about 1 minute) |
+| `make leakage` | SH baseline and held 16 fC peak against detector leakage, 0 to 50 nA (about 1 minute) |
+| `make NAME-plot` | redraws doc/NAME.png of a long sweep (linearity, trim-curve, enc-cdet, rate, leakage) from its committed doc/NAME.csv, with no simulation |
 | `make layout-image` | redraws doc/csa_core_layout.png from the GDS with KLayout's Python module (`PYTHON_EXE`) |
 | `make datasheet-table RUN=build/signoff/tsukra CORE_RUN=build/signoff/csa_core COMMIT=...` | rewrites doc/characteristics.rst from the values.csv of whole sign-off runs of the channel and the core; COMMIT names the commit of those runs |
 | `make sh-pulse` | `make extract`, then the SH waveform of a 16 fC event at tt, slow_cold and fast_hot, each at its trim code (8, 14, 1), drawn into doc/sh_pulse.png (about 1 minute) |
-| `.ci/run` | what CI runs: installs the Python packages, `make test`, `make extract`, then `signoff run` on every configuration in signoff/ |
+| `make noise-pedestal` | `make extract`, then 12 seeded records of the input noise from .noise drive the channel at tt, and OUT's empty level above SH's mean and the noise bias of a held 16 fC are printed as an estimate (about 2.5 minutes on 2 cores) |
+| `make timing-diagram` | `make extract`, then one 16 fC event at tt with VTH 3 fC above SH's baseline, drawn into doc/timing.png (about 1 minute) |
+| `make input-levels` | `make extract`, then the switching points of HOLD, RESET and TRIM3 and the DC level of IN, and a held 32 fC with the inputs at their specified levels, at tt, slow_cold and fast_hot at both supply ends (about 7 minutes on 2 cores) |
+| `.ci/run` | what CI runs: `make packages`, `make test`, `make extract`, then `signoff run` on every configuration in signoff/ |
 
 ## References
 

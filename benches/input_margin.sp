@@ -23,8 +23,8 @@ vreset reset_source 0 pwl(0 {reset_high*vdd} 300n {reset_high*vdd} 301n {reset_l
 rreset reset_source reset 1k
 vhold hold_source 0 pwl(0 {low*vdd} 1.6u {low*vdd} 1.601u {high*vdd} 2.7u {high*vdd} 2.701u {low*vdd})
 rhold hold_source hold 1k
-vvth vth_source 0 {0.45*vdd}
-rvth vth_source vth 1k
+vtrack track 0 pwl(0 1 0.95u 1 0.951u 0)
+xthreshold vth xdut.sh track 0 threshold_source above=75m
 iq in 0 pulse(0 {charge*1e-15/50e-9} 1u 1n 1n 49n 10u)
 
 xdetector in 0 detector cdet={cdet}

@@ -125,8 +125,14 @@ xc_hold4 held vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 * reset to ground
 * the buffer sits 60 to 90 mV above its input near ground, so the hold capacitor must
 * reset well below the sh baseline or out stays above it and the loop cannot track it
-xmn_reset_top held reset reset_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_reset_bottom reset_mid reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the switches take reset through two inverters, since a pin held at 0.2 vdd would open them
+* far enough to drain a held peak
+xmp_reset_inv resetb reset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_reset_inv resetb reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmp_reset_drive discharge resetb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_reset_drive discharge resetb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_reset_top held discharge reset_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_reset_bottom reset_mid discharge vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output buffer inside the loop
 * its lag during the rise adds straight to the held overshoot, hence the raised nmos tail

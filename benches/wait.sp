@@ -38,7 +38,7 @@ xthreshold vth xdut.sh track 0 threshold_source above={above}
 * a 16 fC shot first sets the threshold to 3 fC of this channel's own gain,
 * then the whole sequence runs with it
 .control
-save v(out)
+save v(out) v(xdut.sh)
 tran 1n 2u 0 2n
 meas tran base find v(out) at=0.98u
 meas tran held find v(out) at=1.9u
@@ -53,6 +53,7 @@ tran 1n 30.22u 0 2n
 meas tran base_early find v(out) at=0.98u
 meas tran held_early find v(out) at=1.9u
 meas tran base_late find v(out) at=22.28u
+meas tran sh_late find v(xdut.sh) at=22.28u
 meas tran held_late find v(out) at=23.2u
 meas tran base_recovery find v(out) at=29.28u
 meas tran held_recovery find v(out) at=30.2u
@@ -64,5 +65,7 @@ echo "held_early_mv = $&held_early_mv"
 echo "held_late_mv = $&held_late_mv"
 echo "wait_error_mv = $&wait_error_mv"
 echo "overload_16fc_mv = $&overload_16fc_mv"
+let follow_gap_mv = (base_late - sh_late) * 1000
+echo "follow_gap_mv = $&follow_gap_mv"
 .endc
 .end

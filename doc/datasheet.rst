@@ -53,19 +53,23 @@ Pins
        switch).
    * - event
      - output
-     - High while SH is above VTH.
+     - High while SH is above VTH. Its rising edge also puts the peak detector into its peak
+       phase.
    * - trim3..trim0
      - input
      - Static gain code. Code 15 gives the most gain.
    * - hold
      - input
-     - High cuts the charger off, so the peak detector holds its peak.
+     - High cuts the charger off and stops the detector's comparing amplifier, so the peak
+       detector holds OUT.
    * - reset
      - input
-     - High resets the hold capacitor to ground, below the baseline.
+     - High resets the hold capacitor to ground, below the baseline, and returns the detector
+       to its follow phase.
    * - vth
      - input
-     - Comparator threshold, set to the baseline plus 3 fC of the channel's own gain.
+     - Comparator threshold, set 3 fC of the channel's own gain above the SH baseline (Peak
+       detector).
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V.
@@ -211,6 +215,57 @@ leakage, from the same run, and lies within 0.04 mV of VIN0 at every corner and 
 leakage flows through the feedback resistor and moves OUTA, not IN. The detector must stay
 reverse-biased with its node at this level. In the testbenches its other side sits 1 V below VSS.
 
+
+Peak detector
+-------------
+
+The peak detector works in three phases, so that OUT holds the same peak whatever time has passed
+since the last reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 56
+
+   * - Phase
+     - Entered on
+     - OUT
+   * - follow
+     - RESET, and power-up
+     - Follows SH both ways. A discharge of about 250 nA beside the charger lets OUT fall with the
+       baseline at about 120 mV/us.
+   * - peak
+     - EVENT's rising edge, latched
+     - Rises with SH. Once SH has peaked and the charger's current falls under about 200 nA, the
+       charger is cut off at its gate and the comparing amplifier stops, so OUT stays at the peak
+       until RESET. A second charge in this phase is not followed.
+   * - hold
+     - HOLD high
+     - Held. The charger's supply switch opens as well, and OUT droops by under 1 mV in 1 us at
+       80 C.
+
+The peak phase is latched on EVENT's rising edge and cleared only by RESET, so EVENT may fall
+before HOLD is asserted, as it does for small charges. The latch is armed only while EVENT is low,
+so an EVENT that is still high when RESET falls (after an overload, for example) leaves the
+detector in its follow phase until EVENT has fallen and risen again.
+
+In the follow phase OUT stands above SH by the detector's own offset, 8.3 to 19.4 mV over the
+corners and ends in the wait runs of the tsukra run (follow_gap_mv), most at fast_hot and 80 C.
+A held peak is read against OUT's level in an empty cycle, which carries the same offset, so the
+offset leaves the gain and the intercept of the held transfer alone.
+
+VTH must stand 3 fC of the channel's own gain above the SH baseline, or small charges never put
+the detector into its peak phase and their peak is lost while OUT follows SH down before HOLD.
+SH is internal, so VTH is set from OUT's empty level: OUT's level in an empty cycle, plus 3 fC at
+the trimmed 25 mV/fC (75 mV), less the follow offset above (8 to 19 mV). Setting it 61 mV above
+OUT's empty level puts it between 2.8 and 3.2 fC of the trimmed gain over the corners and ends.
+Mismatch moves the follow offset as well, from 6.5 to 26.9 mV in two of fast_hot's samples in
+single decks at 80 C and 1.98 V, which is about 0.4 fC either way. The testbenches sample SH
+itself for this, through the fixture's threshold source, and the comparator rows are met with VTH
+exactly 3 fC above it.
+
+The detector draws its largest current while it follows with OUT low or while it holds a peak
+near full scale, and the comparing amplifier sleeps from the charger's cut to the next reset.
+
 Electrical characteristics
 --------------------------
 
@@ -330,9 +385,20 @@ brings that crossing to code 14 and 25.17 to 25.48 mV/fC.
 Timing
 ------
 
-An event runs as follows in every testbench. RESET is released, the charge pulse starts, HOLD is
-asserted once SH has peaked, OUT is read, and HOLD is released while RESET is asserted for the next
-event. The table gives the times that the testbenches apply, and the rate sweep's limits.
+An event runs as follows in every testbench. RESET is released, the charge pulse starts, EVENT
+rises as SH passes VTH and the detector enters its peak phase, HOLD is asserted once SH has
+peaked, OUT is read, and HOLD is released while RESET is asserted for the next event. The charge
+may come at any time after RESET is released: a 4 fC charge 20 us after the release holds within
+0.1 mV of one 0.7 us after it at every corner and end (wait_error in the tsukra run).
+
+HOLD and RESET are timed against EVENT's rising edge, which comes 70 to about 160 ns after the
+start of the charge, later for small charges and at slow_cold. HOLD must be asserted after the SH
+peak, at least 300 ns after EVENT rises, and may come before or after EVENT falls, because the
+peak phase is latched. OUT is sampled while HOLD is high. RESET may be asserted as HOLD falls and
+returns the detector to the follow phase, and any charge that arrives between the detector's cut
+and RESET is lost. A cycle in which EVENT never rose holds the follow level, which is the empty
+level that peaks are read against. The table gives the times that the testbenches apply, and the
+rate sweep's limits.
 
 .. list-table::
    :header-rows: 1

@@ -35,7 +35,7 @@ STOP_S = EVENT_S + 1e-6
 NOISE_STEP_S = 2e-9
 
 FIXTURE = """
-.param code={code} charge={charge}
+.param code={code} charge={charge} above={above:g}
 
 vdd vdd 0 {{vdd}}
 xpins trim3 trim2 trim1 trim0 0 trim_pins code={{code}} level={{vdd}}
@@ -44,7 +44,6 @@ rreset reset_source reset 1k
 vhold hold_source 0 pwl(0 0 {hold:g} 0 {hold_rise:g} {{vdd}})
 rhold hold_source hold 1k
 vtrack track 0 pwl(0 {{vdd}} {track_end:g} {{vdd}} {track_fall:g} 0)
-xthreshold vth sh track 0 threshold_source above={above:g}
 iq in 0 pulse(0 {{charge*1e-15/50e-9}} {event:g} 1n 1n 49n 1)
 xdetector in 0 detector cdet=40p
 xcsa in outa vin0_csa vdd 0 ib_csa csa

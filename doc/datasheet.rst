@@ -673,18 +673,18 @@ held 16 fC peak by at most 1.9% between 0 and 50 nA.
 Noise pedestal
 ~~~~~~~~~~~~~~
 
-The SAR reads OUT against OUT's own level in an empty cycle. A detector that only charges rides
-up on the baseline noise, so its empty level stands above SH's mean and a held peak reads low
-against it. Because ngspice devices are silent in a transient, ``make noise-pedestal`` estimates
-both from seeded noise. The input-referred noise that .noise gives at tt, referred to a series
-source at the core's non-inverting input, is synthesized as 12 records of 8 us with fixed seeds
-and driven through that source. The records carry its white and 1/f parts from 125 kHz (the
-inverse of their length) to 100 MHz. VTH is sampled from SH before the noise starts and set
-75 mV above it. After 7.7 us of following, the last 7 us of it with noise, a 16 fC event is held
-and read as in the testbenches. A run without noise gives the reference.
+The SAR reads OUT against OUT's own level in an empty cycle. A detector that only charged would ride
+up on the baseline noise, so its empty level would stand above SH's mean and a held peak would read
+low against it. The follow phase lets OUT fall with the noise as well. Because ngspice devices are
+silent in a transient, ``make noise-pedestal`` estimates both from seeded noise. The
+input-referred noise that .noise gives at tt, referred to a series source at the core's
+non-inverting input, is synthesized as 12 records of 8 us with fixed seeds and driven through that
+source. The records carry its white and 1/f parts from 125 kHz (the inverse of their length) to
+100 MHz, 47.6 uV rms. VTH is sampled from SH before the noise starts and set 75 mV above it. After
+7.7 us of following, the last 7 us of it with noise, a 16 fC event is held and read as in the
+testbenches. A run without noise gives the reference.
 
-The run of commit 35a1e9b, with the extracted core at tt and code 8 on the present peak detector,
-gives the following estimate.
+The run of commit e7b2450, with the extracted core at tt and code 8, gives the following estimate.
 
 .. list-table::
    :header-rows: 1
@@ -695,29 +695,29 @@ gives the following estimate.
      - Without noise
      - Spread over seeds
    * - SH mean while empty
-     - 286.16
-     - 286.25
+     - 289.20
+     - 289.29
      -
    * - SH rms while empty (12.0 from .noise at SH)
      - 11.6
      -
      -
    * - OUT's empty level above SH's mean (pedestal)
-     - 40.1
-     - 23.1
-     - 3.9
+     - 11.4
+     - 9.9
+     - 9.0
    * - Held 16 fC above OUT's empty level
-     - 373.3
-     - 393.0
-     - 9.7
+     - 396.2
+     - 399.9
+     - 14.5
 
-The noise adds 17.0 mV to the pedestal and takes 19.7 mV off the held 16 fC peak (noise bias),
-whose mean over the 12 seeds is known to about 2.8 mV. Reruns after a new ``make extract`` moved
-the held figure with noise by up to 0.3 mV, because Magic writes the same coupling capacitors in
-another order each time, and the noisy transient is sensitive to that order. Without noise, OUT
-already stands 23.1 mV above SH, because the present detector creeps upward while it follows. The
-records leave out the shaper's own noise, which .noise at SH includes (12.0 mV rms against the
-records' 11.6 mV).
+Without noise OUT stands 9.9 mV above SH, the detector's follow offset. The noise adds about
+1.5 mV to it and takes 3.8 mV off the held 16 fC peak (noise bias), whose mean over the 12 seeds
+is known to about 4 mV. The same run on the charge-only detector of commit 35a1e9b gave 17.0 mV
+of added pedestal and -19.7 mV of bias. Reruns after a new ``make extract`` move the held figure
+with noise by up to 0.3 mV, because Magic writes the same coupling capacitors in another order
+each time, and the noisy transient is sensitive to that order. The records leave out the shaper's
+own noise, which .noise at SH includes (12.0 mV rms against the records' 11.6 mV).
 
 .. figure:: enc-cdet.png
    :alt: ENC against the detector capacitance

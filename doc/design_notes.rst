@@ -294,6 +294,18 @@ Intercept under mismatch
    and the INL at slow_cold at up to 6.5 mV. The row stays in signoff/pending with its best
    figure, 4.48 mV.
 
+Noise pedestal (review P5)
+   `make noise-pedestal` drives 12 seeded records of 8 us of the input noise that .noise gives at
+   tt (white and 1/f, 125 kHz to 100 MHz, 47.6 uV rms) through a source in series with the
+   core's non-inverting input, with VTH 75 mV above SH, and holds 16 fC after 7 us of following.
+   It is an estimate, because ngspice devices are silent in a transient. On the two-phase
+   detector (run of commit e7b2450 with the extracted core at code 8) SH carries 11.6 mV rms
+   against 12.0 mV from .noise, OUT's empty level stands 11.4 mV above SH's mean against 9.9 mV
+   without noise, so the noise adds about 1.5 mV of pedestal (spread over seeds 9.0 mV), and the
+   held 16 fC reads 396.2 mV against 399.9 mV without noise, a noise bias of -3.8 mV (spread
+   14.5 mV, about 4 mV on the mean of 12 seeds). The charge-only detector had given 17.0 mV of
+   pedestal and -19.7 mV of bias in the same run on commit 35a1e9b.
+
 Phase latch in the stability testbench
    The stability testbench ties RESET low, and at fast_hot, 80 C and 1.62 V the operating point
    settled with the latch in the peak phase. The charger was cut and the detector's loop had no
@@ -322,6 +334,20 @@ Power read on a detector that was never reset (review D3)
    following detector and the 1.571 mW of a held full-scale peak. The testbench now resets,
    then averages the supply current following, from a 32 fC charge to HOLD, and holding that
    peak, and p_mw is the largest of the three.
+
+Magic passing a failed script
+   Magic exits 0 after a Tcl error in batch mode and can leave a partly written netlist. The
+   layout and extraction targets pass only when Magic exits 0, its log holds the script's own
+   last line ("wrote FILE") and the file is not empty, and a failure prints the log's tail.
+
+Vectors lost after a second analysis
+   In an ngspice control block a vector made after one analysis is gone once the next dc or tran
+   opens a new plot. The input-level testbench prints each run's figures right after that run.
+
+RESET's low level
+   RESET drove the hold capacitor's discharge switches directly, so at 0.2 VDD they drained a held
+   32 fC peak by 8.8 mV in 1 us at fast_hot, 1.98 V, and RESET needed a low level of 0.1 VDD.
+   The switches now take RESET through two inverters, and RESET has the levels of HOLD.
 
 Stage subcircuits in files of their own
    The stability testbench opens each loop between an amplifier's output and its feedback

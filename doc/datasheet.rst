@@ -758,10 +758,46 @@ has an intercept of -23 to -26 mV at 80 C, and the model's curve lies 27 mV abov
 Power
 -----
 
-The idle channel draws 1.476 mW from 1.8 V at tt in the tsukra run, against the specification's
-1.5 mW. Power is specified and run at tt only. The share of each block comes from block
-testbenches on the schematic and is given with the departures from the plan (Design review,
-"Departures from the plan").
+The channel's supply current depends on the detector's state. The power testbench resets the
+channel, then averages the current from VDD following (1.8 to 2.8 us), from a 32 fC charge to
+HOLD (3.0 to 3.6 us) and holding that peak (4 to 5 us), with the SAR load and the EVENT gate on a
+supply of their own. The power row takes the largest of the three, at tt only as the
+specification states it: 1.453 mW from 1.8 V at 27 C, during the event, against the
+specification's 1.5 mW (1.434 mW following, 1.410 mW holding). Before the comparing amplifier
+slept from the charger's cut, the event drew 1.568 mW.
+
+The largest supply current over the three states, at every corner and end, comes from
+``signoff sim signoff/tsukra.toml power --corner tt,slow_cold,fast_hot --samples 0 --at
+temp=-20,80 --at vdd=1.62,1.98`` on commit 9dd16b5, with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - -20 C, 1.62 V (uA)
+     - -20 C, 1.98 V (uA)
+     - 80 C, 1.62 V (uA)
+     - 80 C, 1.98 V (uA)
+   * - tt
+     - 654
+     - 742
+     - 876
+     - 962
+   * - slow_cold
+     - 551
+     - 627
+     - 743
+     - 814
+   * - fast_hot
+     - 823
+     - 914
+     - 1100
+     - 1193
+
+The supply must deliver 1.2 mA to each channel at fast_hot, 80 C and 1.98 V, where the channel
+dissipates 2.36 mW. The share of each block comes from block testbenches on the schematic and is
+given with the departures from the plan (Design review, "Departures from the plan").
 
 Drawn preamplifier core
 -----------------------

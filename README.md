@@ -5,8 +5,10 @@ built from the 1.8 V devices of SKY130. It carries the detector's charge to a he
 8-bit SAR on the same die samples, at 25 mV/fC, so 4 to 32 fC give 100 to 800 mV above the
 baseline. The preamplifier is a two-stage Miller OTA with a differential NMOS input pair, chosen
 for its immunity to crosstalk at the cost of about a factor of 1.4 in noise. A first-order CR-RC
-shaper follows, then a peak detector with hold and reset and a threshold comparator. A bias block
-with start-up feeds every block, and a 4-bit static trim sets the gain once per process corner.
+shaper follows, then a peak detector with hold and reset and a threshold comparator. The peak
+detector follows SH both ways until the comparator's EVENT rises and then holds the peak, so a
+charge reads the same however long after the reset it comes. A bias block with start-up feeds
+every block, and a 4-bit static trim sets the gain once per process corner.
 The channel runs from 1.62 to 1.98 V and from -20 to 80 C. Its reference manual is the
 [datasheet](doc/datasheet.rst).
 
@@ -18,6 +20,7 @@ The channel runs from 1.62 to 1.98 V and from -20 to 80 C. Its reference manual 
             (2-stage Miller,  (Cf 200 fF, Rf 1 Mohm)                                           |
              NMOS pair)                   +-------------------------------------------------+
                                           +--> peak_detector --> OUT (held peak, to the SAR)
+                                          |        ^ phase latch
                                           +--> comparator (VTH) --> EVENT
 
  [csa_core] is drawn in Magic (layout/csa_core.tcl) and simulated as its extraction
@@ -87,11 +90,11 @@ CI") and the design notes ("Long sweeps").
 |---|---|---|
 | in | input | detector node, the charge leaves it |
 | out | output | held peak, drives the SAR's sample capacitor (about 1 pF) |
-| event | output | high while SH is above VTH |
+| event | output | high while SH is above VTH; its rising edge puts the peak detector into its peak phase |
 | trim3..trim0 | input | static gain code, code 15 gives the most gain |
-| hold | input | high cuts the charger off, so the peak detector holds its peak |
-| reset | input | high resets the hold capacitor to ground |
-| vth | input | comparator threshold |
+| hold | input | high cuts the charger off, so the peak detector holds OUT |
+| reset | input | high resets the hold capacitor to ground and returns the detector to its follow phase |
+| vth | input | comparator threshold, 3 fC of the channel's gain above the SH baseline |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Files
@@ -101,7 +104,7 @@ CI") and the design notes ("Long sweeps").
 | cells/ | one subcircuit a file, hand-written SPICE on sky130_fd_pr devices; csa.spice, shaper.spice, peak_detector.spice and tsukra.spice are the parents |
 | layout/ | the Magic script that draws the preamplifier core, its extraction script, and the script that draws doc/csa_core_layout.png |
 | benches/ | ngspice testbenches, run as they are by `signoff sim` and `signoff run`, crossings.toml, the corners of the runs outside CI, sweeps.toml, the long sweeps, and plots.toml with the datasheet's benches (sh_pulse.sp, timing.sp, input_levels.sp and the noise pedestal) |
-| tsukra/ | the trim search and its line fit, the channel model with its block simulations, and the long sweeps, each a command bench, with the sweeps' collector; datasheet.py, which writes the datasheet's electrical characteristics from whole sign-off runs; sh_pulse_plot.py and timing_plot.py, which draw doc/sh_pulse.png and doc/timing.png; pedestal.py, the noise pedestal estimate |
+| tsukra/ | the trim search and its line fit, the channel model with its block simulations, the core's cascode headroom, and the long sweeps, each a command bench, with the sweeps' collector; datasheet.py, which writes the datasheet's electrical characteristics from whole sign-off runs; sh_pulse_plot.py and timing_plot.py, which draw doc/sh_pulse.png and doc/timing.png; pedestal.py, the noise pedestal estimate |
 | signoff/ | the sign-off configurations (the channel, and the drawn core alone), the locked limits and the pending list |
 | tests/ | pytest cases for the measurement code, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | the datasheet with its generated table (characteristics.rst) and plots, the design review table, the design notes, the layout image, and the CSV file and plot of each long sweep |

@@ -384,10 +384,16 @@ and 27 C, from block testbenches on the schematic.
        file into a deck only by the cell's name.
    * - peak_detector
      - The amplifiers draw more than 40 + 40 uA (the NMOS halves run at 40 and 45 uA, the PMOS
-       halves have 3x and 4x tails), and the hold switch sits in the charger's source.
+       halves have 3x and 4x tails), and the hold switch sits in the charger's source. The
+       charger is cut at its gate in the peak phase, a current sense of about 200 nA decides the
+       cut, the comparing amplifier sleeps from the cut to the reset, and about 0.7 uA drawn from
+       the charger's gate while following lifts the follow level.
      - The charge current must follow the SH edge on both sides of the handover at slow_cold,
        under mismatch too, the buffer must stay ahead of the charger, and the switch's channel
-       charge then stays off the hold capacitor.
+       charge then stays off the hold capacitor. Opening the source switch while the charger
+       conducted emptied its node onto the hold capacitor, the amplifier's NMOS half took the
+       event over the power limit, and the charger's gate swinging back through its diode after
+       the peak left the held value 5 to 7 mV above the follow level.
    * - bias
      - About 55 uA instead of 50 uA, 2.8 pF filters on VREF1 and VREF2, and no VRST: the
        detector resets its hold capacitor to ground.
@@ -395,8 +401,9 @@ and 27 C, from block testbenches on the schematic.
        gain. A reset level above ground left OUT above the SH baseline at ff and 80 C, because
        the detector's buffer sits 40 to 90 mV above its input below 0.3 V.
    * - trim
-     - The search injects 32 fC instead of 16 fC. R3 is 69.7 kohm plus four binary segments of
-       1.96 kohm steps, so R3 spans 1.42 and the largest half step is 1.33%.
-     - Case S1, and the untrimmed spread of the channel, which is 1.34 from slow_cold to
-       fast_hot, wider than the 1.31 of the plan. Slow_cold chooses code 14 and fast_hot code 1,
-       each clear of its flip points (case L3).
+     - The search injects 32 fC instead of 16 fC. R3 is 69.53 kohm plus four binary segments of
+       2.06 kohm steps, so R3 spans 1.44 and the largest half step is 1.44%.
+     - Case S1, and the untrimmed spread of the channel, which is 1.36 from slow_cold to
+       fast_hot once the detector stopped creeping, wider than the 1.31 of the plan. Slow_cold
+       chooses code 14 and fast_hot code 1, each about 0.7 of a step from its flip points (case
+       L3).

@@ -402,7 +402,7 @@ and 27 C, from block testbenches on the schematic.
        the detector's buffer sits 40 to 90 mV above its input below 0.3 V.
    * - trim
      - The search injects 32 fC instead of 16 fC. R3 is 69.53 kohm plus four binary segments of
-       2.06 kohm steps, so R3 spans 1.44 and the largest half step is 1.44%.
+       2.06 kohm steps, so R3 spans 1.44 and the largest half step is 1.48%.
      - Case S1, and the untrimmed spread of the channel, which is 1.36 from slow_cold to
        fast_hot once the detector stopped creeping, wider than the 1.31 of the plan. Slow_cold
        chooses code 14 and fast_hot code 1, each about 0.7 of a step from its flip points (case

@@ -141,7 +141,18 @@ def test_fits_recover_the_known_blocks():
     preamplifier = fit_preamplifier(frequency, outa, output_noise / input_noise)
     assert_close(preamplifier, KNOWN_PREAMPLIFIER, 0.01)
     assert_close(fit_first_stage(frequency, s1 / outa, 150e-9), KNOWN_FIRST, 0.01)
-    assert_close(fit_second_stage(frequency, sh / s1), KNOWN_SECOND, 0.01)
+    second = fit_second_stage(frequency, sh / s1)
+    for name in ("gain", "pole_s", "amplifier_hz", "amplifier_q"):
+        assert getattr(second, name) == pytest.approx(getattr(KNOWN_SECOND, name), rel=0.01), name
+    # the tables carry no third pole in S2, so the fit holds it at the top of its range
+    assert second.third_pole_hz == pytest.approx(10e9, rel=0.01)
+
+
+def test_second_stage_fit_recovers_a_third_pole():
+    known = SecondStage(3.4, 77e-9, 38e6, 0.8, 30e6)
+    frequency = np.logspace(3, 8, 101)
+    fitted = fit_second_stage(frequency, known.transfer().at(frequency))
+    assert_close(fitted, known, 0.01)
 
 
 def test_preamplifier_fit_without_a_third_pole_keeps_its_pulse():

@@ -173,10 +173,12 @@ class SecondStage:
     pole_s: float
     amplifier_hz: float
     amplifier_q: float
+    third_pole_hz: float = 1e15
 
     def transfer(self):
         s = Transfer.s()
-        return -self.gain / (1 + s * self.pole_s) * second_order(self.amplifier_hz, self.amplifier_q)
+        return (-self.gain / ((1 + s * self.pole_s) * (1 + s / (2 * np.pi * self.third_pole_hz)))
+                * second_order(self.amplifier_hz, self.amplifier_q))
 
 
 @dataclass
@@ -195,8 +197,9 @@ class SeriesNoise:
 
 # fits
 
-def fit_transfer(frequency_hz, measured, build, guess, what):
-    """Least squares on the log of model over measurement; every parameter is positive."""
+def fit_transfer(frequency_hz, measured, build, guess, what, bounded=None):
+    """Least squares on the log of model over measurement; every parameter is positive, and
+    bounded maps a parameter's index to its (lowest, highest) value."""
     frequency_hz = np.asarray(frequency_hz, dtype=float)
     band = frequency_hz <= FIT_STOP_HZ
 
@@ -205,7 +208,14 @@ def fit_transfer(frequency_hz, measured, build, guess, what):
         error = np.log(ratio)
         return np.concatenate([error.real, error.imag])
 
-    result = optimize.least_squares(residual, np.log(guess), method="lm")
+    if bounded:
+        lower = np.full(len(guess), -np.inf)
+        upper = np.full(len(guess), np.inf)
+        for index, limits in bounded.items():
+            lower[index], upper[index] = np.log(limits)
+        result = optimize.least_squares(residual, np.log(guess), method="trf", bounds=(lower, upper))
+    else:
+        result = optimize.least_squares(residual, np.log(guess), method="lm")
     parameters = np.exp(result.x)
     check_fit(build(*parameters).at(frequency_hz[band]) / measured[band], what)
     return parameters
@@ -257,10 +267,14 @@ def fit_first_stage(frequency_hz, transfer, zero_guess):
 
 
 def fit_second_stage(frequency_hz, transfer):
+    # a third pole near 30 MHz: at ss, -20 C and 1.62 V the two-pole amplifier left the fit
+    # 5% off at 20 MHz, and 1% with it; it is held between 10 MHz and 10 GHz as the
+    # preamplifier's is
     parameters = fit_transfer(
         frequency_hz, transfer,
         lambda *p: SecondStage(*p).transfer(),
-        [abs(transfer[0]), 75e-9, 40e6, 0.8], "S2 transfer")
+        [abs(transfer[0]), 75e-9, 40e6, 0.8, 100e6], "S2 transfer",
+        bounded={4: THIRD_POLE_HZ})
     return SecondStage(*parameters)
 
 

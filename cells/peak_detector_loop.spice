@@ -29,8 +29,8 @@ xmn_pbias pbias ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.
 xmp_pbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * phase latch
-* armed is set while event is low and peak is set by event's rising edge once armed, so an event
-* still high when reset falls never enters the peak phase; reset clears both
+* armed is set while event is low, and peak is set by event's rising edge once armed, so an
+* event still high when reset falls enters the peak phase only after it falls and rises again
 xmp_event_inv eventb event vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn_event_inv eventb event vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xarm_set armedb eventb armed vdd vss peak_detector_nor
@@ -54,8 +54,8 @@ xmn_release_inv releaseb release vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad
 
 * charger cut-off in the peak phase
 * the sense copies the charger current against about 200 nA, well above the comparing
-* amplifier's residual of about 70 nA at ff and 80 C; once cut, the amplifier sleeps, so the
-* cut stands until reset
+* amplifier's residual of about 70 nA at ff and 80 C. Once cut, the amplifier sleeps, so the
+* cut stands until reset.
 xmp_sense sense gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn_sense sense ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmp_charging_inv chargingb sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -89,8 +89,8 @@ xmp_pbias_off compare_pbias awake vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 a
 
 * charger
 * the series switch sits in the charger source so its channel charge does not land on the hold
-* capacitor; it opens for hold and reset only, because opening it while the charger conducts
-* empties its node onto the hold capacitor
+* capacitor. It opens for hold and reset only, because opening it while the charger conducts
+* empties its node onto the hold capacitor.
 * the peak phase cuts the charger at its gate instead, which leaves the diode free to show
 * the amplifier's demand to the sense up to the cut
 xmp_diode gate gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ l=1 for off current at 80 C
@@ -104,16 +104,16 @@ xmp_series_dummy supply release supply vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad
 xmp_off gate release vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * discharge while following
-* about 250 nA, so out follows the baseline's noise down at about 100 mV/us; the gate is
-* switched rather than the drain, so no channel charge lands on the hold capacitor
+* about 250 nA, so out follows the baseline's noise down at about 120 mV/us. The gate is
+* switched rather than the drain, so no channel charge lands on the hold capacitor.
 xmn_follow_pass ib following sink_gate vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmn_follow_off sink_gate followingb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmn_sink held sink_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * follow level raised to the peak phase's
 * the charger's gate swings back through its own diode after the sh peak, which carries about
-* 5 mV more onto the hold capacitor than the follow phase sees; about 0.7 uA drawn from the gate
-* while following makes the amplifier source it, which lifts out by the same amount
+* 5 mV more onto the hold capacitor than the follow phase sees. About 0.7 uA drawn from the gate
+* while following makes the amplifier source it, which lifts out by the same amount.
 xmn_lift gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * hold capacitor

@@ -455,10 +455,11 @@ first event should follow the supply by at least 75 us.
    :alt: SH, VTH, OUT, RESET, HOLD and EVENT for one 16 fC event
 
    SH, VTH and OUT (top) with RESET, HOLD and EVENT (bottom) for one 16 fC event at tt, 1.8 V,
-   27 C and code 8, drawn by ``make timing-diagram`` (commit 8a9a286, extracted core). VTH is
+   27 C and code 8, drawn by ``make timing-diagram`` (commit f9976c4, extracted core). VTH is
    sampled from SH before the event and set 75 mV (3 fC) above it. EVENT is high from 70 to 378 ns
-   after the start of the charge pulse, and the held peak stands 398.4 mV above OUT's level before
-   the event.
+   after the start of the charge pulse. The detector follows SH until EVENT rises, holds the
+   peak after EVENT has fallen, and the held peak stands 399.9 mV above OUT's level before the
+   event.
 
 Gain trim
 ---------

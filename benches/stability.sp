@@ -32,9 +32,11 @@ iprobe_s2 0 s2_amp dc 0 ac 0
 * capacitor so that the charger conducts as it does on a rising edge. The
 * buffer's own loop is opened at the same output, reached through a 0 V link.
 xpeak s2_return pd_amp pd_minus buffer_return pd_held event hold reset vdd 0 ib_pd peak_detector_loop
-* reset stays low here, so the phase latch is set by hand to the follow phase, where
-* the operating point would otherwise be free to pick either state
-.nodeset v(xpeak.peak)=0 v(xpeak.peakb)={vdd}
+* reset stays low here, so the phase latch could rest in either state at the operating point,
+* and a nodeset does not hold it; a stiff source behind 100 ohm holds peak low, so the
+* detector loop is measured in its follow phase
+vfollow follow_force 0 0
+rfollow xpeak.peak follow_force 100
 idraw pd_held 0 dc 2u
 vprobe_pd pd_return pd_amp dc 0 ac 0
 iprobe_pd 0 pd_amp dc 0 ac 0

@@ -39,8 +39,10 @@ xpeak_edge set eventb armedb vdd vss peak_detector_nor
 xpeak_set peakb set peak vdd vss peak_detector_nor
 xpeak_clear peak reset peakb vdd vss peak_detector_nor
 * power-up in the follow phase: peak starts low and peakb rises with the supply
-xmn_peak_start vss peak vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_peakb_start vdd peakb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* about 35 fF on each side, so that event's falling edge cannot upset the latch; with 9 fF a
+* 2 ns time step across that edge left the latch cleared in 2 of 30 samples at tt
+xmn_peak_start vss peak vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_peakb_start vdd peakb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * follow phase while neither peak nor hold
 xfollow_gate following peak hold vdd vss peak_detector_nor

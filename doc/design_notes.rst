@@ -307,11 +307,21 @@ Noise pedestal (review P5)
    pedestal and -19.7 mV of bias in the same run on commit 35a1e9b.
 
 Phase latch in the stability testbench
-   The stability testbench ties RESET low, and at fast_hot, 80 C and 1.62 V the operating point
-   settled with the latch in the peak phase. The charger was cut and the detector's loop had no
-   0 dB crossing, so the measure failed. The testbench sets the latch to the follow phase with
-   .nodeset, and the cell starts in the follow phase at power-up through a MOS capacitor on
-   each side of the latch.
+   The stability testbench ties RESET low, so the phase latch may rest in either state at the
+   operating point. At fast_hot, 80 C and 1.62 V, and in the CI run of commit 990ca26 at
+   slow_cold, -20 C and 1.62 V, it rested in the peak phase, the charger was cut, and the
+   detector's loop had no 0 dB crossing, so the measure failed. A .nodeset did not hold the
+   latch at slow_cold. The testbench now holds the latch's peak node low through 100 ohm from a
+   source, so the loop is measured in its follow phase, and the cell starts in the follow phase
+   at power-up through a MOS capacitor on each side of the latch.
+
+Latch cleared by a long time step
+   In the CI run of commit 990ca26, samples 7 and 19 of the 30 at tt read an INL of 17.3 and
+   24.3 mV. The 8 fC shot of sample 19 held 166 mV instead of 200 mV. When EVENT fell, 280 ns
+   before HOLD, the simulator's 1.65 ns step across the edge solved the latch, whose nodes then
+   carried 9 fF each, into a state with both outputs near mid-supply, and it fell back into the
+   follow phase, so OUT followed SH down until HOLD. The same deck with gear integration, or
+   with 35 fF on each latch node, holds 200 mV. The latch nodes now carry about 35 fF each.
 
 
 Testbenches

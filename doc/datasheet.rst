@@ -429,14 +429,15 @@ rate sweep's limits.
      - 2 us
      - channel testbench
    * - Shortest spacing after a 32 fC event for a 16 fC event within 3.1 mV
-     - 1.24 us
+     - 1.26 us
      - rate sweep, every corner, the testbenches' cycle
 
 The 3.1 mV is one LSB of the 8-bit SAR. A second 16 fC event 1.54 us after a full-scale one (the
 650 kHz cycle of the reference front end) reads within 0.3 mV of a lone one at every corner, and
-an empty cycle 1.54 us after a full-scale event samples OUT within 0.9 mV of one after no event.
+an empty cycle 1.54 us after a full-scale event samples OUT within 0.2 mV of one after no event.
 A cycle that asserts HOLD 300 ns after the charge and resets for 650 ns meets second events from
-1.22 us apart. Both cycles are in the rate sweep (Design notes, "Long sweeps").
+1.22 to 1.24 us apart. Both cycles are in the rate sweep (Design notes, "Long sweeps"), run on the
+two-phase detector (cells of commit 990ca26).
 
 After power-up the bias currents stay within 2% from at most 0.16 us after the end of the supply
 ramp. The startup testbench also prints the settling of the references to within 1 mV, which is no
@@ -665,11 +666,12 @@ and 3389 e- rms at worst, at fast_hot, 80 C and 1.62 V, against the specificatio
 The stretch goal of 3000 e- rms is missed at 80 C at every corner. The differential input pair
 costs about a factor of 1.4 in noise against a single input device.
 
-The noise charge grows with the detector capacitance, from 1024 to 1456 e- rms at 10 pF and from
-4752 to 5814 e- rms at 80 pF over the three corners on the transistors. The model follows the
-transistors within 0.8% at 40 pF, but reads 32% to 33% low at 10 pF (Design notes, "Long
+The noise charge grows with the detector capacitance, from 1028 to 1450 e- rms at 10 pF and from
+4774 to 5856 e- rms at 80 pF over the three corners on the transistors. The model follows the
+transistors within 0.9% at 40 pF, but reads 31% to 32% low at 10 pF (Design notes, "Long
 sweeps"). The leakage sets the DC-coupled chain's baseline, by 4.8 mV/nA at tt, and moves the
-held 16 fC peak by at most 1.9% between 0 and 50 nA.
+held 16 fC peak above OUT's empty level by at most 1.5% between 0 and 50 nA. Both sweeps ran on
+the cells of commit 990ca26.
 
 Noise pedestal
 ~~~~~~~~~~~~~~
@@ -724,15 +726,15 @@ own noise, which .noise at SH includes (12.0 mV rms against the records' 11.6 mV
    :alt: ENC against the detector capacitance
 
    ENC against the detector capacitance from 10 to 80 pF at tt, slow_cold and fast_hot, from the
-   transistors' .noise and from the model, made by ``make enc-cdet`` (commit aa0ee5d).
+   transistors' .noise and from the model, made by ``make enc-cdet`` (cells of commit 990ca26).
 
 .. figure:: leakage.png
    :alt: SH baseline and held 16 fC peak against the detector leakage
 
    SH baseline, and the held 16 fC peak above OUT's empty level, against the detector leakage from
-   0 to 50 nA on the transistors, from the run of ``make leakage`` (commit aa0ee5d), redrawn from
-   leakage.csv by ``make leakage-plot``. The held peak carries the transfer's intercept, so at
-   fast_hot it stands about 20 mV under 16 fC times the 25 mV/fC slope (dotted).
+   0 to 50 nA on the transistors, from the run of ``make leakage`` (cells of commit 990ca26). The
+   held peak stands within 6 mV of 16 fC times the 25 mV/fC slope (dotted) at every corner and
+   leakage.
 
 Linearity
 ---------
@@ -744,17 +746,19 @@ reaches 2.91 mV over 30 samples at tt and 5.72 mV over 10 samples at slow_cold. 
 there by the slew of the peak detector's charger where the two halves of its complementary input
 pair hand over (Design notes, "Detector handover step under mismatch").
 
-Below 4 fC the transfer bends at fast_hot, where OUT sits above SH at the baseline reading and
-an event must close that gap before OUT follows. The held peak at fast_hot therefore
-has an intercept of -23 to -26 mV at 80 C, and the model's curve lies 27 mV above its line at
-1 fC. Above 32 fC the top of the range compresses at slow_cold.
+Below the 3 fC threshold the comparator never fires, so the detector stays in its follow phase
+and OUT has followed SH back to its baseline by HOLD: such a charge reads near zero, as the
+curves show from 1 to 3 fC. From 4 fC up the held peak lies on the line, and the intercept of the
+fit over 4 to 32 fC is within 3.1 mV at every corner and end (intercept row). Above 32 fC the
+top of the range compresses at slow_cold.
 
 .. figure:: linearity.png
    :alt: held peak and INL from 1 to 40 fC
 
    Held peak above the baseline and its deviation from the line over 4 to 32 fC, from 1 to 40 fC
    in 0.5 fC steps from the model and at 4, 16 and 32 fC on the transistors, at each corner's
-   trim code, made by ``make linearity`` (commit aa0ee5d). The dotted lines are the 8 mV limit.
+   trim code, made by ``make linearity`` (cells of commit 990ca26). The dotted lines are the 8 mV
+   limit.
 
 Power
 -----
@@ -928,7 +932,7 @@ footer. Each long sweep also writes a CSV file that opens with its command, date
    :alt: second-event error against spacing and OUT against the reset width
 
    Error of a 16 fC event against its spacing after a 32 fC one, and OUT against the reset width
-   after full scale and after VDD, made by ``make rate`` (commit 111a508).
+   after full scale and after VDD, made by ``make rate`` (cells of commit 990ca26).
 
 The electrical characteristics table is remade with ``make datasheet-table RUN=build/signoff/tsukra
 CORE_RUN=build/signoff/csa_core COMMIT=<commit of the runs>`` after a whole sign-off run.

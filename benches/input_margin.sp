@@ -33,8 +33,8 @@ xsar out vdd 0 sar_load
 xgate event vdd 0 gate_load
 
 * the same 32 fC shot with every input at the rails, then at 0.3 and 0.7 of the supply with
-* RESET low at 0 V, then with RESET's low level raised alone, because RESET also drives the
-* hold capacitor's discharge switches directly
+* RESET low at 0 V, then with RESET's low level raised alone up to 0.3 of the supply, because
+* RESET also reaches the hold capacitor's discharge switches
 .control
 save v(out)
 tran 1n 3.7u 0 2n
@@ -102,5 +102,13 @@ meas tran start find v(out) at=1.65u
 meas tran finish find v(out) at=2.65u
 let change_mv = (finish - start) * 1000
 echo "hold_change_reset_20pct_mv = $&change_mv"
+
+alterparam reset_low=0.3
+reset
+tran 1n 3.7u 0 2n
+meas tran start find v(out) at=1.65u
+meas tran finish find v(out) at=2.65u
+let change_mv = (finish - start) * 1000
+echo "hold_change_reset_30pct_mv = $&change_mv"
 .endc
 .end

@@ -467,7 +467,7 @@ Gain trim
 
 The trim code is chosen once per process corner, at 27 C and 1.8 V, with 32 fC from the bench, as
 the code whose gain lies nearest 25 mV/fC. The code is then held over supply and temperature. R3
-is a fixed 69.7 kohm res_high_po segment and four binary segments of 1.96 kohm a step, each
+is a fixed 69.53 kohm res_high_po segment and four binary segments of 2.06 kohm a step, each
 shorted by a 20 um NMOS switch at VREF2 when its trim bit is high. The S2 gain is R4/R3, so the
 relative gain in the table is R3 at code 8 over R3 at the code. It is computed from the drawn
 resistances with the closed switches left out. The search gains come from the trim bench of the
@@ -628,8 +628,8 @@ points where their codes would flip, is in the design review (Design review, "Tr
    :alt: gain against the trim code at each corner
 
    Gain against the trim code at tt, slow_cold and fast_hot, from the model and the transistors,
-   made by ``make trim-curve`` (commit aa0ee5d). A code step is 2.26% to 2.30% of gain in the
-   transistors' 32 fC gains at 27 C and 1.8 V.
+   made by ``make trim-curve`` (cells of commit 990ca26). A code step is 2.35% to 2.36% of gain
+   in the transistors' 32 fC gains at 27 C and 1.8 V.
 
 Trim procedure
 ~~~~~~~~~~~~~~
@@ -641,7 +641,8 @@ never searched again at another supply or temperature.
 
 Each shot at a code runs the cycle of the testbenches:
 
-1. The code is applied to TRIM3..TRIM0, and RESET is asserted for at least 300 ns and released.
+1. The code is applied to TRIM3..TRIM0, VTH is set 3 fC at 25 mV/fC above the SH baseline (Peak
+   detector), and RESET is asserted for at least 300 ns and released.
 2. OUT is read 20 ns before the charge pulse starts, 700 ns after RESET is released.
 3. HOLD is asserted 600 ns after the start of the pulse, and OUT is read again 300 ns later.
 4. The gain at that code is the second reading less the first, divided by 32 fC.

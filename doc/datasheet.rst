@@ -133,9 +133,10 @@ Input levels
 ------------
 
 HOLD, RESET and TRIM3..TRIM0 are CMOS inputs between VSS and VDD, and draw no DC current. HOLD
-and RESET enter the peak detector through one NOR gate, and RESET also drives the two series
-switches that discharge the hold capacitor. Each trim pin enters the shaper through an inverter
-and a buffer, and the four are the same devices. The inputs must be driven to these levels:
+and RESET enter the peak detector's logic through NOR gates and inverters, and RESET reaches the
+two series switches that discharge the hold capacitor through two inverters. Each trim pin enters
+the shaper through an inverter and a buffer, and the four are the same devices. The inputs must
+be driven to these levels:
 
 .. list-table::
    :header-rows: 1
@@ -144,27 +145,20 @@ and a buffer, and the four are the same devices. The inputs must be driven to th
    * - Input
      - VIL, max
      - VIH, min
-   * - HOLD, TRIM3..TRIM0
+   * - HOLD, RESET, TRIM3..TRIM0
      - 0.3 VDD
      - 0.7 VDD
-   * - RESET
-     - 0.1 VDD
-     - 0.7 VDD
-
-RESET's low level is tighter than its gate needs, because the discharge switches on the hold
-capacitor begin to conduct well below the gate's switching point. Over 1 us of hold, a held
-32 fC peak moves by at most 0.08 mV more with RESET at 0.1 VDD than at 0 V, but by up to 0.92 mV
-at 0.15 VDD and 8.8 mV at 0.2 VDD (fast_hot, 80 C, 1.98 V).
 
 The switching points of the input gates come from the DC half of ``make input-levels``, run on
-commit 8a9a286 with the extracted core. It sweeps each input alone through 1 kohm in a DC
+commit f9976c4 with the extracted core. It sweeps each input alone through 1 kohm in a DC
 analysis of the whole channel, with the other inputs idle, and takes the input level where the
-gate's output crosses VDD/2. Every switching point lies between 0.46 and 0.55 VDD, at least
-0.24 V inside VIL and VIH. The transient half, run on commit fd087a8 at the same corners and
+gate's output crosses VDD/2. Every switching point lies between 0.47 and 0.55 VDD, at least
+0.24 V inside VIL and VIH. The transient half, run on commit 2c9759e at the same corners and
 supply ends, holds a 32 fC event with HOLD and the trim pins at 0.3 and 0.7 VDD and RESET high
-at 0.7 VDD. The held peak then lies within -0.70 to +1.11 mV of the same shot with every input
-at the rails, its droop over 1 us changes by under 0.02 mV, and the next reset brings OUT back
-within 0.07 mV of its level before the event, as it does from the rails.
+at 0.7 VDD. The held peak then lies within -0.07 to +0.03 mV of the same shot with every input
+at the rails, and the next reset brings OUT back within 0.03 mV of its level before the event.
+With RESET held low at 0.05 to 0.3 VDD instead of 0 V, the change of the held peak over 1 us of
+hold moves by at most 0.03 mV.
 
 .. list-table::
    :header-rows: 1
@@ -176,33 +170,33 @@ within 0.07 mV of its level before the event, as it does from the rails.
      - TRIM3 (V)
      - IN (mV)
    * - tt, 27 C, 1.62 V
-     - 0.782
-     - 0.783
+     - 0.816
+     - 0.818
      - 0.891
      - 809.99
    * - tt, 27 C, 1.98 V
-     - 0.931
-     - 0.912
+     - 1.000
+     - 0.982
      - 1.012
      - 990.00
    * - slow_cold, -20 C, 1.62 V
-     - 0.745
-     - 0.752
+     - 0.775
+     - 0.782
      - 0.890
      - 810.00
    * - slow_cold, -20 C, 1.98 V
-     - 0.907
-     - 0.901
+     - 0.959
+     - 0.955
      - 1.015
      - 990.01
    * - fast_hot, 80 C, 1.62 V
-     - 0.823
-     - 0.814
+     - 0.863
+     - 0.854
      - 0.884
-     - 809.96
+     - 809.97
    * - fast_hot, 80 C, 1.98 V
-     - 0.956
-     - 0.928
+     - 1.041
+     - 1.010
      - 1.002
      - 989.98
 

@@ -4,6 +4,10 @@ tsukra start-up
 .include cells/shaper.spice
 .include cells/peak_detector.spice
 .param code=8 cdet=40p ramp=1u
+* gear integration: the trapezoidal rule rang by 1.5 uA from step to step in the bias meter of
+* the detector, through the nodes of its sleeping amplifier, when an event at power-up left it in
+* the peak phase
+.option method=gear
 
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 xpins trim3 trim2 trim1 trim0 0 trim_pins code={code} level={vdd}

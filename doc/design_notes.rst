@@ -315,6 +315,15 @@ Phase latch in the stability testbench
    source, so the loop is measured in its follow phase, and the cell starts in the follow phase
    at power-up through a MOS capacitor on each side of the latch.
 
+Start-up read through trapezoidal ringing
+   In the CI run of commit 2c9759e the startup row read 40.1 us at slow_cold, -20 C and 1.98 V.
+   SH runs to the rail while the references settle, so an event at power-up left the detector in
+   its peak phase with its comparing amplifier asleep, and the trapezoidal rule then rang by
+   1.5 uA from one time step to the next in the detector's bias meter, through the nodes of the
+   sleeping amplifier, until the end of the run. The bias current itself had settled near 7 uA
+   within a microsecond. The startup testbench integrates with gear, which gives 0.16 us there
+   and at most 0.16 us at every corner and end.
+
 Latch cleared by a long time step
    In the CI run of commit 990ca26, samples 7 and 19 of the 30 at tt read an INL of 17.3 and
    24.3 mV. The 8 fC shot of sample 19 held 166 mV instead of 200 mV. When EVENT fell, 280 ns

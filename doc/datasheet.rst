@@ -263,8 +263,8 @@ near full scale, and the comparing amplifier sleeps from the charger's cut to th
 Electrical characteristics
 --------------------------
 
-The figures come from the runs below. The channel and core runs record the hashes of their input
-files, and these equal the files of commit 2291b37.
+The figures come from the runs below. The channel and core runs are the CI run of commit 8586afe
+in a fresh clone, whose cells, testbenches and layout script are those of the commits after it.
 
 .. list-table::
    :header-rows: 1
@@ -277,17 +277,17 @@ files, and these equal the files of commit 2291b37.
      - Netlists
    * - tsukra
      - ``signoff run signoff/tsukra.toml``
-     - 2291b37
+     - 8586afe
      - 2026-12-23
      - schematic, with the merged C-only extraction of csa_core
    * - csa_core
      - ``signoff run signoff/csa_core.toml``
-     - 2291b37
+     - 8586afe
      - 2026-12-23
      - extracted layout of the core alone, with its feedback network and S1 as load
    * - sweeps
-     - ``make linearity trim-curve enc-cdet leakage`` and ``make rate``
-     - aa0ee5d, 111a508
+     - ``make linearity trim-curve enc-cdet rate leakage``
+     - cells of 990ca26
      - 2026-12-23
      - model, and schematic with the merged C-only extraction of csa_core
    * - sh_pulse
@@ -297,10 +297,9 @@ files, and these equal the files of commit 2291b37.
      - 2026-12-23
      - schematic, with the merged C-only extraction of csa_core
 
-No cell, testbench deck or layout script changed between 2291b37 and the later commits. They
-changed documents, the pending list, the datasheet table's generator and the rate sweep's summary,
-and moved the trim bench's pin sources into a constant that the model's block decks share, which
-writes every deck as before.
+The SH pulse was not rerun on the two-phase detector, because SH does not depend on it. Between
+990ca26 and 8586afe the detector's latch nodes gained their capacitance, the stability and
+startup testbenches changed, and the sweeps were not rerun.
 
 Each row of the electrical characteristics is a row of the specification's locked limits or of
 the project's own configurations. Min and Max are taken over every corner, supply and temperature
@@ -335,7 +334,8 @@ of values that the run gave for the row, and Status says whether every point met
        shaper stages, the peak detector loop and its buffer.
      - stability
    * - power
-     - Idle channel from VDD, averaged over a transient.
+     - Largest of the channel's power from VDD following, during a 32 fC event up to HOLD and
+       holding that peak, each averaged over a transient after a reset.
      - power
    * - startup
      - Time after the end of a 1 us or 1 ms supply ramp for every bias current to stay within 2%.
@@ -346,6 +346,20 @@ of values that the run gave for the row, and Status says whether every point met
    * - comparator_fires, comparator_quiet and their mismatch rows
      - Events for 4 fC and for 2 fC with VTH at the baseline plus 3/16 of the held 16 fC peak.
      - channel
+   * - intercept and its mismatch row
+     - Intercept of the best-fit line of the held peak over 4 to 32 fC, at the trimmed code.
+     - trim
+   * - wait_error, overload_recovery
+     - The held 4 fC placed 20 us after a reset's release less that placed 0.7 us after it, and
+       the held 16 fC placed 5 us after a 320 fC event, each against OUT's level before it.
+     - wait
+   * - loops_phase_margin_cdet
+     - The least margin of the shaper stages, the detector loop and its buffer at 36 and 44 pF,
+       at the last falling 0 dB crossing.
+     - stability
+   * - cascode_headroom
+     - Least Vds - Vdsat of the core's four cascodes at the operating point.
+     - headroom
    * - model_agreement
      - The model's charge gain less the transistors', in percent of the latter, at the model's
        own code.
@@ -362,19 +376,18 @@ of values that the run gave for the row, and Status says whether every point met
 .. include:: characteristics.rst
 
 Every row is met but two. The stretch row enc_stretch misses at 80 C at every corner and gates
-nothing. The row gain_trimmed_corner_mismatch misses in one of its 20 points: sample 10 of
-fast_hot reads 25.752 mV/fC at 80 C and 1.98 V. Its 32 fC search shot at 27 C and 1.8 V reads
-1.6% under its best-fit slope, because OUT sits above SH at the baseline reading at ff, and no
-trim step is left to absorb that (Design notes, "Trim window under mismatch at fast_hot"). The
-miss stands in the pending list, so the channel's verdict is SIGNOFF OPEN. The core's verdict is
-SIGNOFF PASS. The signoff command labels the channel's values "schematic", although the
-preamplifier core in them is its extraction, so the Source column names both.
+nothing. The row intercept_corner_mismatch misses in 4 of its 20 points, fast_hot samples 3, 4
+and 7 at 3.94, 3.73 and 4.40 mV and slow_cold sample 3 at 3.12 mV, against 3.1 mV. The follow
+level is set by the PMOS half of the detector's comparing amplifier and large charges by its
+NMOS half, and the offset step between the halves under mismatch moves the fitted intercept
+(Design notes, "Intercept under mismatch"). The miss stands in the pending list with its three
+recorded attempts, so the channel's verdict is SIGNOFF OPEN. The core's verdict is SIGNOFF PASS.
+The signoff command labels the channel's values "schematic", although the preamplifier core in
+them is its extraction, so the Source column names both.
 
-The crossings of the specification's ranges that the three corners leave out were run once
-outside CI with ``make crossings`` on commit 2af3ca8, whose cells and testbenches are those of
-2291b37 (Design review, "Runs outside CI"). Every row holds there. The lowest untrimmed 16 fC
-peak of the function row is 332.5 mV, at ff with the passives high, 80 C and 1.62 V, and the trim
-brings that crossing to code 14 and 25.17 to 25.48 mV/fC.
+The crossings of the specification's ranges that the three corners leave out were last run with
+``make crossings`` on commit 2af3ca8, with the charge-only detector (Design review, "Runs outside
+CI"), and were not rerun on the two-phase detector.
 
 Timing
 ------

@@ -242,7 +242,7 @@ before HOLD is asserted, as it does for small charges. The latch is armed only w
 so an EVENT that is still high when RESET falls (after an overload, for example) leaves the
 detector in its follow phase until EVENT has fallen and risen again.
 
-In the follow phase OUT stands above SH by the detector's own offset, 8.3 to 19.4 mV over the
+In the follow phase OUT stands above SH by the detector's own offset, 7.6 to 20.8 mV over the
 corners and ends in the wait runs of the tsukra run (follow_gap_mv), most at fast_hot and 80 C.
 A held peak is read against OUT's level in an empty cycle, which carries the same offset, so the
 offset leaves the gain and the intercept of the held transfer alone.
@@ -250,8 +250,8 @@ offset leaves the gain and the intercept of the held transfer alone.
 VTH must stand 3 fC of the channel's own gain above the SH baseline, or small charges never put
 the detector into its peak phase and their peak is lost while OUT follows SH down before HOLD.
 SH is internal, so VTH is set from OUT's empty level: OUT's level in an empty cycle, plus 3 fC at
-the trimmed 25 mV/fC (75 mV), less the follow offset above (8 to 19 mV). Setting it 61 mV above
-OUT's empty level puts it between 2.8 and 3.2 fC of the trimmed gain over the corners and ends.
+the trimmed 25 mV/fC (75 mV), less the follow offset above (8 to 21 mV). Setting it 61 mV above
+OUT's empty level puts it between 2.7 and 3.3 fC of the trimmed gain over the corners and ends.
 Mismatch moves the follow offset as well, from 6.5 to 26.9 mV in two of fast_hot's samples in
 single decks at 80 C and 1.98 V, which is about 0.4 fC either way. The testbenches sample SH
 itself for this, through the fixture's threshold source, and the comparator rows are met with VTH
@@ -396,7 +396,7 @@ An event runs as follows in every testbench. RESET is released, the charge pulse
 rises as SH passes VTH and the detector enters its peak phase, HOLD is asserted once SH has
 peaked, OUT is read, and HOLD is released while RESET is asserted for the next event. The charge
 may come at any time after RESET is released: a 4 fC charge 20 us after the release holds within
-0.1 mV of one 0.7 us after it at every corner and end (wait_error in the tsukra run).
+0.04 mV of one 0.7 us after it at every corner and end (wait_error in the tsukra run).
 
 HOLD and RESET are timed against EVENT's rising edge, which comes 70 to about 160 ns after the
 start of the charge, later for small charges and at slow_cold. HOLD must be asserted after the SH
@@ -495,141 +495,143 @@ a code that it did not visit.
      - Chosen at
    * - 0
      - 0000
-     - 99.10
-     - 0.842
-     - 21.27
-     - 18.36
-     - 24.43
+     - 100.43
+     - 0.836
+     - 21.10
+     - 18.23
+     - 24.40
      -
    * - 1
      - 0001
-     - 97.14
-     - 0.859
+     - 98.37
+     - 0.853
      - \-
      - \-
-     - 24.92
+     - 24.90
      - fast_hot
    * - 2
      - 0010
-     - 95.18
-     - 0.876
+     - 96.31
+     - 0.872
      - \-
      - \-
-     - 25.42
+     - 25.41
      -
    * - 3
      - 0011
-     - 93.22
-     - 0.895
+     - 94.25
+     - 0.891
      - \-
      - \-
-     - 25.94
+     - 25.95
      -
    * - 4
      - 0100
-     - 91.26
-     - 0.914
+     - 92.19
+     - 0.911
      - \-
      - \-
      - \-
      -
    * - 5
      - 0101
-     - 89.30
-     - 0.934
+     - 90.13
+     - 0.931
      - \-
      - \-
      - \-
      -
    * - 6
      - 0110
-     - 87.34
-     - 0.955
+     - 88.07
+     - 0.953
      - \-
      - \-
      - \-
      -
    * - 7
      - 0111
-     - 85.38
-     - 0.977
-     - 24.55
-     - 21.19
-     - 28.26
+     - 86.01
+     - 0.976
+     - 24.46
+     - 21.12
+     - 28.33
      -
    * - 8
      - 1000
-     - 83.42
+     - 83.95
      - 1.000
-     - 25.11
+     - 25.04
      - \-
      - \-
      - tt
    * - 9
      - 1001
-     - 81.46
-     - 1.024
-     - 25.69
+     - 81.89
+     - 1.025
+     - 25.63
      - \-
      - \-
      -
    * - 10
      - 1010
-     - 79.50
-     - 1.049
+     - 79.83
+     - 1.052
      - \-
      - \-
      - \-
      -
    * - 11
      - 1011
-     - 77.54
-     - 1.076
-     - 26.92
+     - 77.77
+     - 1.079
+     - 26.91
      - 23.23
      - \-
      -
    * - 12
      - 1100
-     - 75.58
-     - 1.104
+     - 75.71
+     - 1.109
      - \-
      - \-
      - \-
      -
    * - 13
      - 1101
-     - 73.62
-     - 1.133
+     - 73.65
+     - 1.140
      - \-
-     - 24.41
+     - 24.46
      - \-
      -
    * - 14
      - 1110
-     - 71.66
-     - 1.164
+     - 71.59
+     - 1.173
      - \-
-     - 25.04
+     - 25.12
      - \-
      - slow_cold
    * - 15
      - 1111
-     - 69.70
-     - 1.197
-     - 29.79
-     - 25.70
-     - 34.36
+     - 69.53
+     - 1.207
+     - 29.91
+     - 25.81
+     - 34.65
      -
 
-Across the search gains, code 15 gives 1.40 to 1.41 times the gain of code 0, against 1.42 for
-R3 alone. The untrimmed gain at code 8, read by the same trim bench in the tsukra run at the four
-supply and temperature ends, runs from 21.59 to 21.84 mV/fC at slow_cold, 24.99 to 25.28 mV/fC at
-tt and 28.68 to 29.43 mV/fC at fast_hot, so the untrimmed spread is -13.6% to +17.7% of 25 mV/fC.
-After trim the gain stays within 24.77 to 25.38 mV/fC. Under mismatch it stays within 24.63 to
-25.57 mV/fC in every sample but one, sample 10 of fast_hot at 25.752 mV/fC (Electrical
-characteristics). The trim budget, with the margins that slow_cold and fast_hot keep to the
-points where their codes would flip, is in the design review (Design review, "Trim budget").
+
+Across the search gains, code 15 gives 1.42 times the gain of code 0 at every corner, against
+1.44 for R3 alone. The untrimmed gain at code 8, read by the same trim bench in the tsukra run at
+the four supply and temperature ends, runs from 21.46 to 21.69 mV/fC at slow_cold, 24.83 to
+25.15 mV/fC at tt and 28.66 to 29.17 mV/fC at fast_hot, so the untrimmed spread is -14.2% to
++16.7% of 25 mV/fC. After trim the gain stays within 24.63 to 25.23 mV/fC. Under mismatch it
+stays within 24.36 to 25.21 mV/fC over the 10 samples of slow_cold and fast_hot and 24.73 to
+25.26 mV/fC over the 30 samples of tt (Electrical characteristics). The trim budget, with the
+margins that slow_cold and fast_hot keep to the points where their codes would flip, is in the
+design review (Design review, "Trim budget").
 
 .. figure:: trim-curve.png
    :alt: gain against the trim code at each corner
@@ -662,15 +664,15 @@ The trim bench chose codes 8, 14 and 1 at tt, slow_cold and fast_hot.
 
 The chosen code is stored outside the channel, in fuses or a register of the host die, and is
 driven onto TRIM3..TRIM0 as static levels (Input levels). It is held over the whole supply and
-temperature range, where the trimmed gain stays within 24.77 to 25.38 mV/fC.
+temperature range, where the trimmed gain stays within 24.63 to 25.23 mV/fC.
 
 Noise
 -----
 
 The equivalent noise charge is an estimate from .noise, because ngspice devices are silent in a
 transient. The noise testbench integrates the output noise at SH and divides it by the peak per
-electron of a 16 fC transient at the same point. In the tsukra run it is 2663 to 3246 e- rms at tt
-and 3389 e- rms at worst, at fast_hot, 80 C and 1.62 V, against the specification's 4000 e- rms.
+electron of a 16 fC transient at the same point. In the tsukra run it is 2668 to 3251 e- rms at tt
+and 3393 e- rms at worst, at fast_hot, 80 C and 1.62 V, against the specification's 4000 e- rms.
 The stretch goal of 3000 e- rms is missed at 80 C at every corner. The differential input pair
 costs about a factor of 1.4 in noise against a single input device.
 
@@ -748,9 +750,9 @@ Linearity
 ---------
 
 The integral nonlinearity is the largest deviation of the held peak from its best-fit line over
-eight charges from 4 to 32 fC at the trimmed code. In the tsukra run it is at most 3.25 mV, at
+eight charges from 4 to 32 fC at the trimmed code. In the tsukra run it is at most 4.44 mV, at
 slow_cold, -20 C and 1.62 V, against the specification's 8 mV (1% of full scale). Under mismatch it
-reaches 2.91 mV over 30 samples at tt and 5.72 mV over 10 samples at slow_cold. The INL is set
+reaches 2.30 mV over 30 samples at tt and 6.39 mV over 10 samples at slow_cold. The INL is set
 there by the slew of the peak detector's charger where the two halves of its complementary input
 pair hand over (Design notes, "Detector handover step under mismatch").
 
@@ -878,21 +880,21 @@ model's code.
      - 14 and 14
      - 1 and 1
    * - gain (mV/fC), model and transistors
-     - 25.170 and 25.200
-     - 24.781 and 24.808
-     - 25.434 and 25.384
+     - 24.997 and 25.026
+     - 24.787 and 24.814
+     - 25.047 and 25.030
    * - gain error (model_agreement)
      - -0.12%
-     - -0.11%
-     - +0.20%
+     - -0.10%
+     - +0.07%
    * - INL (mV), model and transistors
-     - 1.27 and 1.37
-     - 3.06 and 3.25
-     - 1.29 and 1.38
+     - 0.98 and 0.89
+     - 4.23 and 4.44
+     - 0.67 and 0.71
    * - ENC at 40 pF (e- rms), model
-     - 2972
-     - 2630
-     - 3364
+     - 2992
+     - 2639
+     - 3385
 
 The model's search gains lie within 0.04 mV/fC of the transistors' at every code visited. The
 long sweeps of linearity, trim curve and noise against the detector capacitance use the model

@@ -273,14 +273,16 @@ Trim centring after the creep
    the creep gone the fast_hot search gains rose by 1.2% (24.72 mV/fC at code 0, 25.21 at code 1),
    fast_hot sat 0.3% from flipping to code 0, and 11 of 26 mismatch samples chose code 0, outside
    trim_range_corner_mismatch. R3 was re-spread from 69.7 kohm and 1.96 kohm steps to
-   69.53 kohm and 2.06 kohm steps, which leaves slow_cold and fast_hot about 0.7 of a step from
-   their flip points. All 20 samples at slow_cold and fast_hot then chose codes 13, 14 and 1.
-   The larger step costs slow_cold 0.1% of half-step error.
+   69.53 kohm and 2.06 kohm steps, which leaves slow_cold 0.69 of a step from the flip to code 15
+   and fast_hot 0.7 of a step from the flip to code 0 in the CI run of commit 8586afe. All 20
+   samples at slow_cold and fast_hot then chose codes 13, 14 and 1. The larger step costs
+   slow_cold 0.1% of half-step error.
 
 Intercept under mismatch
    In the 10-sample trim runs at fast_hot and slow_cold the intercept of the best-fit line lies
-   between -2.6 and +4.5 mV, and four of the 20 samples miss the 3.1 mV of the intercept row
-   (fast_hot samples 3, 4 and 7 at 4.20, 3.20 and 4.48 mV, slow_cold sample 3 at 4.00 mV). The
+   between -2.1 and +4.4 mV in the CI run of commit 8586afe, and four of the 20 samples miss the
+   3.1 mV of the intercept row (fast_hot samples 3, 4 and 7 at 3.94, 3.73 and 4.40 mV, slow_cold
+   sample 3 at 3.12 mV). The
    follow level is set by the PMOS half of the comparing amplifier near the baseline, and large
    charges by its NMOS half, so the offset step between the halves (about 5.6 mV sigma) moves
    the fitted intercept by about a third of the step. An input offset common to both halves
@@ -292,7 +294,7 @@ Intercept under mismatch
    handover region charges more gate capacitance. Enlarging one half alone (NMOS 16/1 or 16/2 um,
    or PMOS 32/1 um) left the intercept at ss or tt, -20 C and 1.62 V at 3.0 to 4.4 mV at nominal
    and the INL at slow_cold at up to 6.5 mV. The row stays in signoff/pending with its best
-   figure, 4.48 mV.
+   figure, 4.40 mV.
 
 Noise pedestal (review P5)
    `make noise-pedestal` drives 12 seeded records of 8 us of the input noise that .noise gives at

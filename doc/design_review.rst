@@ -306,8 +306,8 @@ Trim budget
 The trimmed gain must stay within 3% of 25 mV/fC. Three terms spend it: where the chosen code
 lands against 25 mV/fC at the search (27 C, 1.8 V, 32 fC), the drift of the gain from the search
 point to the corner's supply and temperature ends, and mismatch, which the search absorbs only
-as far as the code lands. The figures below come from the full sign-off run of commit 2291b37,
-with the extracted core.
+as far as the code lands. The figures below come from the CI run of commit 8586afe, with the
+extracted core and the two-phase detector.
 
 .. list-table::
    :header-rows: 1
@@ -318,32 +318,32 @@ with the extracted core.
      - tt (code 8)
      - fast_hot (code 1)
    * - code's gain at the search against 25 mV/fC
-     - +0.18%
-     - +0.44%
-     - -0.33%
+     - +0.50%
+     - +0.14%
+     - -0.40%
    * - half of the steps to the codes below and above
-     - 1.31% and 1.30%
-     - 1.14% and 1.16%
-     - 0.99% and 1.00%
+     - 1.33% and 1.37%
+     - 1.15% and 1.19%
+     - 0.99% and 1.02%
    * - drift from the search to the supply and temperature ends
-     - -0.95% to +0.66%
-     - -0.49% to +0.69%
-     - -0.58% to +1.87%
+     - -1.24% to +0.41%
+     - -0.83% to +0.47%
+     - -1.09% to +0.52%
    * - trimmed gain at the ends, nominal
-     - -0.77% to +0.84%
-     - -0.05% to +1.13%
-     - -0.91% to +1.53%
+     - -0.75% to +0.91%
+     - -0.69% to +0.61%
+     - -1.49% to +0.12%
    * - trimmed gain under mismatch at the corner's own point
-     - -1.48% to +0.44% (10 samples)
-     - -0.66% to +1.41% (30 samples)
-     - +0.97% to +3.01% (10 samples)
+     - -2.56% to +0.52% (10 samples)
+     - -1.08% to +1.02% (30 samples)
+     - -0.17% to +0.85% (10 samples)
 
-A code that landed at its flip point would spend half a step, up to 1.31% at the corner codes,
-and with the fast_hot drift of 1.87% that would reach 3.18%. The trim therefore keeps slow_cold
-and fast_hot clear of their flip points (review L3). Under mismatch, sample 10 of fast_hot lands
-on code 2 and reads 25.752 mV/fC at 80 C and 1.98 V, 0.01% past the window, and that row stands
-in signoff/pending. The causes of the drift are given in the design notes under "Trim drift after
-the search" and "Trim window under mismatch at fast_hot".
+A code that landed at its flip point would spend half a step, up to 1.48% at code 15, and with
+the slow_cold drift of 1.24% that would reach 2.72%. Slow_cold stands 0.69 of a step from the
+flip to code 15 and fast_hot 0.7 of a step from the flip to code 0 (review L3), and every
+mismatch sample chose a code from 1 to 14. The drift's causes are given in the design notes
+under "Trim drift after the search", and the re-spread of R3 under "Trim centring after the
+creep".
 
 Departures from the plan
 ------------------------

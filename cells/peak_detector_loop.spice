@@ -114,9 +114,9 @@ xmn_sink held sink_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.145 as=0.
 
 * follow level raised to the peak phase's
 * the charger's gate swings back through its own diode after the sh peak, which carries about
-* 5 mV more onto the hold capacitor than the follow phase sees. About 0.7 uA drawn from the gate
+* 5 mV more onto the hold capacitor than the follow phase sees. About 0.9 uA drawn from the gate
 * while following makes the amplifier source it, which lifts out by the same amount.
-xmn_lift gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn_lift gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * hold capacitor
 xc_hold1 held vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8

@@ -243,9 +243,12 @@ Peak level 5 to 7 mV above the follow level
    stood 5 to 7 mV further above SH than OUT does while following, at every corner, which made
    the intercept of the best-fit line +7 to +10 mV. Drawing about 0.7 uA from the charger's
    gate while following makes the amplifier source it, which lifts the follow level by the same
-   amount. Over six corner and end points the intercept became -1.0 to +2.4 mV. A lift of 1 uA
-   gave -0.6 mV at tt, 80 C, 1.98 V but +3.2 mV at tt, -20 C, 1.62 V, and 1.6 to 2.4 uA
-   overshot to -6 to -11 mV.
+   amount. Over six corner and end points the intercept became -1.0 to +2.4 mV with 0.7 uA. A
+   lift of 1 uA gave -0.6 mV at tt, 80 C, 1.98 V but +3.2 mV at tt, -20 C, 1.62 V, and 1.6 to
+   2.4 uA overshot to -6 to -11 mV. The crossing at ss with nominal passives, -20 C and 1.62 V
+   (make crossings on commit 8586afe) then read 3.66 mV, and the mismatch samples at slow_cold
+   and fast_hot lay between -2.1 and +4.4 mV, so the lift was raised to about 0.9 uA, which
+   moves every intercept down by 0.7 to 1.1 mV and brings that crossing to 2.98 mV.
 
 Cut-off threshold
    The sense compares a copy of the charger's current with about 200 nA. Raising the threshold

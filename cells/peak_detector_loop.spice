@@ -141,6 +141,11 @@ xmn_reset_bottom reset_mid discharge vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=
 * the pmos tail runs ahead of the comparing amplifier's, because a slower buffer below
 * the handover let the charger run up to 10 mV past the sh peak
 xbuffer held follow out vdd vss ib pbias peak_detector_amplifier n_width=10 n_length=0.5 p_width=20 p_length=0.5 tail_n=4.5 tail_p=4 fold_width=4 fold_length=1 sum_width=8 sum_length=0.5
+
+* bias decoupling
+* the comparing amplifier's bias switches kick the bias line by 2.6% for about 1 ns when it
+* sleeps, and about 140 fF here spreads the kick to under 0.2%
+xmn_bias_cap vss ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends peak_detector_loop
 
 

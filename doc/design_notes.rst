@@ -329,6 +329,15 @@ Start-up read through trapezoidal ringing
    within a microsecond. The startup testbench integrates with gear, which gives 0.16 us there
    and at most 0.16 us at every corner and end.
 
+Bias kick from the sleeping amplifier
+   In the CI run of commit 5ceaea1 the startup row read 26.4 us at slow_cold, 80 C and 1.98 V.
+   SH swung from the rail to ground 26 us after the ramp while the references settled, the
+   detector's charger was cut and its comparing amplifier went to sleep, and the switches on the
+   amplifier's bias gates kicked the detector's bias current by 2.6% for about 1 ns. A MOS
+   capacitor of about 140 fF on the detector's bias node spreads the kick to under 0.2%, and the
+   row reads 0.16 us at slow_cold. The capacitor stands at the end of the cell, so the mismatch
+   draws of the devices before it are unchanged.
+
 Latch cleared by a long time step
    In the CI run of commit 990ca26, samples 7 and 19 of the 30 at tt read an INL of 17.3 and
    24.3 mV. The 8 fC shot of sample 19 held 166 mV instead of 200 mV. When EVENT fell, 280 ns

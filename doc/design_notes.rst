@@ -341,10 +341,15 @@ Bias kick from the sleeping amplifier
 Latch cleared by a long time step
    In the CI run of commit 990ca26, samples 7 and 19 of the 30 at tt read an INL of 17.3 and
    24.3 mV. The 8 fC shot of sample 19 held 166 mV instead of 200 mV. When EVENT fell, 280 ns
-   before HOLD, the simulator's 1.65 ns step across the edge solved the latch, whose nodes then
-   carried 9 fF each, into a state with both outputs near mid-supply, and it fell back into the
-   follow phase, so OUT followed SH down until HOLD. The same deck with gear integration, or
-   with 35 fF on each latch node, holds 200 mV. The latch nodes now carry about 35 fF each.
+   before HOLD, the simulator's 1.65 ns trapezoidal step across the edge solved the latch, whose
+   nodes then carried 9 fF each, into a state with both outputs near mid-supply, and it fell
+   back into the follow phase, so OUT followed SH down until HOLD. The same deck with gear
+   integration, or with 35 fF on each latch node, held 200 mV, and the latch nodes were given
+   35 fF. In the CI run of commit 0aaa85e the same failure returned in sample 13 at tt, whose
+   32 fC search shot at code 8 read 24.28 mV/fC, under code 7's 24.42, so the search stopped on a
+   gain that did not rise with the code. Gear integration held that shot at 25.0 mV/fC in the
+   same time, so the channel's configuration integrates with gear in every testbench. The latch
+   keeps its 35 fF.
 
 
 Testbenches

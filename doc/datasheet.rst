@@ -242,7 +242,7 @@ before HOLD is asserted, as it does for small charges. The latch is armed only w
 so an EVENT that is still high when RESET falls (after an overload, for example) leaves the
 detector in its follow phase until EVENT has fallen and risen again.
 
-In the follow phase OUT stands above SH by the detector's own offset, 7.6 to 20.8 mV over the
+In the follow phase OUT stands above SH by the detector's own offset, 8.3 to 22.1 mV over the
 corners and ends in the wait runs of the tsukra run (follow_gap_mv), most at fast_hot and 80 C.
 A held peak is read against OUT's level in an empty cycle, which carries the same offset, so the
 offset leaves the gain and the intercept of the held transfer alone.
@@ -250,7 +250,7 @@ offset leaves the gain and the intercept of the held transfer alone.
 VTH must stand 3 fC of the channel's own gain above the SH baseline, or small charges never put
 the detector into its peak phase and their peak is lost while OUT follows SH down before HOLD.
 SH is internal, so VTH is set from OUT's empty level: OUT's level in an empty cycle, plus 3 fC at
-the trimmed 25 mV/fC (75 mV), less the follow offset above (8 to 21 mV). Setting it 61 mV above
+the trimmed 25 mV/fC (75 mV), less the follow offset above (8 to 22 mV). Setting it 60 mV above
 OUT's empty level puts it between 2.7 and 3.3 fC of the trimmed gain over the corners and ends.
 Mismatch moves the follow offset as well, from 6.5 to 26.9 mV in two of fast_hot's samples in
 single decks at 80 C and 1.98 V, which is about 0.4 fC either way. The testbenches sample SH
@@ -263,7 +263,7 @@ near full scale, and the comparing amplifier sleeps from the charger's cut to th
 Electrical characteristics
 --------------------------
 
-The figures come from the runs below. The channel and core runs are the CI run of commit 8586afe
+The figures come from the runs below. The channel and core runs are the CI run of commit c7a21b1
 in a fresh clone, whose cells, testbenches and layout script are those of the commits after it.
 
 .. list-table::
@@ -277,12 +277,12 @@ in a fresh clone, whose cells, testbenches and layout script are those of the co
      - Netlists
    * - tsukra
      - ``signoff run signoff/tsukra.toml``
-     - 8586afe
+     - c7a21b1
      - 2026-12-23
      - schematic, with the merged C-only extraction of csa_core
    * - csa_core
      - ``signoff run signoff/csa_core.toml``
-     - 8586afe
+     - c7a21b1
      - 2026-12-23
      - extracted layout of the core alone, with its feedback network and S1 as load
    * - sweeps
@@ -298,8 +298,9 @@ in a fresh clone, whose cells, testbenches and layout script are those of the co
      - schematic, with the merged C-only extraction of csa_core
 
 The SH pulse was not rerun on the two-phase detector, because SH does not depend on it. Between
-990ca26 and 8586afe the detector's latch nodes gained their capacitance, the stability and
-startup testbenches changed, and the sweeps were not rerun.
+990ca26 and c7a21b1 the detector's latch nodes gained their capacitance, its follow lift was
+raised, its bias node was decoupled, the stability and startup testbenches changed and the
+channel's configuration went to gear integration, and the sweeps were not rerun.
 
 Each row of the electrical characteristics is a row of the specification's locked limits or of
 the project's own configurations. Min and Max are taken over every corner, supply and temperature
@@ -375,15 +376,12 @@ of values that the run gave for the row, and Status says whether every point met
 
 .. include:: characteristics.rst
 
-Every row is met but two. The stretch row enc_stretch misses at 80 C at every corner and gates
-nothing. The row intercept_corner_mismatch misses in 4 of its 20 points, fast_hot samples 3, 4
-and 7 at 3.94, 3.73 and 4.40 mV and slow_cold sample 3 at 3.12 mV, against 3.1 mV. The follow
-level is set by the PMOS half of the detector's comparing amplifier and large charges by its
-NMOS half, and the offset step between the halves under mismatch moves the fitted intercept
-(Design notes, "Intercept under mismatch"). The miss stands in the pending list with its three
-recorded attempts, so the channel's verdict is SIGNOFF OPEN. The core's verdict is SIGNOFF PASS.
-The signoff command labels the channel's values "schematic", although the preamplifier core in
-them is its extraction, so the Source column names both.
+Every row is met but the stretch row enc_stretch, which misses at 80 C at every corner and gates
+nothing, so the channel's verdict is SIGNOFF PASS and the pending list is empty. The thinnest
+margins are the intercept under mismatch (-3.05 mV in slow_cold sample 5 against -3.1 mV) and
+the cascodes' headroom at fast_hot, 80 C and 1.98 V (57.8 mV against 50 mV). The core's verdict
+is SIGNOFF PASS. The signoff command labels the channel's values "schematic", although the
+preamplifier core in them is its extraction, so the Source column names both.
 
 The crossings of the specification's ranges that the three corners leave out were last run with
 ``make crossings`` on commit 2af3ca8, with the charge-only detector (Design review, "Runs outside
@@ -396,7 +394,7 @@ An event runs as follows in every testbench. RESET is released, the charge pulse
 rises as SH passes VTH and the detector enters its peak phase, HOLD is asserted once SH has
 peaked, OUT is read, and HOLD is released while RESET is asserted for the next event. The charge
 may come at any time after RESET is released: a 4 fC charge 20 us after the release holds within
-0.04 mV of one 0.7 us after it at every corner and end (wait_error in the tsukra run).
+0.2 mV of one 0.7 us after it at every corner and end (wait_error in the tsukra run).
 
 HOLD and RESET are timed against EVENT's rising edge, which comes 70 to about 160 ns after the
 start of the charge, later for small charges and at slow_cold. HOLD must be asserted after the SH
@@ -497,9 +495,9 @@ a code that it did not visit.
      - 0000
      - 100.43
      - 0.836
-     - 21.10
-     - 18.23
-     - 24.40
+     - 21.08
+     - 18.21
+     - 24.39
      -
    * - 1
      - 0001
@@ -507,7 +505,7 @@ a code that it did not visit.
      - 0.853
      - \-
      - \-
-     - 24.90
+     - 24.88
      - fast_hot
    * - 2
      - 0010
@@ -515,7 +513,7 @@ a code that it did not visit.
      - 0.872
      - \-
      - \-
-     - 25.41
+     - 25.40
      -
    * - 3
      - 0011
@@ -523,7 +521,7 @@ a code that it did not visit.
      - 0.891
      - \-
      - \-
-     - 25.95
+     - 25.94
      -
    * - 4
      - 0100
@@ -553,15 +551,15 @@ a code that it did not visit.
      - 0111
      - 86.01
      - 0.976
-     - 24.46
-     - 21.12
-     - 28.33
+     - 24.44
+     - 21.10
+     - 28.32
      -
    * - 8
      - 1000
      - 83.95
      - 1.000
-     - 25.04
+     - 25.02
      - \-
      - \-
      - tt
@@ -569,7 +567,7 @@ a code that it did not visit.
      - 1001
      - 81.89
      - 1.025
-     - 25.63
+     - 25.61
      - \-
      - \-
      -
@@ -585,8 +583,8 @@ a code that it did not visit.
      - 1011
      - 77.77
      - 1.079
-     - 26.91
-     - 23.23
+     - 26.89
+     - 23.21
      - \-
      -
    * - 12
@@ -602,7 +600,7 @@ a code that it did not visit.
      - 73.65
      - 1.140
      - \-
-     - 24.46
+     - 24.44
      - \-
      -
    * - 14
@@ -610,26 +608,26 @@ a code that it did not visit.
      - 71.59
      - 1.173
      - \-
-     - 25.12
+     - 25.11
      - \-
      - slow_cold
    * - 15
      - 1111
      - 69.53
      - 1.207
-     - 29.91
-     - 25.81
-     - 34.65
+     - 29.90
+     - 25.79
+     - 34.64
      -
 
 
 Across the search gains, code 15 gives 1.42 times the gain of code 0 at every corner, against
 1.44 for R3 alone. The untrimmed gain at code 8, read by the same trim bench in the tsukra run at
 the four supply and temperature ends, runs from 21.46 to 21.69 mV/fC at slow_cold, 24.83 to
-25.15 mV/fC at tt and 28.66 to 29.17 mV/fC at fast_hot, so the untrimmed spread is -14.2% to
-+16.7% of 25 mV/fC. After trim the gain stays within 24.63 to 25.23 mV/fC. Under mismatch it
-stays within 24.36 to 25.21 mV/fC over the 10 samples of slow_cold and fast_hot and 24.73 to
-25.26 mV/fC over the 30 samples of tt (Electrical characteristics). The trim budget, with the
+25.16 mV/fC at tt and 28.67 to 29.20 mV/fC at fast_hot, so the untrimmed spread is -14.1% to
++16.8% of 25 mV/fC. After trim the gain stays within 24.64 to 25.24 mV/fC. Under mismatch it
+stays within 24.35 to 25.23 mV/fC over the 10 samples of slow_cold and fast_hot and 24.75 to
+25.25 mV/fC over the 30 samples of tt (Electrical characteristics). The trim budget, with the
 margins that slow_cold and fast_hot keep to the points where their codes would flip, is in the
 design review (Design review, "Trim budget").
 
@@ -664,7 +662,7 @@ The trim bench chose codes 8, 14 and 1 at tt, slow_cold and fast_hot.
 
 The chosen code is stored outside the channel, in fuses or a register of the host die, and is
 driven onto TRIM3..TRIM0 as static levels (Input levels). It is held over the whole supply and
-temperature range, where the trimmed gain stays within 24.63 to 25.23 mV/fC.
+temperature range, where the trimmed gain stays within 24.64 to 25.24 mV/fC.
 
 Noise
 -----
@@ -750,9 +748,9 @@ Linearity
 ---------
 
 The integral nonlinearity is the largest deviation of the held peak from its best-fit line over
-eight charges from 4 to 32 fC at the trimmed code. In the tsukra run it is at most 4.44 mV, at
+eight charges from 4 to 32 fC at the trimmed code. In the tsukra run it is at most 4.56 mV, at
 slow_cold, -20 C and 1.62 V, against the specification's 8 mV (1% of full scale). Under mismatch it
-reaches 2.30 mV over 30 samples at tt and 6.39 mV over 10 samples at slow_cold. The INL is set
+reaches 2.45 mV over 30 samples at tt and 6.41 mV over 10 samples at slow_cold. The INL is set
 there by the slew of the peak detector's charger where the two halves of its complementary input
 pair hand over (Design notes, "Detector handover step under mismatch").
 
@@ -778,7 +776,7 @@ channel, then averages the current from VDD following (1.8 to 2.8 us), from a 32
 HOLD (3.0 to 3.6 us) and holding that peak (4 to 5 us), with the SAR load and the EVENT gate on a
 supply of their own. The power row takes the largest of the three, at tt only as the
 specification states it: 1.453 mW from 1.8 V at 27 C, during the event, against the
-specification's 1.5 mW (1.434 mW following, 1.410 mW holding). Before the comparing amplifier
+specification's 1.5 mW (1.435 mW following, 1.410 mW holding). Before the comparing amplifier
 slept from the charger's cut, the event drew 1.568 mW.
 
 The largest supply current over the three states, at every corner and end, comes from
@@ -880,23 +878,23 @@ model's code.
      - 14 and 14
      - 1 and 1
    * - gain (mV/fC), model and transistors
-     - 24.997 and 25.026
-     - 24.787 and 24.814
-     - 25.047 and 25.030
+     - 24.989 and 25.032
+     - 24.783 and 24.822
+     - 25.035 and 25.054
    * - gain error (model_agreement)
-     - -0.12%
-     - -0.10%
-     - +0.07%
+     - -0.17%
+     - -0.16%
+     - -0.08%
    * - INL (mV), model and transistors
-     - 0.98 and 0.89
-     - 4.23 and 4.44
-     - 0.67 and 0.71
+     - 1.02 and 0.99
+     - 4.20 and 4.56
+     - 0.79 and 0.70
    * - ENC at 40 pF (e- rms), model
      - 2992
      - 2639
      - 3385
 
-The model's search gains lie within 0.04 mV/fC of the transistors' at every code visited. The
+The model's search gains lie within 0.06 mV/fC of the transistors' at every code visited. The
 long sweeps of linearity, trim curve and noise against the detector capacitance use the model
 beside the transistors (Design notes, "Model" and "Long sweeps").
 

@@ -110,7 +110,9 @@ Trim window under mismatch at fast_hot
    most 0.08% and took 4.3 times as long, so the testbenches keep their step. The row stays in
    signoff/pending with its best figure, 25.752 mV/fC. A bleed from the hold capacitor to
    ground while the detector tracks was considered and not built. It must exceed the creep, and
-   100 nA would pull OUT down by about 21 mV in the 465 ns between the SH peak and HOLD.
+   100 nA would pull OUT down by about 21 mV in the 465 ns between the SH peak and HOLD. The
+   two-phase detector (next section) removed the creep, and the row is met, 24.35 to
+   25.23 mV/fC over the 20 samples in the CI run of commit c7a21b1.
 
 Trim centring (review L3)
    R3 was re-spread three times. The margins work set 69.9 kohm fixed and 1.95 kohm steps on
@@ -276,28 +278,30 @@ Trim centring after the creep
    the creep gone the fast_hot search gains rose by 1.2% (24.72 mV/fC at code 0, 25.21 at code 1),
    fast_hot sat 0.3% from flipping to code 0, and 11 of 26 mismatch samples chose code 0, outside
    trim_range_corner_mismatch. R3 was re-spread from 69.7 kohm and 1.96 kohm steps to
-   69.53 kohm and 2.06 kohm steps, which leaves slow_cold 0.69 of a step from the flip to code 15
-   and fast_hot 0.7 of a step from the flip to code 0 in the CI run of commit 8586afe. All 20
+   69.53 kohm and 2.06 kohm steps, which leaves slow_cold 0.66 of a step from the flip to code 15
+   and fast_hot 0.73 of a step from the flip to code 0 in the CI run of commit c7a21b1. All 20
    samples at slow_cold and fast_hot then chose codes 13, 14 and 1. The larger step costs
    slow_cold 0.1% of half-step error.
 
 Intercept under mismatch
-   In the 10-sample trim runs at fast_hot and slow_cold the intercept of the best-fit line lies
-   between -2.1 and +4.4 mV in the CI run of commit 8586afe, and four of the 20 samples miss the
-   3.1 mV of the intercept row (fast_hot samples 3, 4 and 7 at 3.94, 3.73 and 4.40 mV, slow_cold
-   sample 3 at 3.12 mV). The
-   follow level is set by the PMOS half of the comparing amplifier near the baseline, and large
-   charges by its NMOS half, so the offset step between the halves (about 5.6 mV sigma) moves
-   the fitted intercept by about a third of the step. An input offset common to both halves
-   cancels: 10 mV in series with the amplifier's input moved the intercept at fast_hot by
-   0.2 mV. Three attempts were recorded. The design as built gives the figures above. Pairs of
-   four times the area at twice the length (NMOS 16/2 um, PMOS 32/2 um) raised the INL at ss,
-   -20 C and 1.62 V to 7.3 mV and the intercept there to 6.2 mV at nominal. Pairs four times
-   as wide at the same length (32/1 and 64/1 um) raised them to 11.8 and 11.1 mV, because the
-   handover region charges more gate capacitance. Enlarging one half alone (NMOS 16/1 or 16/2 um,
-   or PMOS 32/1 um) left the intercept at ss or tt, -20 C and 1.62 V at 3.0 to 4.4 mV at nominal
-   and the INL at slow_cold at up to 6.5 mV. The row stays in signoff/pending with its best
-   figure, 4.40 mV.
+   In the 10-sample trim runs at fast_hot and slow_cold the intercept of the best-fit line lay
+   between -2.1 and +4.4 mV in the CI run of commit 8586afe, and four of the 20 samples missed
+   the 3.1 mV of the intercept row (fast_hot samples 3, 4 and 7 at 3.94, 3.73 and 4.40 mV,
+   slow_cold sample 3 at 3.12 mV). The follow level is set by the PMOS half of the comparing
+   amplifier near the baseline, and large charges by its NMOS half, so the offset step between
+   the halves (about 5.6 mV sigma) moves the fitted intercept by about a third of the step. An
+   input offset common to both halves cancels: 10 mV in series with the amplifier's input moved
+   the intercept at fast_hot by 0.2 mV. Three attempts at the step itself were recorded and
+   rejected. Pairs of four times the area at twice the length (NMOS 16/2 um, PMOS 32/2 um)
+   raised the INL at ss, -20 C and 1.62 V to 7.3 mV and the intercept there to 6.2 mV at
+   nominal. Pairs four times as wide at the same length (32/1 and 64/1 um) raised them to 11.8
+   and 11.1 mV, because the handover region charges more gate capacitance. Enlarging one half
+   alone (NMOS 16/1 or 16/2 um, or PMOS 32/1 um) left the intercept at ss or tt, -20 C and
+   1.62 V at 3.0 to 4.4 mV at nominal and the INL at slow_cold at up to 6.5 mV. The spread was
+   instead centred: the follow lift went from about 0.7 to 0.9 uA (one sample left at 3.29 mV
+   in the CI run of commit 5ceaea1), and with gear integration (see "Latch cleared by a long
+   time step") the CI run of commit c7a21b1 gives -3.05 to +2.82 mV over the 20 samples, met
+   with 0.05 mV to spare in slow_cold sample 5.
 
 Noise pedestal (review P5)
    `make noise-pedestal` drives 12 seeded records of 8 us of the input noise that .noise gives at

@@ -131,7 +131,7 @@ covers it.
      - hides a risk
      - A row on the intercept of the best-fit line, within 1 LSB, at every corner and end, and
        in the 10-sample runs at slow_cold and fast_hot.
-     - the rows intercept and intercept_corner_mismatch (the latter in signoff/pending)
+     - the rows intercept and intercept_corner_mismatch
    * - D3
      - The power testbench tied RESET low, so the hold capacitor started at 1.74 V. At tt the
        channel drew 1.430 mW following and 1.571 mW holding a 32 fC peak.
@@ -306,7 +306,7 @@ Trim budget
 The trimmed gain must stay within 3% of 25 mV/fC. Three terms spend it: where the chosen code
 lands against 25 mV/fC at the search (27 C, 1.8 V, 32 fC), the drift of the gain from the search
 point to the corner's supply and temperature ends, and mismatch, which the search absorbs only
-as far as the code lands. The figures below come from the CI run of commit 8586afe, with the
+as far as the code lands. The figures below come from the CI run of commit c7a21b1, with the
 extracted core and the two-phase detector.
 
 .. list-table::
@@ -318,29 +318,29 @@ extracted core and the two-phase detector.
      - tt (code 8)
      - fast_hot (code 1)
    * - code's gain at the search against 25 mV/fC
-     - +0.50%
-     - +0.14%
-     - -0.40%
+     - +0.43%
+     - +0.07%
+     - -0.46%
    * - half of the steps to the codes below and above
      - 1.33% and 1.37%
      - 1.15% and 1.19%
-     - 0.99% and 1.02%
+     - 0.99% and 1.03%
    * - drift from the search to the supply and temperature ends
-     - -1.24% to +0.41%
-     - -0.83% to +0.47%
-     - -1.09% to +0.52%
+     - -1.14% to +0.51%
+     - -0.76% to +0.58%
+     - -0.99% to +0.69%
    * - trimmed gain at the ends, nominal
-     - -0.75% to +0.91%
-     - -0.69% to +0.61%
-     - -1.49% to +0.12%
+     - -0.71% to +0.94%
+     - -0.69% to +0.65%
+     - -1.45% to +0.22%
    * - trimmed gain under mismatch at the corner's own point
-     - -2.56% to +0.52% (10 samples)
-     - -1.08% to +1.02% (30 samples)
-     - -0.17% to +0.85% (10 samples)
+     - -2.58% to +0.59% (10 samples)
+     - -0.99% to +0.99% (30 samples)
+     - -0.08% to +0.94% (10 samples)
 
 A code that landed at its flip point would spend half a step, up to 1.48% at code 15, and with
-the slow_cold drift of 1.24% that would reach 2.72%. Slow_cold stands 0.69 of a step from the
-flip to code 15 and fast_hot 0.7 of a step from the flip to code 0 (review L3), and every
+the slow_cold drift of 1.14% that would reach 2.62%. Slow_cold stands 0.66 of a step from the
+flip to code 15 and fast_hot 0.73 of a step from the flip to code 0 (review L3), and every
 mismatch sample chose a code from 1 to 14. The drift's causes are given in the design notes
 under "Trim drift after the search", and the re-spread of R3 under "Trim centring after the
 creep".

@@ -30,70 +30,68 @@ The channel runs from 1.62 to 1.98 V and from -20 to 80 C. Its reference manual 
 
 ## Results
 
-The channel's figures come from the CI run of commit 8586afe on 2026-12-23, `signoff run
-signoff/tsukra.toml` in a fresh clone. In that run the preamplifier core is the merged C-only
-extraction of its drawn layout, and every other block is its schematic, so the source column reads
-"extracted core". The core's own rows come from `signoff run signoff/csa_core.toml` in the same
-run, on the extraction. The tt column gives the range over the four supply and temperature ends
-at the typical process (1.62 and 1.98 V, -20 and 80 C), or the single typical point where the row
-names only tt. The worst column is taken over tt, slow_cold (ss, res and cap high) and fast_hot
-(ff, res and cap low) at those ends. The noise charge is an estimate from .noise, because ngspice
-devices are silent in a transient. The model rows compare the channel model, built from block
-simulations at each corner's own point, with the transistors at the model's trim code.
+The channel's figures come from the CI run of commit c7a21b1 on 2026-12-23, `signoff run
+signoff/tsukra.toml` in a fresh clone, whose cells and testbenches are those of the commits after
+it. In that run the preamplifier core is the merged C-only extraction of its drawn layout, and
+every other block is its schematic, so the source column reads "extracted core". The core's own
+rows come from `signoff run signoff/csa_core.toml` in the same run, on the extraction. The tt
+column gives the range over the four supply and temperature ends at the typical process (1.62
+and 1.98 V, -20 and 80 C), or the single typical point where the row names only tt. The worst
+column is taken over tt, slow_cold (ss, res and cap high) and fast_hot (ff, res and cap low) at
+those ends. The noise charge is an estimate from .noise, because ngspice devices are silent in a
+transient. The model rows compare the channel model, built from block simulations at each
+corner's own point, with the transistors at the model's trim code.
 
 | row | limit | tt | worst over the corners | source | status |
 |---|---|---|---|---|---|
-| gain_trimmed | 24.25 to 25.75 mV/fC | 24.83 to 25.15 | 24.63 (fast_hot, 80 C, 1.62 V), 25.23 (slow_cold, 80 C, 1.98 V) | extracted core | met |
+| gain_trimmed | 24.25 to 25.75 mV/fC | 24.83 to 25.16 | 24.64 (fast_hot, 80 C, 1.62 V), 25.24 (slow_cold, 80 C, 1.98 V) | extracted core | met |
 | trim_range | code 1 to 14 | 8 | 14 (slow_cold), 1 (fast_hot) | extracted core | met |
-| inl | at most 8 mV | 0.84 to 1.52 | 4.44 (slow_cold, -20 C, 1.62 V) | extracted core | met |
-| intercept | -3.1 to 3.1 mV | -0.89 to 2.36 | -0.89 (tt, 80 C, 1.98 V), 2.36 (tt, -20 C, 1.62 V) | extracted core | met |
+| inl | at most 8 mV | 0.87 to 1.61 | 4.56 (slow_cold, -20 C, 1.62 V) | extracted core | met |
+| intercept | -3.1 to 3.1 mV | -1.92 to 1.84 | -1.92 (tt, 80 C, 1.98 V), 1.84 (tt, -20 C, 1.62 V) | extracted core | met |
 | enc | at most 4000 e- rms | 2668 to 3251 | 3393 (fast_hot, 80 C, 1.62 V) | extracted core | met |
 | enc_stretch | at most 3000 e- rms | 2668 to 3251 | 3393 (fast_hot, 80 C, 1.62 V) | extracted core | missed, stretch |
-| peaking_time | 101.25 to 168.75 ns | 129.3 to 137.3 | 107.3 (fast_hot, -20 C, 1.98 V), 163.3 (slow_cold, 80 C, 1.62 V) | extracted core | met |
-| droop (80 C) | at most 3 mV | 0.18 to 0.29 | 0.66 (fast_hot, 1.98 V) | extracted core | met |
+| peaking_time | 101.25 to 168.75 ns | 129.2 to 137.2 | 107.2 (fast_hot, -20 C, 1.98 V), 163.2 (slow_cold, 80 C, 1.62 V) | extracted core | met |
+| droop (80 C) | at most 3 mV | 0.20 to 0.26 | 0.62 (fast_hot, 1.98 V) | extracted core | met |
 | csa_phase_margin (36 and 44 pF) | at least 55 deg | 68.7 to 72.3 | 65.4 (fast_hot, 36 pF, 80 C, 1.98 V) | extracted core | met |
 | loops_phase_margin | at least 45 deg | 54.9 to 59.4 | 51.0 (fast_hot, 80 C, 1.98 V) | extracted core | met |
 | loops_phase_margin_cdet (36 and 44 pF) | at least 45 deg | 54.9 to 59.8 | 50.7 (fast_hot, 36 pF, 80 C, 1.98 V) | extracted core | met |
 | power (largest of following, event, hold) | at most 1.5 mW | 1.453 | tt only | extracted core | met |
 | startup | at most 20 us | 0 to 0.12 | 0.16 (slow_cold, -20 C, 1.62 V) | extracted core | met |
-| function_tt | 320 to 480 mV | 399.9 | tt only | extracted core | met |
-| function | 320 to 480 mV | 398.6 to 401.3 | 344.3 (slow_cold, -20 C, 1.98 V), 466.4 (fast_hot, 80 C, 1.98 V) | extracted core | met |
+| function_tt | 320 to 480 mV | 399.1 | tt only | extracted core | met |
+| function | 320 to 480 mV | 397.9 to 400.7 | 343.8 (slow_cold, -20 C, 1.98 V), 465.1 (fast_hot, 80 C, 1.98 V) | extracted core | met |
 | comparator_fires | 1 event | 1 | 1 | extracted core | met |
 | comparator_quiet | 0 events | 0 | 0 | extracted core | met |
-| wait_error (4 fC 20 us against 0.7 us after reset) | -3.1 to 3.1 mV | 0.000 to 0.030 | -0.003 (slow_cold, 80 C, 1.62 V), 0.031 (slow_cold, -20 C, 1.62 V) | extracted core | met |
-| overload_recovery (16 fC 5 us after 320 fC) | 320 to 480 mV | 398.6 to 401.3 | 344.2 (slow_cold, -20 C, 1.98 V), 466.4 (fast_hot, 80 C, 1.98 V) | extracted core | met |
+| wait_error (4 fC 20 us against 0.7 us after reset) | -3.1 to 3.1 mV | 0.028 to 0.034 | -0.013 (slow_cold, 80 C, 1.62 V), 0.188 (slow_cold, 80 C, 1.98 V) | extracted core | met |
+| overload_recovery (16 fC 5 us after 320 fC) | 320 to 480 mV | 397.9 to 400.6 | 343.7 (slow_cold, -20 C, 1.98 V), 465.1 (fast_hot, 80 C, 1.98 V) | extracted core | met |
 | comparator_fires_mismatch | 1 event, 30 samples | 1 in every sample | tt only | extracted core | met |
 | comparator_quiet_mismatch | 0 events, 30 samples | 0 in every sample | tt only | extracted core | met |
-| gain_trimmed_mismatch | 24.25 to 25.75 mV/fC, 30 samples | 24.73 to 25.26 | tt only | extracted core | met |
-| inl_mismatch | at most 8 mV, 30 samples | 0.50 to 2.30 | tt only | extracted core | met |
-| gain_trimmed_corner_mismatch | 24.25 to 25.75 mV/fC, 10 samples | - | 24.36 (slow_cold, sample 9), 25.21 (fast_hot, sample 1) | extracted core | met |
+| gain_trimmed_mismatch | 24.25 to 25.75 mV/fC, 30 samples | 24.75 to 25.25 | tt only | extracted core | met |
+| inl_mismatch | at most 8 mV, 30 samples | 0.55 to 2.45 | tt only | extracted core | met |
+| gain_trimmed_corner_mismatch | 24.25 to 25.75 mV/fC, 10 samples | - | 24.35 (slow_cold, sample 9), 25.23 (fast_hot, sample 1) | extracted core | met |
 | trim_range_corner_mismatch | code 1 to 14, 10 samples | - | 13 and 14 (slow_cold), 1 (fast_hot) | extracted core | met |
-| inl_corner_mismatch | at most 8 mV, 10 samples | - | 6.39 (slow_cold, sample 3) | extracted core | met |
-| intercept_corner_mismatch | -3.1 to 3.1 mV, 10 samples | - | -2.08 (slow_cold, sample 5), 4.40 (fast_hot, sample 7) | extracted core | missed in 4 of 20 points, pending |
+| inl_corner_mismatch | at most 8 mV, 10 samples | - | 6.41 (slow_cold, sample 3) | extracted core | met |
+| intercept_corner_mismatch | -3.1 to 3.1 mV, 10 samples | - | -3.05 (slow_cold, sample 5), 2.82 (fast_hot, sample 7) | extracted core | met |
 | comparator_fires_corner_mismatch | 1 event, 10 samples | - | 1 in every sample | extracted core | met |
 | comparator_quiet_corner_mismatch | 0 events, 10 samples | - | 0 in every sample | extracted core | met |
 | open_loop_gain (core alone) | at least 86 dB | 89.0 to 95.0 | 86.8 (fast_hot, 80 C, 1.62 V) | extracted core | met |
 | cascode_headroom (core alone) | at least 50 mV | 167.8 to 404.1 | 57.8 (fast_hot, 80 C, 1.98 V) | extracted core | met |
-| model_agreement | -2 to 2% | -0.12 | -0.12 (tt), +0.07 (fast_hot) | model against extracted core | met |
-| model_gain_trimmed | 24.25 to 25.75 mV/fC | 25.00 | 24.79 (slow_cold), 25.05 (fast_hot) | model | met |
+| model_agreement | -2 to 2% | -0.17 | -0.17 (tt), -0.08 (fast_hot) | model against extracted core | met |
+| model_gain_trimmed | 24.25 to 25.75 mV/fC | 24.99 | 24.78 (slow_cold), 25.03 (fast_hot) | model | met |
 
-The channel's verdict is SIGNOFF OPEN, because one row misses and stands in signoff/pending with
-its best figure: under mismatch the intercept of the held transfer reaches 4.40 mV in sample 7 of
-fast_hot, and four of the 20 samples at slow_cold and fast_hot lie outside 3.1 mV. The detector's
-follow level is set by the PMOS half of its comparing amplifier and large charges by its NMOS half,
-and the offset step between the halves moves the fitted intercept. Three attempts with larger
-pairs are recorded in the design notes ("Intercept under mismatch"). The three circuit faults are
-caught: a Cf unit lost from the preamplifier's feedback, a C2 unit lost from S1, which moves the
-model's gain to 28.18 mV/fC at fast_hot, and the follow-phase discharge's enables swapped, which
-the wait row catches at -100.3 mV. The drawn core's own configuration gives SIGNOFF PASS: zero DRC
-errors in Magic's full rules and the kit's KLayout deck, an LVS match, its rows at every corner,
-and the layout fault (a missing via3 on the Miller capacitor's top plate) caught by LVS. The rows
-named mismatch and corner_mismatch, intercept, wait_error, overload_recovery,
-loops_phase_margin_cdet and cascode_headroom belong to the project's own configurations. The runs
-outside CI, at the crossings of the specification's ranges and in the long sweeps, are in the
-design review ("Runs outside CI") and the design notes ("Long sweeps"). The noise pedestal of the
-two-phase detector, an estimate from seeded input noise, is in the design notes ("Noise
-pedestal").
+Every row is met but the stretch row enc_stretch, which gates nothing, and signoff/pending is
+empty. The thinnest margins are the intercept under mismatch (-3.05 mV in slow_cold sample 5) and
+the cascodes' headroom at fast_hot, 80 C and 1.98 V. The three circuit faults are caught: a Cf
+unit lost from the preamplifier's feedback, a C2 unit lost from S1, which moves the model's gain
+out of its window at fast_hot, and the follow-phase discharge's enables swapped, which the wait
+row catches. The drawn core's own configuration gives SIGNOFF PASS: zero DRC errors in Magic's
+full rules and the kit's KLayout deck, an LVS match, its rows at every corner, and the layout
+fault (a missing via3 on the Miller capacitor's top plate) caught by LVS. The rows named mismatch
+and corner_mismatch, intercept, wait_error, overload_recovery, loops_phase_margin_cdet and
+cascode_headroom belong to the project's own configurations. Every testbench of the channel
+integrates with gear. The runs outside CI, at the crossings of the specification's ranges and in
+the long sweeps, are in the design review ("Runs outside CI") and the design notes ("Long
+sweeps"). The noise pedestal of the two-phase detector, an estimate from seeded input noise, is in
+the design notes ("Noise pedestal").
 
 ## Ports
 

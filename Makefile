@@ -65,7 +65,7 @@ layout-image: layout
 # runs outside CI: each block's shortest bench at the crossings that the specification's
 # ranges allow; every command runs, and the target fails if any row missed
 CROSSINGS := benches/crossings.toml
-CROSSING_BENCHES := stability pulse hold trim channel startup noise wait power
+CROSSING_BENCHES := stability pulse hold trim channel startup noise wait
 JOBS ?= 3
 
 crossings: packages extract

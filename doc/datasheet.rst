@@ -377,15 +377,18 @@ of values that the run gave for the row, and Status says whether every point met
 .. include:: characteristics.rst
 
 Every row is met but the stretch row enc_stretch, which misses at 80 C at every corner and gates
-nothing, so the channel's verdict is SIGNOFF PASS and the pending list is empty. The thinnest
+nothing, so the channel's verdict is SIGNOFF PASS, and the pending list holds only the crossings
+below, which CI does not run. The thinnest
 margins are the intercept under mismatch (-3.05 mV in slow_cold sample 5 against -3.1 mV) and
 the cascodes' headroom at fast_hot, 80 C and 1.98 V (57.8 mV against 50 mV). The core's verdict
 is SIGNOFF PASS. The signoff command labels the channel's values "schematic", although the
 preamplifier core in them is its extraction, so the Source column names both.
 
-The crossings of the specification's ranges that the three corners leave out were last run with
-``make crossings`` on commit 2af3ca8, with the charge-only detector (Design review, "Runs outside
-CI"), and were not rerun on the two-phase detector.
+The crossings of the specification's ranges that the three corners leave out were run outside CI
+with ``make crossings`` on commit 702150e (Design review, "Runs outside CI"). There the intercept
+reaches -6.07 mV at ff with the passives high and +5.20 mV at ss with the passives low, and the
+trimmed gain falls to 24.00 mV/fC at ss with the passives low, 80 C and 1.62 V. Both stand in the
+pending list as the project's own rows, not mended yet.
 
 Timing
 ------

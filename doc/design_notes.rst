@@ -303,6 +303,16 @@ Intercept under mismatch
    time step") the CI run of commit c7a21b1 gives -3.05 to +2.82 mV over the 20 samples, met
    with 0.05 mV to spare in slow_cold sample 5.
 
+Intercept and gain at the crossings
+   The crossings run outside CI on commit 702150e (make crossings) put the intercept between
+   -6.07 mV (ff with res and cap high, 80 C, 1.62 V) and +5.20 mV (ss with res and cap low, -20 C,
+   1.62 V), with 6 of its 10 points outside 3.1 mV, and the trimmed gain at 24.00 mV/fC at ss with
+   res and cap low, 80 C and 1.62 V. The follow lift is a fixed current matched to the charger's
+   overshoot after the SH peak, which depends on how fast SH moves against how fast the detector
+   answers. At the three corners both move together, at the crossings they do not. A lift that
+   tracks the charger's own dynamics would be needed. Not mended yet, and listed in
+   signoff/pending.
+
 Noise pedestal (review P5)
    `make noise-pedestal` drives 12 seeded records of 8 us of the input noise that .noise gives at
    tt (white and 1/f, 125 kHz to 100 MHz, 47.6 uV rms) through a source in series with the

@@ -191,7 +191,7 @@ stretch of the input moved it by more than 0.12 mV, so the handover of the two i
 leaves no visible step there. The sweep does not show the slew limit that the same handover
 region sets on fast edges, which is what the INL row at slow_cold meets (see the design notes).
 
-Each block's shortest testbenches were run once at the crossings of the specification's ranges
+Each block's shortest testbenches were first run at the crossings of the specification's ranges
 that the three corners leave out, with `make crossings` (benches/crossings.toml, which adds these
 corners to the channel's own configuration) on commit 2af3ca8, whose cells and testbenches are
 those of 2291b37, with the extracted core. The passives crossings run at both supply ends and at
@@ -299,6 +299,18 @@ channel. It was 308.5 mV on commit c202791, under the row's 320 mV, until the re
 capacitor went to ground (Design notes, "Baseline after a full-scale reset at ff, 80 C and
 1.62 V"). The trim brings this crossing to code 14 and 25.17 to 25.48 mV/fC. The stretch row for
 the noise charge misses at the hot crossings as it does at fast_hot.
+
+The crossings were run again with ``make crossings JOBS=6`` on commit 702150e, with the
+two-phase detector and gear integration, adding the wait testbench. Every row held there but
+three. The intercept of the held transfer lies outside 3.1 mV at 6 of the 10 crossing points:
+-3.33 mV at ff with nominal passives, 80 C and 1.62 V, -6.07 and -4.93 mV at ff with res and cap
+high at 80 C, +3.13 mV at ss with nominal passives, -20 C and 1.62 V, and +5.20 and +3.61 mV at ss
+with res and cap low at -20 C and 80 C and 1.62 V. The detector's follow lift is a fixed current
+matched to its charger's overshoot where the speeds of the transistors and the passives move
+together, and the crossings move them apart. The trimmed gain at ss with res and cap low, 80 C
+and 1.62 V is 24.00 mV/fC, under 24.25. The stretch row for the noise charge misses as at
+fast_hot. Neither miss is mended yet, and both stand in signoff/pending. Wait_error holds within
+0.04 mV and overload_recovery between 343.8 and 464.3 mV at every crossing point.
 
 Trim budget
 -----------

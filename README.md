@@ -78,8 +78,11 @@ corner's own point, with the transistors at the model's trim code.
 | model_agreement | -2 to 2% | -0.17 | -0.17 (tt), -0.08 (fast_hot) | model against extracted core | met |
 | model_gain_trimmed | 24.25 to 25.75 mV/fC | 24.99 | 24.78 (slow_cold), 25.03 (fast_hot) | model | met |
 
-Every row is met but the stretch row enc_stretch, which gates nothing, and signoff/pending is
-empty. The thinnest margins are the intercept under mismatch (-3.05 mV in slow_cold sample 5) and
+Every row is met but the stretch row enc_stretch, which gates nothing. signoff/pending holds
+two rows of the project's own from the crossings run outside CI (`make crossings` on commit
+702150e): the intercept reaches -6.07 mV at ff with the passives high and +5.20 mV at ss with the
+passives low, and the trimmed gain falls to 24.00 mV/fC at ss with the passives low, 80 C and
+1.62 V. Neither is mended yet. The thinnest margins are the intercept under mismatch (-3.05 mV in slow_cold sample 5) and
 the cascodes' headroom at fast_hot, 80 C and 1.98 V. The three circuit faults are caught: a Cf
 unit lost from the preamplifier's feedback, a C2 unit lost from S1, which moves the model's gain
 out of its window at fast_hot, and the follow-phase discharge's enables swapped, which the wait

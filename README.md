@@ -139,7 +139,7 @@ that everything that failed stands in signoff/pending.
 | `make layout` | draws the preamplifier core into build/layout/csa_core.gds, with Magic's output in build/layout/layout.log |
 | `make extract` | the layout, then its merged C-only extraction build/layout/csa_core.spice, which every bench of the channel simulates, with Magic's output in build/layout/extract.log |
 | `make signoff` | `make extract`, then `signoff run signoff/tsukra.toml`, every bench at every corner |
-| `make crossings` | the runs outside CI at the crossings of the specification's ranges (about 4 minutes on 7 cores) |
+| `make crossings` | the runs outside CI at the crossings of the specification's ranges, the wait bench among them (about 7 minutes on 6 cores) |
 | `make linearity` | held peak from 1 to 40 fC at every corner from the model, and at 4, 16 and 32 fC on transistors, into doc/linearity.csv and doc/linearity.png (about 3 minutes on 3 cores) |
 | `make trim-curve` | gain against trim code at every corner, from the model and the transistors (about 5 minutes) |
 | `make enc-cdet` | ENC against detector capacitance, 10 to 80 pF, from the model and the noise bench (about 1.5 minutes) |

@@ -99,16 +99,22 @@ def transient_deck(header, netlist, root, times_s=None, volts=None):
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
 
 
+def read_named_table(path, names, run):
+    """A wrdata table whose header line must name exactly these columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"the {run} wrote no {path.name}")
+    text = path.read_text()
+    found = next((line.split() for line in text.splitlines() if line.strip()), [])
+    if found != names:
+        raise MeasurementError(f"{path.name} does not hold {', '.join(names)}")
+    return parse_table(text, len(names))
+
+
 def read_noise_table(path):
     """Frequency and input-referred density (V/sqrt(Hz)) from the .noise run's wrdata file."""
     path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"the noise run wrote no {path.name}")
-    text = path.read_text()
-    names = next((line.split() for line in text.splitlines() if line.strip()), [])
-    if names != ["frequency", "inoise_spectrum"]:
-        raise MeasurementError(f"{path.name} does not hold frequency and inoise_spectrum")
-    table = parse_table(text, 2)
+    table = read_named_table(path, ["frequency", "inoise_spectrum"], "noise run")
     if len(table) != NOISE_POINTS:
         raise MeasurementError(f"{path.name} has {len(table)} points, expected {NOISE_POINTS}")
     if np.any(table[:, 1] <= 0):
@@ -158,13 +164,7 @@ def band_power(frequencies_hz, density, low_hz, high_hz):
 def read_record(path):
     """Time, SH, OUT and VTH from the transient's wrdata file."""
     path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"the transient wrote no {path.name}")
-    text = path.read_text()
-    names = next((line.split() for line in text.splitlines() if line.strip()), [])
-    if names != ["time", "v(sh)", "v(out)", "v(vth)"]:
-        raise MeasurementError(f"{path.name} does not hold time, v(sh), v(out) and v(vth)")
-    table = parse_table(text, 4)
+    table = read_named_table(path, ["time", "v(sh)", "v(out)", "v(vth)"], "transient")
     if table[0, 0] > STATS_START_S or table[-1, 0] < READ_S:
         raise MeasurementError(f"{path.name} does not cover {STATS_START_S:g} to {READ_S:g} s")
     return table

@@ -348,9 +348,12 @@ Bias kick from the sleeping amplifier
    SH swung from the rail to ground 26 us after the ramp while the references settled, the
    detector's charger was cut and its comparing amplifier went to sleep, and the switches on the
    amplifier's bias gates kicked the detector's bias current by 2.6% for about 1 ns. A MOS
-   capacitor of about 140 fF on the detector's bias node spreads the kick to under 0.2%, and the
-   row reads 0.16 us at slow_cold. The capacitor stands at the end of the cell, so the mismatch
-   draws of the devices before it are unchanged.
+   capacitor of about 140 fF on the detector's bias node spread the kick to under 0.2%, and the
+   row read 0.16 us at slow_cold and passed in the CI runs of commits 702150e and 64c88b6. After
+   a later fresh make extract, whose coupling capacitors come in another order, the same bench
+   read 26.4 us again, with the kick at 2.6% for one time step. About 550 fF (8/8 um) keeps it
+   at 0.24% in that netlist. The capacitor stands at the end of the cell, so the mismatch draws
+   of the devices before it are unchanged.
 
 Latch cleared by a long time step
    In the CI run of commit 990ca26, samples 7 and 19 of the 30 at tt read an INL of 17.3 and

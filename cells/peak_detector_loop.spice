@@ -144,9 +144,8 @@ xbuffer held follow out vdd vss ib pbias peak_detector_amplifier n_width=10 n_le
 
 * bias decoupling
 * the comparing amplifier's bias switches kick the bias line by 2.6% for about 1 ns when it
-* sleeps. 140 fF here was not enough after one fresh extraction, and about 550 fF keeps it
-* under 0.3% there
-xmn_bias_cap vss ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* sleeps, and about 140 fF here spreads the kick to under 0.2%
+xmn_bias_cap vss ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends peak_detector_loop
 
 

@@ -351,9 +351,12 @@ Bias kick from the sleeping amplifier
    capacitor of about 140 fF on the detector's bias node spread the kick to under 0.2%, and the
    row read 0.16 us at slow_cold and passed in the CI runs of commits 702150e and 64c88b6. After
    a later fresh make extract, whose coupling capacitors come in another order, the same bench
-   read 26.4 us again, with the kick at 2.6% for one time step. About 550 fF (8/8 um) keeps it
-   at 0.24% in that netlist. The capacitor stands at the end of the cell, so the mismatch draws
-   of the devices before it are unchanged.
+   read 26.4 us again, with the kick at 2.6% for one time step. About 550 fF (8/8 um) kept it at
+   0.24% in that netlist, but the CI run of commit 9012664 with 550 fF read 34.5 us at tt,
+   -20 C and 1.98 V, so the row depends on the extraction's order and neither size cures it. The
+   cell keeps 140 fF, which passed two CI runs. The capacitor stands at the end of the cell, so
+   the mismatch draws of the devices before it are unchanged. Not mended: the start-up row stays
+   exposed to the detector's phase changes while SH swings during power-up with RESET low.
 
 Latch cleared by a long time step
    In the CI run of commit 990ca26, samples 7 and 19 of the 30 at tt read an INL of 17.3 and

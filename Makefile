@@ -55,9 +55,11 @@ endef
 layout:
 	$(call magic_run,$(LAYOUT_SCRIPT),build/layout/csa_core.gds,build/layout/layout.log)
 
-# its merged C-only extraction, the netlist that the channel's benches simulate
+# its merged C-only extraction, the netlist that the channel's benches simulate, sorted because
+# Magic writes the same devices in another order from run to run
 extract: layout
-	$(call magic_run,$(EXTRACT_SCRIPT),build/layout/csa_core.spice,build/layout/extract.log)
+	$(call magic_run,$(EXTRACT_SCRIPT),build/layout/extract/csa_core.magic.spice,build/layout/extract.log)
+	@$(PYTHON) -m tsukra.netlist_order build/layout/extract/csa_core.magic.spice build/layout/csa_core.spice
 
 layout-image: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/csa_core.gds doc/csa_core_layout.png

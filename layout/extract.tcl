@@ -1,7 +1,7 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl
 
 set gds_file build/layout/csa_core.gds
-set out_file build/layout/csa_core.spice
+set out_file build/layout/extract/csa_core.magic.spice
 set ports {inn inp out vdd vss ib}
 set work build/layout/extract
 set top [pwd]

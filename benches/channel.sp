@@ -17,7 +17,7 @@ iqa in 0 pulse(0 {first*1e-15/50e-9} 1u 1n 1n 49n 10u)
 iqb in 0 pulse(0 {second*1e-15/50e-9} 3u 1n 1n 49n 10u)
 
 xdetector in 0 detector cdet={cdet}
-xdut in out event trim3 trim2 trim1 trim0 hold reset vth vdd 0 tsukra
+xdut in out event trim3 trim2 trim1 trim0 hold reset vth vdd 0 0 tsukra
 xsar out vdd 0 sar_load
 xgate event vdd 0 gate_load
 xthreshold vth xdut.sh track 0 threshold_source above={above}

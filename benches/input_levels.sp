@@ -23,7 +23,7 @@ vvth vth_source 0 {0.45*vdd}
 rvth vth_source vth 1k
 
 xdetector in 0 detector cdet={cdet}
-xdut in out event trim3 trim2 trim1 trim0 hold reset vth vdd 0 tsukra
+xdut in out event trim3 trim2 trim1 trim0 hold reset vth vdd 0 0 tsukra
 xsar out vdd 0 sar_load
 xgate event vdd 0 gate_load
 rhalf_top vdd half 100k

@@ -17,7 +17,7 @@ rvth vth_source vth 1k
 iq in 0 dc 0 ac 1 pulse(0 {16e-15/50e-9} 1u 1n 1n 49n 10u)
 
 xdetector in 0 detector cdet={cdet}
-xdut in out event trim3 trim2 trim1 trim0 hold reset vth vdd 0 tsukra
+xdut in out event trim3 trim2 trim1 trim0 hold reset vth vdd 0 0 tsukra
 xsar out vdd 0 sar_load
 xgate event vdd 0 gate_load
 

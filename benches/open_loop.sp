@@ -6,7 +6,7 @@ tsukra preamplifier core open-loop gain
 
 vdd vdd 0 {vdd}
 xdetector in 0 detector cdet=40p
-xbias vdd 0 ib_csa ib_shaper ib_pd ib_comp vin0 vref1 vref2 bias
+xbias vdd 0 ib_csa ib_shaper ib_pd ib_pd_tail ib_comp vin0 vref1 vref2 0 bias
 
 * loop opened at the core output by a probe source and a current injector,
 * with the real feedback network and the first shaper stage as the load

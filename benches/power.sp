@@ -16,7 +16,7 @@ vtrack track 0 pwl(0 1 2.95u 1 2.951u 0)
 iq in 0 pulse(0 {32e-15/50e-9} 3u 1n 1n 49n 100u)
 
 xdetector in 0 detector cdet={cdet}
-xdut in out event trim3 trim2 trim1 trim0 hold reset vth vdd 0 tsukra
+xdut in out event trim3 trim2 trim1 trim0 hold reset vth vdd 0 0 tsukra
 xthreshold vth xdut.sh track 0 threshold_source above=75m
 
 * the loads have their own supply, so only the channel is counted

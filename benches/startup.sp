@@ -20,13 +20,15 @@ rvth vth_source vth 1k
 xdetector in 0 detector cdet={cdet}
 
 * the channel is wired here block by block, so each bias current passes an ammeter
-xbias vdd 0 ib_csa ib_shaper ib_pd ib_comp vin0 vref1 vref2 bias
+xbias vdd 0 ib_csa ib_shaper ib_pd ib_pd_tail ib_comp vin0 vref1 vref2 0 bias
 vmeter_csa ib_csa csa_ib 0
 vmeter_shaper ib_shaper shaper_ib 0
 vmeter_pd ib_pd pd_ib 0
 xcsa in outa vin0 vdd 0 csa_ib csa
 xshaper outa sh trim3 trim2 trim1 trim0 vref1 vref2 vdd 0 shaper_ib shaper
-xpeak sh out event hold reset vdd 0 pd_ib peak_detector
+* the detector steers its tail line between two diodes at each phase change, so that line's
+* current steps for a moment and is no measure of the bias block
+xpeak sh out event hold reset vdd 0 pd_ib ib_pd_tail peak_detector
 * the comparator's hysteresis switches a current at its bias pin, so its input
 * current is no measure of the bias block
 xcomparator sh vth event vdd 0 ib_comp comparator

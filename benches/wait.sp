@@ -30,7 +30,7 @@ iqc in 0 pulse(0 {320e-15/50e-9} 24.3u 1n 1n 49n 100u)
 iqd in 0 pulse(0 {16e-15/50e-9} 29.3u 1n 1n 49n 100u)
 
 xdetector in 0 detector cdet={cdet}
-xdut in out event trim3 trim2 trim1 trim0 hold reset vth vdd 0 tsukra
+xdut in out event trim3 trim2 trim1 trim0 hold reset vth vdd 0 0 tsukra
 xsar out vdd 0 sar_load
 xgate event vdd 0 gate_load
 xthreshold vth xdut.sh track 0 threshold_source above={above}

@@ -1,4 +1,4 @@
-.subckt bias vdd vss ib_csa ib_shaper ib_pd ib_comp vin0 vref1 vref2
+.subckt bias vdd vss ib_csa ib_shaper ib_pd ib_pd_tail ib_comp vin0 vref1 vref2 detector_return
 
 * beta multiplier, 5 uA a branch
 * the regular pfet_01v8 needs about 1.2 V of gate drive here, so every pmos in the mirrors is lvt
@@ -20,10 +20,12 @@ xmsu_inject pbias kick nbias vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29
 xmo_csa ib_csa pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmo_shaper ib_shaper pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmo_pd ib_pd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmo_pd_tail ib_pd_tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmo_comp ib_comp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw_ib_csa ib_csa vss 5f
 cw_ib_shaper ib_shaper vss 5f
 cw_ib_pd ib_pd vss 5f
+cw_ib_pd_tail ib_pd_tail vss 5f
 cw_ib_comp ib_comp vss 5f
 
 * bypass timer
@@ -50,10 +52,37 @@ xrs10 tap9 tap10 vss sky130_fd_pr__res_high_po w=0.69 l=41.5
 xrs11 tap10 tap11 vss sky130_fd_pr__res_high_po w=0.69 l=41.5
 xrs12 tap11 vss vss sky130_fd_pr__res_high_po w=0.69 l=41.5
 
-* vin0 filter, 1 Mohm and 17 pF
+* vin0 filter, 1 Mohm and 40 pF
 xrf_vin0a tap_half fvin0 vss sky130_fd_pr__res_high_po w=0.35 l=500
 xrf_vin0b fvin0 vin0 vss sky130_fd_pr__res_high_po w=0.35 l=500
-xcf_vin0 vss vin0 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=10 m=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* filter capacitor to the detectors' return, 22 units of 1.8 pF
+* vin0 must follow the detector's ground, not vss, or every vss shift reaches the pair as it
+* would a single-ended input. Near the detector's 40 pF the pair's two gates see equal
+* capacitance from the tail. The bottom plates face the return pin, which is driven hard.
+xcf_vin0_1 vin0 detector_return sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf_vin0_2 vin0 detector_return sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf_vin0_3 vin0 detector_return sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf_vin0_4 vin0 detector_return sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf_vin0_5 vin0 detector_return sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf_vin0_6 vin0 detector_return sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf_vin0_7 vin0 detector_return sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf_vin0_8 vin0 detector_return sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf_vin0_9 vin0 detector_return sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf_vin0_10 vin0 detector_return sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf_vin0_11 vin0 detector_return sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf_vin0_12 vin0 detector_return sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf_vin0_13 vin0 detector_return sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf_vin0_14 vin0 detector_return sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf_vin0_15 vin0 detector_return sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf_vin0_16 vin0 detector_return sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf_vin0_17 vin0 detector_return sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf_vin0_18 vin0 detector_return sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf_vin0_19 vin0 detector_return sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf_vin0_20 vin0 detector_return sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf_vin0_21 vin0 detector_return sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf_vin0_22 vin0 detector_return sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+cw_detector_return detector_return vss 250f
 xmb_vin0n tap_half bypass vin0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb_vin0p tap_half bypass_b vin0 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

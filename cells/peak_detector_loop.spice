@@ -22,7 +22,7 @@ xmp_out out sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w={sum_width*(tail_n+tail_p)
 .ends peak_detector_amplifier
 
 
-.subckt peak_detector_loop sh out ret follow held event hold reset vdd vss ib
+.subckt peak_detector_loop sh out ret follow held event hold reset vdd vss ib tail_ib
 * bias
 xmn_bias ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_pbias pbias ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -81,13 +81,34 @@ xcompare ret sh gate vdd vss compare_nbias compare_pbias peak_detector_amplifier
 * comparing amplifier off once the charger is cut and while hold is high
 * with out near full scale its nmos half draws about 50 uA for nothing, which would take the
 * channel over its power limit until the hold ends
+* each tail takes its bias from a mirror of its own, whose feed current is steered between the
+* mirror's diode and a dummy diode, so the feed's drain stays put and no switch charge reaches
+* a shared bias line
 xidle_gate awake hold cut vdd vss peak_detector_nor
 xmp_idle_inv idle awake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn_idle_inv idle awake vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmn_nbias_pass ib awake compare_nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_nbias_off compare_nbias idle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmp_pbias_pass pbias idle compare_pbias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_pbias_off compare_pbias awake vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* nmos tail bias from the bias block's second 10 uA line, into a diode the size of ib's
+* a copy of ib through a local pmos mirror spread the tail current by 12% under mismatch at ss
+* and -20 C, against 4% for this line
+* the steering switches are wide, so the line sits on the diode as ib_pd does, and they overlap
+* at both edges, since a gap between them lifts the line toward vdd
+xmp_late_inv awake_late idle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_late_inv awake_late idle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xkeep_gate keepb awake awake_late vdd vss peak_detector_nor
+xmp_keep_inv keep keepb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_keep_inv keep keepb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xspare_gate spare awake awake_late vdd vss peak_detector_nand
+xmn_tail_to_diode tail_ib keep compare_nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_tail_to_dummy tail_ib spare tail_dummy vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_tail_diode compare_nbias compare_nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_tail_dummy tail_dummy tail_dummy vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the pull-down comes on after the diode's switch opens and goes off before it closes
+xpull_gate pull keep awake vdd vss peak_detector_nor
+xmn_tail_off compare_nbias pull vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* pmos tail bias from a copy of ib, at the density of the pbias diode
+xcompare_pmirror ib awake idle compare_pbias vdd vss peak_detector_switched_p
 
 * charger
 * the series switch sits in the charger source so its channel charge does not land on the hold
@@ -106,17 +127,19 @@ xmp_series_dummy supply release supply vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad
 xmp_off gate release vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * discharge while following
-* about 250 nA, so out follows the baseline's noise down at about 120 mV/us. The gate is
-* switched rather than the drain, so no channel charge lands on the hold capacitor.
-xmn_follow_pass ib following sink_gate vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmn_follow_off sink_gate followingb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmn_sink held sink_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* about 250 nA, so out follows the baseline's noise down at about 120 mV/us. The sink's gate
+* stays on ib and its drain is switched, since a gate switch swapped about 14 fC with ib at
+* every phase change. The switch is the smallest device, so its channel charge moves the hold
+* capacitor by about 0.1 mV.
+xmn_follow_switch held following sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn_sink sink ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * follow level raised to the peak phase's
 * the charger's gate swings back through its own diode after the sh peak, which carries about
 * 5 mV more onto the hold capacitor than the follow phase sees. About 0.9 uA drawn from the gate
 * while following makes the amplifier source it, which lifts out by the same amount.
-xmn_lift gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn_lift_switch gate following lift vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn_lift lift ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * hold capacitor
 xc_hold1 held vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
@@ -141,11 +164,6 @@ xmn_reset_bottom reset_mid discharge vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=
 * the pmos tail runs ahead of the comparing amplifier's, because a slower buffer below
 * the handover let the charger run up to 10 mV past the sh peak
 xbuffer held follow out vdd vss ib pbias peak_detector_amplifier n_width=10 n_length=0.5 p_width=20 p_length=0.5 tail_n=4.5 tail_p=4 fold_width=4 fold_length=1 sum_width=8 sum_length=0.5
-
-* bias decoupling
-* the comparing amplifier's bias switches kick the bias line by 2.6% for about 1 ns when it
-* sleeps, and about 140 fF here spreads the kick to under 0.2%
-xmn_bias_cap vss ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends peak_detector_loop
 
 
@@ -155,3 +173,23 @@ xmp_b out b middle vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xmn_a out a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmn_b out b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends peak_detector_nor
+
+
+.subckt peak_detector_nand out a b vdd vss
+xmp_a out a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_b out b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_a out a middle vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_b middle b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends peak_detector_nand
+
+
+
+.subckt peak_detector_switched_p ib enable disable bias vdd vss
+* lvt pmos steering switches, since their sources sit near 1 V at a 1.62 V supply
+xmn_copy steer ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_to_bias bias disable steer vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_to_dummy dummy enable steer vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_diode bias bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_dummy dummy dummy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_off bias enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends peak_detector_switched_p

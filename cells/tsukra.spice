@@ -1,8 +1,8 @@
-.subckt tsukra in out event trim3 trim2 trim1 trim0 hold reset vth vdd vss
-xbias vdd vss ib_csa ib_shaper ib_pd ib_comp vin0 vref1 vref2 bias
+.subckt tsukra in out event trim3 trim2 trim1 trim0 hold reset vth vdd vss detector_return
+xbias vdd vss ib_csa ib_shaper ib_pd ib_pd_tail ib_comp vin0 vref1 vref2 detector_return bias
 xcsa in outa vin0 vdd vss ib_csa csa
 xshaper outa sh trim3 trim2 trim1 trim0 vref1 vref2 vdd vss ib_shaper shaper
-xpeak sh out event hold reset vdd vss ib_pd peak_detector
+xpeak sh out event hold reset vdd vss ib_pd ib_pd_tail peak_detector
 xcomparator sh vth event vdd vss ib_comp comparator
 
 * estimated wire loads between blocks
@@ -14,5 +14,6 @@ cw_vref2 vref2 vss 15f
 cw_ib_csa ib_csa vss 10f
 cw_ib_shaper ib_shaper vss 10f
 cw_ib_pd ib_pd vss 10f
+cw_ib_pd_tail ib_pd_tail vss 10f
 cw_ib_comp ib_comp vss 10f
 .ends

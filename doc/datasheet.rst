@@ -73,6 +73,10 @@ Pins
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V.
+   * - detector_return
+     - reference
+     - Return of VIN0's 40 pF filter capacitor. It must be bonded on its own to the detectors'
+       ground, and it carries no DC current (Multichannel use).
 
 The channel has no logic of its own. HOLD, RESET and the trim code come from outside, and the
 SAR's clock never enters the channel. There is therefore no logic testbench and no OpenROAD

@@ -27,9 +27,9 @@ FIXTURE = PINS
 
 # the channel after the preamplifier, wired and loaded as in cells/tsukra.spice
 CHANNEL = """
-xbias vdd 0 ib_csa ib_shaper ib_pd ib_comp vin0 vref1 vref2 bias
+xbias vdd 0 ib_csa ib_shaper ib_pd ib_pd_tail ib_comp vin0 vref1 vref2 0 bias
 xshaper outa sh trim3 trim2 trim1 trim0 vref1 vref2 vdd 0 ib_shaper shaper
-xpeak sh out event hold reset vdd 0 ib_pd peak_detector
+xpeak sh out event hold reset vdd 0 ib_pd ib_pd_tail peak_detector
 xcomparator sh vth event vdd 0 ib_comp comparator
 xthreshold vth sh track 0 threshold_source above={above}
 cw_outa outa 0 20f
@@ -40,6 +40,7 @@ cw_vref2 vref2 0 15f
 cw_ib_csa ib_csa 0 10f
 cw_ib_shaper ib_shaper 0 10f
 cw_ib_pd ib_pd 0 10f
+cw_ib_pd_tail ib_pd_tail 0 10f
 cw_ib_comp ib_comp 0 10f
 xsar out vdd 0 sar_load
 xgate event vdd 0 gate_load

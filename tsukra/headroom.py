@@ -18,7 +18,7 @@ GROUPS = CASCODES + ["load_n", "load_p", "pair_n", "pair_p"]
 BENCH = """
 vdd vdd 0 {vdd}
 xdetector in 0 detector cdet=40p
-xbias vdd 0 ib_csa ib_shaper ib_pd ib_comp vin0 vref1 vref2 bias
+xbias vdd 0 ib_csa ib_shaper ib_pd ib_pd_tail ib_comp vin0 vref1 vref2 0 bias
 xcore in vin0 outa vdd 0 ib_csa csa_core
 xfeedback in outa vdd 0 csa_feedback
 xs1 outa s1_out s1_out vref1 vdd 0 ib_shaper shaper_s1

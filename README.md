@@ -108,6 +108,7 @@ the design notes ("Noise pedestal").
 | reset | input | high resets the hold capacitor to ground and returns the detector to its follow phase |
 | vth | input | comparator threshold, 3 fC of the channel's gain above the SH baseline |
 | vdd, vss | supply | 1.62 to 1.98 V |
+| detector_return | reference | return of VIN0's 40 pF filter, bonded on its own to the detectors' ground, no DC current |
 
 ## Files
 

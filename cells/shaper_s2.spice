@@ -28,9 +28,9 @@ xc_comp comp out sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 .subckt shaper_s2 in out ret vref select3 select2 select1 select0 vdd vss nbias
 
 * r3, fixed part then binary trim segments toward the summing node
-* 69.53 kohm fixed and steps of 2.06 kohm, contact heads included, leave slow_cold on code 14
-* and fast_hot on code 1 with about 0.7 of a step to either flip point of the search
-xr3 in r3_8 vss sky130_fd_pr__res_high_po w=0.69 l=146.35
+* 69.98 kohm fixed and steps of 2.06 kohm, contact heads included, put slow_cold, tt and fast_hot
+* within 0.04 mV/fC of 25 mV/fC at codes 14, 8 and 1, about half a step from either flip point
+xr3 in r3_8 vss sky130_fd_pr__res_high_po w=0.69 l=147.3
 xr3_8 r3_8 r3_4 vss sky130_fd_pr__res_high_po w=0.69 l=33.83
 xr3_4 r3_4 r3_2 vss sky130_fd_pr__res_high_po w=0.69 l=16.36
 xr3_2 r3_2 r3_1 vss sky130_fd_pr__res_high_po w=0.69 l=7.62

@@ -29,7 +29,8 @@ FIT_STOP_HZ = 20e6
 # S1's own loop shows through its input near 15 to 20 MHz, which no preamplifier pole follows
 PREAMPLIFIER_FIT_STOP_HZ = 10e6
 THIRD_POLE_HZ = (10e6, 10e9)
-NOISE_FIT_HZ = (1e3, 20e6)
+# the input noise rises past 10 MHz with VIN0 on 40 pF, and the shaper passes little there
+NOISE_FIT_HZ = (1e3, 10e6)
 FIT_LIMIT = 0.05
 
 TIME_UNIT_S = 1e-9

@@ -11,7 +11,7 @@ rhold hold_source hold 1k
 vvth vth_source 0 {0.45*vdd}
 rvth vth_source vth 1k
 xdetector in 0 detector cdet={cdet}
-xbias vdd 0 ib_csa ib_shaper ib_pd ib_comp vin0 vref1 vref2 bias
+xbias vdd 0 ib_csa ib_shaper ib_pd ib_pd_tail ib_comp vin0 vref1 vref2 0 bias
 
 * every loop is opened at its amplifier's output by a probe source and a current
 * injector, both idle (a short and an open) until their own run
@@ -31,7 +31,7 @@ iprobe_s2 0 s2_amp dc 0 ac 0
 * detector loop opened at its buffer output, with 2 uA drawn from the hold
 * capacitor so that the charger conducts as it does on a rising edge. The
 * buffer's own loop is opened at the same output, reached through a 0 V link.
-xpeak s2_return pd_amp pd_minus buffer_return pd_held event hold reset vdd 0 ib_pd peak_detector_loop
+xpeak s2_return pd_amp pd_minus buffer_return pd_held event hold reset vdd 0 ib_pd ib_pd_tail peak_detector_loop
 * reset stays low here, so the phase latch could rest in either state at the operating point,
 * and a nodeset does not hold it; a stiff source behind 100 ohm holds peak low, so the
 * detector loop is measured in its follow phase
@@ -58,7 +58,9 @@ xgate event vdd 0 gate_load
 * SH with a gate alone, so the shaper loops do not see the change.
 
 * The phase margin is read at the last falling 0 dB crossing, because S1's loop
-* gain dips to 0 dB and rises again before it crosses for good. The gain margin
+* gain dips to 0 dB and rises again before it crosses for good. The phase there is
+* taken between -360 and 0 deg, since a loop gain that bumps near 1 kHz can throw the
+* normalisation by a full turn. The gain margin
 * is read where the phase first falls through -180 deg above that crossing. Where
 * the phase stays above -180 deg up to 1 GHz, the loop gain at 1 GHz is printed
 * as a lower bound.
@@ -83,6 +85,7 @@ foreach loop csa pd buffer s1 s2
   let phase_deg = phase_deg - 360 * floor((phase_deg[0] + 180) / 360)
   meas ac crossover when gain_db = 0 fall = last
   meas ac phase_at_crossover find phase_deg at = crossover
+  let phase_at_crossover = phase_at_crossover - 360 * ceil(phase_at_crossover / 360)
   let margin = 180 + phase_at_crossover
   echo "{$loop}_pm_deg = $&margin"
   let beyond = frequency ge crossover

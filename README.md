@@ -162,3 +162,8 @@ that everything that failed stands in signoff/pending.
   14(5), 2014.
 - F. Bouyjou, O. Bernal, H. Tap, G. Picaut, J.-A. Sauvaud, "Qualifying a CMOS Instrumentation
   Chain for Charged Particles Detection in the Space Environment", AMICSA 2012.
+
+## Licence
+
+Tsukra is released under the Apache License 2.0, the licence of the SKY130 PDK and of the open
+analog IP built on it. LICENSE holds its text, as Debian keeps it among its common licences.

@@ -397,10 +397,12 @@ Bias kick from the sleeping amplifier
    its hysteresis switch. The three metered lines show no step at those edges.
 
    The startup row on the sorted extraction (signoff sim of the startup bench at the three
-   corners and four ends) gives at most 0.153 us, and on the core's schematic (the same with
-   --schematic) at most 0.156 us. Three shuffled orders of the unsorted netlist, each run at
-   slow_cold and tt at 1.98 V and both temperature ends, all read 0 us, where the old cell had
-   read 0 or 26.45 us with the order.
+   corners and four ends) gives at most 0.203 us, and on the core's schematic (the same with
+   --schematic) at most 0.203 us, both at slow_cold, -20 C and 1.62 V. Three shuffled orders of
+   the unsorted netlist, each run at slow_cold and tt at 1.98 V and both temperature ends, read
+   the same in every order (0 us, and 0.029 us at slow_cold and -20 C), where the old cell had
+   read 0 or 26.45 us with the order. The references settle 108 to 165 us after the ramp
+   (ref_settle_us), against 47 to 73 us before, because VIN0's filter now holds 40 pF.
 
 Latch cleared by a long time step
    In the CI run of commit 990ca26, samples 7 and 19 of the 30 at tt read an INL of 17.3 and

@@ -132,6 +132,40 @@ Bypass time spread of 8.4 to 34 us
    The long-L lvt timer current tracks the corner poorly, so VIN0 had not settled at
    fast_hot. The timer capacitor is sized so that the shortest case (fast_hot) is 12.7 us.
 
+VIN0's filter on the detector's return
+   VIN0's filter was a 17 pF MOS capacitor to vss, so every shift of the chip's vss against the
+   detectors' ground appeared between VIN0 and IN. It is now 22 MIM units of 30 by 30 um
+   (39.6 pF) from VIN0 to the pin detector_return, with the bottom plates on the pin, which the
+   bond wire holds at the board's ground. The bottom plates' 250 fF to the substrate is carried
+   as a wire load. The crosstalk testbench at tt, 27 C and 1.8 V chose the size, on copies of the
+   bias cell:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 25 25 25 25
+
+      * - VIN0 filter
+        - quiet held change (mV)
+        - quiet SH excursion (mV)
+        - coincident gain error (%)
+      * - 9 units, 16.2 pF
+        - 0.88
+        - 4.05
+        - +0.41
+      * - 16 units, 28.8 pF
+        - 0.22
+        - 1.42
+        - +0.048
+      * - 22 units, 39.6 pF
+        - 0.094
+        - 1.42
+        - -0.113
+
+   The tail node reaches both gates through their Cgs, so the pair is balanced best as VIN0's
+   capacitance approaches the detector's 40 pF. With the larger capacitor, the only change to
+   the preamplifier's loop, its phase margin fell from 65.4 to 58.9 deg at its worst point
+   (fast_hot, 36 pF, 80 C, 1.98 V), against the specification's 55 deg.
+
 Peak detector and comparator
 ----------------------------
 
@@ -417,6 +451,49 @@ Latch cleared by a long time step
    same time, so the channel's configuration integrates with gear in every testbench. The latch
    keeps its 35 fF.
 
+
+Four channels
+-------------
+
+The quad (cells/tsukra_quad.spice) places four channels at a 200 um pitch on shared vdd, vss and
+detector_return rails (cells/tsukra_rails.spice), and the crosstalk testbench adds the bond
+wires, the board and the four detectors (benches/package.spice). The figures below come from
+single aggressor transients at tt on copies of the quad and of the channel, changing one thing
+at a time, with the quiet SH smoothed over 30 ns as its in-band part.
+
+Rails
+   Rail resistance is the main path left once VIN0 follows the detectors' ground. With ideal
+   rails the in-band part at a quiet SH fell from 0.76 mV (beside three 32 fC) and 1.63 mV
+   (beside 320 fC) to 0.14 and 0.27 mV. The rails are 20 um wide (0.47 ohm between neighbouring
+   taps), which brought 1.63 mV to 0.93 mV, and the pads tap them between channels 2 and 3, so no
+   channel is more than 1.5 pitches from its pad. A star feed from the pad evened the four
+   channels at about 0.7 mV but needs four branches of rail. detector_return keeps the same
+   width, because any drop along it moves VIN0 against the detector.
+
+VREF1 and VREF2
+   A vss shift at a channel's tap reaches its SH through VREF1 and VREF2, whose filters return to
+   vss. Returning them to detector_return cut the in-band part beside three 32 fC from 0.48 to
+   0.18 mV and beside 320 fC from 0.93 to 0.67 mV. They stay on vss, because every crosstalk row
+   is met with wide margin and SH and OUT are read against the chip's vss.
+
+Decoupling
+   The bond wires ring at each edge of a neighbour's event and peak phase, and these spikes set
+   most of the printed SH excursion. 20 MIM units (36 pF) between each channel's vdd and vss taps
+   hold them to about 1.4 mV at a quiet SH, against 2.3 mV with 10 units, 3.5 mV with 5 and
+   7 mV with none. The bond wires add little in the shaper's band (0.76 against 0.63 mV with
+   ideal wires).
+
+VIN0 on vss, for comparison
+   With VIN0's filter returned to vss in every channel, the quiet channel beside three 32 fC
+   reads 93 mV at SH and a held change of 28.7 mV at tt, against 1.4 mV and 0.09 mV with the
+   filter on detector_return. The plan's first run of four channels (10 um rails, VIN0 on vss)
+   had given 253 mV and 175 mV.
+
+HOLD's own edge
+   In every channel, HOLD's rising edge kicks its own SH by about 10.5 mV for a few ns, in the
+   single-channel testbench as well. The crosstalk testbench reads the SH excursion from the
+   aggressors' charge up to HOLD, so that kick is not counted as crosstalk. SH is not read after
+   HOLD, and the kick was not traced further.
 
 Testbenches
 -----------

@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 concrete cases through it by hand, with the PDK's model parameters, and reported only faults that
 they could show. A second review of the plan later added one case (S1), and a review of the plan
 for the drawn preamplifier core and the model added L1 to L5. A review of the built channel added
-D1 to D5, and a review of the plan for the two-phase detector added P1, P2 and P5. Each row below
+D1 to D5, a review of the plan for the two-phase detector and four channels added P1 to P5, and a
+review of the two-phase channel added E2. Each row below
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it.
 
@@ -180,6 +181,28 @@ covers it.
        bias are estimated from a transient with seeded noise at the preamplifier's input, sized
        from .noise.
      - make noise-pedestal, outside CI, recorded in the design notes
+   * - P4
+     - A second charge that lands while EVENT is still high raises no new EVENT edge: 16 fC
+       100 ns after 32 fC keeps EVENT high from about 35 to 500 ns and is held as about 39 fC
+       with nothing to warn the SAR.
+     - breaks the pile-up output of the self-triggered mode
+     - The detector will tell the sequencer when it charges again after its peak, and that or a
+       new EVENT edge raises PILEUP. Not built yet: the sequencer and the detector's re-opening
+       come with the self-triggered mode and the held peak at any arrival.
+     - not covered yet
+   * - E2
+     - Two fresh extractions of one layout gave the same devices in another order, and the
+       startup testbench at slow_cold, 80 C and 1.98 V read 0 us on one and 26.45 us on the
+       other (limit 20 us). Switches on the comparing amplifier's bias gates swapped charge with
+       the detector's bias line at every sleep and wake.
+     - breaks a locked row at random
+     - make extract sorts the netlist, so one commit gives one extraction byte for byte. The
+       comparing amplifier's tails take mirrors of their own, fed by steered currents (the NMOS
+       tail from a second 10 uA line of the bias block), and the follow discharge and lift
+       switch their drains, so no switch touches a shared bias line.
+     - the startup row on the sorted extraction at every corner and end, the netlist sorter's
+       tests, and runs on the core's schematic and on three shuffled netlists recorded in the
+       design notes ("Bias kick from the sleeping amplifier")
 
 Runs outside CI
 ---------------

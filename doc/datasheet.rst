@@ -228,7 +228,7 @@ since the last reset.
      - Entered on
      - OUT
    * - follow
-     - RESET, and power-up
+     - RESET
      - Follows SH both ways. A discharge of about 250 nA beside the charger lets OUT fall with the
        baseline at about 120 mV/us.
    * - peak
@@ -240,6 +240,9 @@ since the last reset.
      - HOLD high
      - Held. The charger's supply switch opens as well, and OUT droops by under 1 mV in 1 us at
        80 C.
+
+After power-up the detector is in its peak phase, because SH crosses VTH while the references
+settle, so a RESET must be given before the first event (Timing).
 
 The peak phase is latched on EVENT's rising edge and cleared only by RESET, so EVENT may fall
 before HOLD is asserted, as it does for small charges. The latch is armed only while EVENT is low,
@@ -761,9 +764,11 @@ reaches 2.45 mV over 30 samples at tt and 6.41 mV over 10 samples at slow_cold. 
 there by the slew of the peak detector's charger where the two halves of its complementary input
 pair hand over (Design notes, "Detector handover step under mismatch").
 
-Below the 3 fC threshold the comparator never fires, so the detector stays in its follow phase
-and OUT has followed SH back to its baseline by HOLD: such a charge reads near zero, as the
-curves show from 1 to 3 fC. From 4 fC up the held peak lies on the line, and the intercept of the
+Below the 3 fC threshold the comparator never fires, so the detector stays in its follow phase,
+and at tt and fast_hot OUT has followed SH back to its baseline by HOLD: such a charge reads near
+zero there, within 1.5 mV up to 2.5 fC in the model's curves. At slow_cold the follow discharge is
+weakest, OUT has not returned to its baseline by HOLD, and such a charge does not read near zero:
+the model's curve holds 4.9 mV at 1.5 fC, 16.9 mV at 2 fC and 41.3 mV at 3 fC there. From 4 fC up the held peak lies on the line, and the intercept of the
 fit over 4 to 32 fC is within 3.1 mV at every corner and end (intercept row). Above 32 fC the
 top of the range compresses at slow_cold.
 

@@ -385,8 +385,9 @@ Phase latch in the stability testbench
    slow_cold, -20 C and 1.62 V, it rested in the peak phase, the charger was cut, and the
    detector's loop had no 0 dB crossing, so the measure failed. A .nodeset did not hold the
    latch at slow_cold. The testbench now holds the latch's peak node low through 100 ohm from a
-   source, so the loop is measured in its follow phase, and the cell starts in the follow phase
-   at power-up through a MOS capacitor on each side of the latch.
+   source, so the loop is measured in its follow phase. A MOS capacitor on each side of the latch
+   sets the follow phase only as the supply rises: SH then crosses VTH while the references
+   settle, and the detector is in its peak phase until the first RESET.
 
 Start-up read through trapezoidal ringing
    In the CI run of commit 2c9759e the startup row read 40.1 us at slow_cold, -20 C and 1.98 V.

@@ -76,7 +76,7 @@ Pins
    * - detector_return
      - reference
      - Return of VIN0's 40 pF filter capacitor. It must be bonded on its own to the detectors'
-       ground, and it carries no DC current (Multichannel use).
+       ground, and it carries no DC current (Design notes, "Four channels").
 
 The channel has no logic of its own. HOLD, RESET and the trim code come from outside, and the
 SAR's clock never enters the channel. There is therefore no logic testbench and no OpenROAD
@@ -249,7 +249,7 @@ before HOLD is asserted, as it does for small charges. The latch is armed only w
 so an EVENT that is still high when RESET falls (after an overload, for example) leaves the
 detector in its follow phase until EVENT has fallen and risen again.
 
-In the follow phase OUT stands above SH by the detector's own offset, 8.3 to 22.1 mV over the
+In the follow phase OUT stands above SH by the detector's own offset, 7.9 to 21.6 mV over the
 corners and ends in the wait runs of the tsukra run (follow_gap_mv), most at fast_hot and 80 C.
 A held peak is read against OUT's level in an empty cycle, which carries the same offset, so the
 offset leaves the gain and the intercept of the held transfer alone.
@@ -270,7 +270,7 @@ near full scale, and the comparing amplifier sleeps from the charger's cut to th
 Electrical characteristics
 --------------------------
 
-The figures come from the runs below. The channel and core runs are the CI run of commit c7a21b1
+The figures come from the runs below. The channel and core runs are the CI run of commit 2c163e3
 in a fresh clone, whose cells, testbenches and layout script are those of the commits after it.
 
 .. list-table::
@@ -284,13 +284,13 @@ in a fresh clone, whose cells, testbenches and layout script are those of the co
      - Netlists
    * - tsukra
      - ``signoff run signoff/tsukra.toml``
-     - c7a21b1
-     - 2026-12-23
+     - 2c163e3
+     - 2026-12-24
      - schematic, with the merged C-only extraction of csa_core
    * - csa_core
      - ``signoff run signoff/csa_core.toml``
-     - c7a21b1
-     - 2026-12-23
+     - 2c163e3
+     - 2026-12-24
      - extracted layout of the core alone, with its feedback network and S1 as load
    * - sweeps
      - ``make linearity trim-curve enc-cdet rate leakage``
@@ -305,9 +305,11 @@ in a fresh clone, whose cells, testbenches and layout script are those of the co
      - schematic, with the merged C-only extraction of csa_core
 
 The SH pulse was not rerun on the two-phase detector, because SH does not depend on it. Between
-990ca26 and c7a21b1 the detector's latch nodes gained their capacitance, its follow lift was
-raised, its bias node was decoupled, the stability and startup testbenches changed and the
-channel's configuration went to gear integration, and the sweeps were not rerun.
+990ca26 and 2c163e3 the detector's latch nodes gained their capacitance, its follow lift was raised,
+the stability and startup testbenches changed, the channel's configuration went to gear integration,
+the detector's sleeping tails took mirrors of their own, VIN0's filter went to 40 pF on
+detector_return and R3's fixed part went to 69.98 kohm. Neither the sweeps nor the SH pulse were
+rerun on these changes.
 
 Each row of the electrical characteristics is a row of the specification's locked limits or of
 the project's own configurations. Min and Max are taken over every corner, supply and temperature
@@ -357,6 +359,19 @@ of values that the run gave for the row, and Status says whether every point met
    * - intercept and its mismatch row
      - Intercept of the best-fit line of the held peak over 4 to 32 fC, at the trimmed code.
      - trim
+   * - crosstalk_held, crosstalk_held_tt
+     - Largest change of a quiet channel's held peak in the quad, beside three channels at 32 fC
+       and beside one at 320 fC, against the same run without them (Design notes, "Four
+       channels").
+     - crosstalk
+   * - crosstalk_quiet_32fc, crosstalk_quiet_320fc
+     - EVENT edges of the quiet channels while the others take 32 fC together, or one takes
+       320 fC, each threshold at 3 fC of its own channel's gain.
+     - crosstalk
+   * - crosstalk_coincident
+     - Held 16 fC with all four channels taking 16 fC together against the same channel alone,
+       worst channel, in percent.
+     - crosstalk
    * - wait_error, overload_recovery
      - The held 4 fC placed 20 us after a reset's release less that placed 0.7 us after it, and
        the held 16 fC placed 5 us after a 320 fC event, each against OUT's level before it.
@@ -383,13 +398,17 @@ of values that the run gave for the row, and Status says whether every point met
 
 .. include:: characteristics.rst
 
-Every row is met but the stretch row enc_stretch, which misses at 80 C at every corner and gates
-nothing, so the channel's verdict is SIGNOFF PASS, and the pending list holds only the crossings
-below, which CI does not run. The thinnest
-margins are the intercept under mismatch (-3.05 mV in slow_cold sample 5 against -3.1 mV) and
-the cascodes' headroom at fast_hot, 80 C and 1.98 V (57.8 mV against 50 mV). The core's verdict
-is SIGNOFF PASS. The signoff command labels the channel's values "schematic", although the
-preamplifier core in them is its extraction, so the Source column names both.
+Every row is met but two. The stretch row enc_stretch misses at 80 C at every corner (at slow_cold
+only at 1.62 V) and gates nothing. The intercept under mismatch at the corners,
+intercept_corner_mismatch, reaches 5.47 mV in slow_cold sample 5 (3 of its 20 points outside 3.1 mV)
+and stands in the pending list with its reason and three recorded attempts (Design notes, "Intercept
+under mismatch"), so the channel's verdict is SIGNOFF OPEN. The pending list also holds the
+crossings below, which CI does not run. The thinnest margins among the rows met are the trimmed gain
+under mismatch (24.31 mV/fC in slow_cold sample 1 against 24.25), the INL under mismatch (7.16 mV in
+slow_cold sample 9 against 8 mV) and the cascodes' headroom at fast_hot, 80 C and 1.98 V (57.8 mV
+against 50 mV). The core's verdict is SIGNOFF PASS. The signoff command labels the channel's values
+"schematic", although the preamplifier core in them is its extraction, so the Source column names
+both.
 
 The crossings of the specification's ranges that the three corners leave out were run outside CI
 with ``make crossings`` on commit 702150e (Design review, "Runs outside CI"). There the intercept
@@ -404,7 +423,7 @@ An event runs as follows in every testbench. RESET is released, the charge pulse
 rises as SH passes VTH and the detector enters its peak phase, HOLD is asserted once SH has
 peaked, OUT is read, and HOLD is released while RESET is asserted for the next event. The charge
 may come at any time after RESET is released: a 4 fC charge 20 us after the release holds within
-0.2 mV of one 0.7 us after it at every corner and end (wait_error in the tsukra run).
+0.08 mV of one 0.7 us after it at every corner and end (wait_error in the tsukra run).
 
 HOLD and RESET are timed against EVENT's rising edge, which comes 70 to about 160 ns after the
 start of the charge, later for small charges and at slow_cold. HOLD must be asserted after the SH
@@ -423,7 +442,7 @@ rate sweep's limits.
      - Value
      - Source
    * - Peaking time, pulse start to the SH peak, 16 fC
-     - 107.75 to 163.75 ns
+     - 103.75 to 157.25 ns
      - tsukra run, every corner and end
    * - Pulse start to HOLD asserted
      - 600 ns
@@ -454,10 +473,14 @@ A cycle that asserts HOLD 300 ns after the charge and resets for 650 ns meets se
 1.22 to 1.24 us apart. Both cycles are in the rate sweep (Design notes, "Long sweeps"), run on the
 two-phase detector (cells of commit 990ca26).
 
-After power-up the bias currents stay within 2% from at most 0.16 us after the end of the supply
-ramp. The startup testbench also prints the settling of the references to within 1 mV, which is no
-row of the specification. In the tsukra run it took 47 to 73 us after the end of the ramp, so the
-first event should follow the supply by at least 75 us.
+After power-up the bias currents stay within 2% from at most 0.203 us after the end of the supply
+ramp (startup row of the tsukra run, the CI run of commit 2c163e3, at slow_cold, -20 C and 1.62 V).
+The startup testbench also prints the settling of the references to within 1 mV (ref_settle_us),
+which is no row of the specification. In the tsukra run the references settle 108 to 165 us after
+the end of the 1 ms ramp, because VIN0's filter holds 40 pF. The run after the 1 us ramp ends 40 us
+after it, while VIN0 is still moving, so it gives no settling time. Until the references have
+settled, the held peak is read against a moving baseline. The first event should therefore follow
+the end of the supply ramp by at least 165 us, after a RESET (Peak detector).
 
 .. figure:: sh_pulse.png
    :alt: SH above its baseline for 16 fC at tt, slow_cold and fast_hot
@@ -482,7 +505,7 @@ Gain trim
 
 The trim code is chosen once per process corner, at 27 C and 1.8 V, with 32 fC from the bench, as
 the code whose gain lies nearest 25 mV/fC. The code is then held over supply and temperature. R3
-is a fixed 69.53 kohm res_high_po segment and four binary segments of 2.06 kohm a step, each
+is a fixed 69.98 kohm res_high_po segment and four binary segments of 2.06 kohm a step, each
 shorted by a 20 um NMOS switch at VREF2 when its trim bit is high. The S2 gain is R4/R3, so the
 relative gain in the table is R3 at code 8 over R3 at the code. It is computed from the drawn
 resistances with the closed switches left out. The search gains come from the trim bench of the
@@ -503,39 +526,39 @@ a code that it did not visit.
      - Chosen at
    * - 0
      - 0000
-     - 100.43
-     - 0.836
-     - 21.08
-     - 18.21
-     - 24.39
+     - 100.88
+     - 0.837
+     - 21.09
+     - 18.16
+     - 24.54
      -
    * - 1
      - 0001
-     - 98.37
-     - 0.853
+     - 98.82
+     - 0.854
      - \-
      - \-
-     - 24.88
+     - 25.03
      - fast_hot
    * - 2
      - 0010
-     - 96.31
+     - 96.76
      - 0.872
      - \-
      - \-
-     - 25.40
+     - \-
      -
    * - 3
      - 0011
-     - 94.25
+     - 94.70
      - 0.891
      - \-
      - \-
-     - 25.94
+     - 26.09
      -
    * - 4
      - 0100
-     - 92.19
+     - 92.64
      - 0.911
      - \-
      - \-
@@ -543,15 +566,15 @@ a code that it did not visit.
      -
    * - 5
      - 0101
-     - 90.13
-     - 0.931
+     - 90.58
+     - 0.932
      - \-
      - \-
      - \-
      -
    * - 6
      - 0110
-     - 88.07
+     - 88.52
      - 0.953
      - \-
      - \-
@@ -559,85 +582,85 @@ a code that it did not visit.
      -
    * - 7
      - 0111
-     - 86.01
+     - 86.46
      - 0.976
      - 24.44
-     - 21.10
-     - 28.32
+     - 21.03
+     - 28.46
      -
    * - 8
      - 1000
-     - 83.95
+     - 84.40
      - 1.000
-     - 25.02
+     - 25.01
      - \-
      - \-
      - tt
    * - 9
      - 1001
-     - 81.89
+     - 82.34
      - 1.025
-     - 25.61
+     - 25.60
      - \-
      - \-
      -
    * - 10
      - 1010
-     - 79.83
-     - 1.052
+     - 80.28
+     - 1.051
      - \-
      - \-
      - \-
      -
    * - 11
      - 1011
-     - 77.77
+     - 78.22
      - 1.079
-     - 26.89
-     - 23.21
+     - 26.87
+     - 23.13
      - \-
      -
    * - 12
      - 1100
-     - 75.71
-     - 1.109
+     - 76.16
+     - 1.108
      - \-
      - \-
      - \-
      -
    * - 13
      - 1101
-     - 73.65
-     - 1.140
+     - 74.10
+     - 1.139
      - \-
-     - 24.44
+     - 24.35
      - \-
      -
    * - 14
      - 1110
-     - 71.59
-     - 1.173
+     - 72.04
+     - 1.172
      - \-
-     - 25.11
+     - 25.01
      - \-
      - slow_cold
    * - 15
      - 1111
-     - 69.53
-     - 1.207
-     - 29.90
-     - 25.79
-     - 34.64
+     - 69.98
+     - 1.206
+     - 29.85
+     - 25.69
+     - 34.77
      -
 
 
 Across the search gains, code 15 gives 1.42 times the gain of code 0 at every corner, against
 1.44 for R3 alone. The untrimmed gain at code 8, read by the same trim bench in the tsukra run at
-the four supply and temperature ends, runs from 21.46 to 21.69 mV/fC at slow_cold, 24.83 to
-25.16 mV/fC at tt and 28.67 to 29.20 mV/fC at fast_hot, so the untrimmed spread is -14.1% to
-+16.8% of 25 mV/fC. After trim the gain stays within 24.64 to 25.24 mV/fC. Under mismatch it
-stays within 24.35 to 25.23 mV/fC over the 10 samples of slow_cold and fast_hot and 24.75 to
-25.25 mV/fC over the 30 samples of tt (Electrical characteristics). The trim budget, with the
+the four supply and temperature ends, runs from 21.40 to 21.58 mV/fC at slow_cold, 24.87 to
+25.08 mV/fC at tt and 28.94 to 29.29 mV/fC at fast_hot, so the untrimmed spread is -14.4% to
++17.2% of 25 mV/fC. After trim the gain stays within 24.70 to 25.15 mV/fC. Under mismatch it
+stays within 24.31 to 25.23 mV/fC over the 10 samples of slow_cold and fast_hot and 24.83 to
+25.19 mV/fC over the 30 samples of tt (Electrical characteristics). The trim budget, with the
 margins that slow_cold and fast_hot keep to the points where their codes would flip, is in the
 design review (Design review, "Trim budget").
 
@@ -664,25 +687,25 @@ Each shot at a code runs the cycle of the testbenches:
 3. HOLD is asserted 600 ns after the start of the pulse, and OUT is read again 300 ns later.
 4. The gain at that code is the second reading less the first, divided by 32 fC.
 
-The gain rises with the code, and the search brackets 25 mV/fC by bisection. Codes 0 and 15 are
-shot first, and where 25 mV/fC lies outside their gains the nearer end code is kept. Otherwise
-the interval between them is halved until two adjacent codes remain, which takes six shots in
+The gain rises with the code, and the search brackets 25 mV/fC by bisection. Codes 0 and 15 are shot
+first, and where 25 mV/fC lies outside their gains the nearer end code is kept. Otherwise the
+interval between them is halved until two adjacent codes remain, which takes five or six shots in
 all, and the one of the two whose gain lies nearest 25 mV/fC is chosen (the lower code on a tie).
 The trim bench chose codes 8, 14 and 1 at tt, slow_cold and fast_hot.
 
 The chosen code is stored outside the channel, in fuses or a register of the host die, and is
 driven onto TRIM3..TRIM0 as static levels (Input levels). It is held over the whole supply and
-temperature range, where the trimmed gain stays within 24.64 to 25.24 mV/fC.
+temperature range, where the trimmed gain stays within 24.70 to 25.15 mV/fC.
 
 Noise
 -----
 
 The equivalent noise charge is an estimate from .noise, because ngspice devices are silent in a
 transient. The noise testbench integrates the output noise at SH and divides it by the peak per
-electron of a 16 fC transient at the same point. In the tsukra run it is 2668 to 3251 e- rms at tt
-and 3393 e- rms at worst, at fast_hot, 80 C and 1.62 V, against the specification's 4000 e- rms.
-The stretch goal of 3000 e- rms is missed at 80 C at every corner. The differential input pair
-costs about a factor of 1.4 in noise against a single input device.
+electron of a 16 fC transient at the same point. In the tsukra run it is 2536 to 3152 e- rms at tt
+and 3312 e- rms at worst, at fast_hot, 80 C and 1.62 V, against the specification's 4000 e- rms. The
+stretch goal of 3000 e- rms is missed at 80 C at every corner, at slow_cold only at 1.62 V. The
+differential input pair costs about a factor of 1.4 in noise against a single input device.
 
 The noise charge grows with the detector capacitance, from 1028 to 1450 e- rms at 10 pF and from
 4774 to 5856 e- rms at 80 pF over the three corners on the transistors. The model follows the
@@ -758,19 +781,20 @@ Linearity
 ---------
 
 The integral nonlinearity is the largest deviation of the held peak from its best-fit line over
-eight charges from 4 to 32 fC at the trimmed code. In the tsukra run it is at most 4.56 mV, at
+eight charges from 4 to 32 fC at the trimmed code. In the tsukra run it is at most 5.00 mV, at
 slow_cold, -20 C and 1.62 V, against the specification's 8 mV (1% of full scale). Under mismatch it
-reaches 2.45 mV over 30 samples at tt and 6.41 mV over 10 samples at slow_cold. The INL is set
+reaches 2.81 mV over 30 samples at tt and 7.16 mV over 10 samples at slow_cold. The INL is set
 there by the slew of the peak detector's charger where the two halves of its complementary input
 pair hand over (Design notes, "Detector handover step under mismatch").
 
-Below the 3 fC threshold the comparator never fires, so the detector stays in its follow phase,
-and at tt and fast_hot OUT has followed SH back to its baseline by HOLD: such a charge reads near
-zero there, within 1.5 mV up to 2.5 fC in the model's curves. At slow_cold the follow discharge is
-weakest, OUT has not returned to its baseline by HOLD, and such a charge does not read near zero:
-the model's curve holds 4.9 mV at 1.5 fC, 16.9 mV at 2 fC and 41.3 mV at 3 fC there. From 4 fC up the held peak lies on the line, and the intercept of the
-fit over 4 to 32 fC is within 3.1 mV at every corner and end (intercept row). Above 32 fC the
-top of the range compresses at slow_cold.
+Below the 3 fC threshold the comparator never fires, so the detector stays in its follow phase, and
+at tt and fast_hot OUT has followed SH back to its baseline by HOLD: such a charge reads near zero
+there, within 1.5 mV up to 2.5 fC in the model's curves below (cells of commit 990ca26). At
+slow_cold the follow discharge is weakest, OUT has not returned to its baseline by HOLD, and such a
+charge does not read near zero: the model's curve holds 4.9 mV at 1.5 fC, 16.9 mV at 2 fC and
+41.3 mV at 3 fC there. From 4 fC up the held peak lies on the line, and the intercept of the fit
+over 4 to 32 fC is within 3.1 mV at every corner and end (intercept row). Above 32 fC the top of
+the range compresses at slow_cold.
 
 .. figure:: linearity.png
    :alt: held peak and INL from 1 to 40 fC
@@ -784,12 +808,12 @@ Power
 -----
 
 The channel's supply current depends on the detector's state. The power testbench resets the
-channel, then averages the current from VDD following (1.8 to 2.8 us), from a 32 fC charge to
-HOLD (3.0 to 3.6 us) and holding that peak (4 to 5 us), with the SAR load and the EVENT gate on a
-supply of their own. The power row takes the largest of the three, at tt only as the
-specification states it: 1.453 mW from 1.8 V at 27 C, during the event, against the
-specification's 1.5 mW (1.435 mW following, 1.410 mW holding). Before the comparing amplifier
-slept from the charger's cut, the event drew 1.568 mW.
+channel, then averages the current from VDD following (1.8 to 2.8 us), from a 32 fC charge to HOLD
+(3.0 to 3.6 us) and holding that peak (4 to 5 us), with the SAR load and the EVENT gate on a supply
+of their own. The power row takes the largest of the three, at tt only as the specification states
+it: 1.474 mW from 1.8 V at 27 C, during the event, against the specification's 1.5 mW (1.457 mW
+following, 1.432 mW holding), in the tsukra run. Before the comparing amplifier slept from the
+charger's cut, the event drew 1.568 mW.
 
 The largest supply current over the three states, at every corner and end, comes from
 ``signoff sim signoff/tsukra.toml power --corner tt,slow_cold,fast_hot --samples 0 --at
@@ -848,7 +872,7 @@ right, away from IN, and the bias filter on the far side.
    * - Wiring capacitance of the flat C-only extraction
      - 2,293 fF
    * - Open-loop gain with its real load
-     - 86.33 to 95.88 dB
+     - 86.76 to 95.03 dB
    * - Layout fault (a missing via3 on the Miller capacitor's top plate)
      - caught by LVS
 
@@ -890,23 +914,23 @@ model's code.
      - 14 and 14
      - 1 and 1
    * - gain (mV/fC), model and transistors
-     - 24.989 and 25.032
-     - 24.783 and 24.822
-     - 25.035 and 25.054
+     - 25.005 and 24.989
+     - 24.704 and 24.703
+     - 25.138 and 25.151
    * - gain error (model_agreement)
-     - -0.17%
-     - -0.16%
-     - -0.08%
+     - +0.06%
+     - +0.00%
+     - -0.05%
    * - INL (mV), model and transistors
-     - 1.02 and 0.99
-     - 4.20 and 4.56
-     - 0.79 and 0.70
+     - 1.09 and 1.05
+     - 4.82 and 5.00
+     - 0.85 and 0.80
    * - ENC at 40 pF (e- rms), model
-     - 2992
-     - 2639
-     - 3385
+     - 2842
+     - 2458
+     - 3271
 
-The model's search gains lie within 0.06 mV/fC of the transistors' at every code visited. The
+The model's search gains lie within 0.03 mV/fC of the transistors' at every code visited. The
 long sweeps of linearity, trim curve and noise against the detector capacitance use the model
 beside the transistors (Design notes, "Model" and "Long sweeps").
 

@@ -6,7 +6,8 @@ concrete cases through it by hand, with the PDK's model parameters, and reported
 they could show. A second review of the plan later added one case (S1), and a review of the plan
 for the drawn preamplifier core and the model added L1 to L5. A review of the built channel added
 D1 to D5, a review of the plan for the two-phase detector and four channels added P1 to P5, and a
-review of the two-phase channel added E2. Each row below
+review of the two-phase channel added E2, and a review of the datasheet against the circuit
+added E3. Each row below
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it.
 
@@ -203,6 +204,12 @@ covers it.
      - the startup row on the sorted extraction at every corner and end, the netlist sorter's
        tests, and runs on the core's schematic and on three shuffled netlists recorded in the
        design notes ("Bias kick from the sleeping amplifier")
+   * - E3
+     - The datasheet gave the follow phase at power-up, a first event 75 us after the ramp, and
+       sub-threshold charges near zero everywhere; each fails at some corner.
+     - misleads the user
+     - Datasheet corrected; circuit unchanged.
+     - datasheet sections Peak detector, Timing and Linearity
 
 Runs outside CI
 ---------------

@@ -30,7 +30,7 @@ The channel runs from 1.62 to 1.98 V and from -20 to 80 C. Its reference manual 
 
 ## Results
 
-The channel's figures come from the CI run of commit c7a21b1 on 2026-12-23, `signoff run
+The channel's figures come from the CI run of commit 2c163e3 on 2026-12-24, `signoff run
 signoff/tsukra.toml` in a fresh clone, whose cells and testbenches are those of the commits after
 it. In that run the preamplifier core is the merged C-only extraction of its drawn layout, and
 every other block is its schematic, so the source column reads "extracted core". The core's own
@@ -44,57 +44,67 @@ corner's own point, with the transistors at the model's trim code.
 
 | row | limit | tt | worst over the corners | source | status |
 |---|---|---|---|---|---|
-| gain_trimmed | 24.25 to 25.75 mV/fC | 24.83 to 25.16 | 24.64 (fast_hot, 80 C, 1.62 V), 25.24 (slow_cold, 80 C, 1.98 V) | extracted core | met |
+| gain_trimmed | 24.25 to 25.75 mV/fC | 24.87 to 25.08 | 24.70 (slow_cold, -20 C, 1.62 V), 25.15 (fast_hot, 80 C, 1.98 V) | extracted core | met |
 | trim_range | code 1 to 14 | 8 | 14 (slow_cold), 1 (fast_hot) | extracted core | met |
-| inl | at most 8 mV | 0.87 to 1.61 | 4.56 (slow_cold, -20 C, 1.62 V) | extracted core | met |
-| intercept | -3.1 to 3.1 mV | -1.92 to 1.84 | -1.92 (tt, 80 C, 1.98 V), 1.84 (tt, -20 C, 1.62 V) | extracted core | met |
-| enc | at most 4000 e- rms | 2668 to 3251 | 3393 (fast_hot, 80 C, 1.62 V) | extracted core | met |
-| enc_stretch | at most 3000 e- rms | 2668 to 3251 | 3393 (fast_hot, 80 C, 1.62 V) | extracted core | missed, stretch |
-| peaking_time | 101.25 to 168.75 ns | 129.2 to 137.2 | 107.2 (fast_hot, -20 C, 1.98 V), 163.2 (slow_cold, 80 C, 1.62 V) | extracted core | met |
-| droop (80 C) | at most 3 mV | 0.20 to 0.26 | 0.62 (fast_hot, 1.98 V) | extracted core | met |
-| csa_phase_margin (36 and 44 pF) | at least 55 deg | 68.7 to 72.3 | 65.4 (fast_hot, 36 pF, 80 C, 1.98 V) | extracted core | met |
-| loops_phase_margin | at least 45 deg | 54.9 to 59.4 | 51.0 (fast_hot, 80 C, 1.98 V) | extracted core | met |
-| loops_phase_margin_cdet (36 and 44 pF) | at least 45 deg | 54.9 to 59.8 | 50.7 (fast_hot, 36 pF, 80 C, 1.98 V) | extracted core | met |
-| power (largest of following, event, hold) | at most 1.5 mW | 1.453 | tt only | extracted core | met |
-| startup | at most 20 us | 0 to 0.12 | 0.16 (slow_cold, -20 C, 1.62 V) | extracted core | met |
-| function_tt | 320 to 480 mV | 399.1 | tt only | extracted core | met |
-| function | 320 to 480 mV | 397.9 to 400.7 | 343.8 (slow_cold, -20 C, 1.98 V), 465.1 (fast_hot, 80 C, 1.98 V) | extracted core | met |
+| inl | at most 8 mV | 0.78 to 2.15 | 5.00 (slow_cold, -20 C, 1.62 V) | extracted core | met |
+| intercept | -3.1 to 3.1 mV | -1.28 to 2.80 | -1.28 (tt, 80 C, 1.98 V), 2.80 (tt, -20 C, 1.62 V) | extracted core | met |
+| enc | at most 4000 e- rms | 2536 to 3152 | 3312 (fast_hot, 80 C, 1.62 V) | extracted core | met |
+| enc_stretch | at most 3000 e- rms | 2536 to 3152 | 3312 (fast_hot, 80 C, 1.62 V) | extracted core | missed, stretch |
+| peaking_time | 101.25 to 168.75 ns | 125.3 to 131.3 | 103.8 (fast_hot, -20 C, 1.98 V), 157.3 (slow_cold, 80 C, 1.62 V) | extracted core | met |
+| droop (80 C) | at most 3 mV | 0.25 to 0.26 | 0.62 (fast_hot, 1.98 V) | extracted core | met |
+| csa_phase_margin (36 and 44 pF) | at least 55 deg | 61.5 to 68.3 | 58.9 (fast_hot, 36 pF, 80 C, 1.98 V) | extracted core | met |
+| loops_phase_margin | at least 45 deg | 54.8 to 58.7 | 50.7 (fast_hot, 80 C, 1.98 V) | extracted core | met |
+| loops_phase_margin_cdet (36 and 44 pF) | at least 45 deg | 54.5 to 59.1 | 50.4 (fast_hot, 36 pF, 80 C, 1.98 V) | extracted core | met |
+| power (largest of following, event, hold) | at most 1.5 mW | 1.474 | tt only | extracted core | met |
+| startup | at most 20 us | 0 to 0.17 | 0.203 (slow_cold, -20 C, 1.62 V) | extracted core | met |
+| function_tt | 320 to 480 mV | 399.2 | tt only | extracted core | met |
+| function | 320 to 480 mV | 397.2 to 402.8 | 342.8 (slow_cold, -20 C, 1.98 V), 466.9 (fast_hot, 80 C, 1.98 V) | extracted core | met |
 | comparator_fires | 1 event | 1 | 1 | extracted core | met |
 | comparator_quiet | 0 events | 0 | 0 | extracted core | met |
-| wait_error (4 fC 20 us against 0.7 us after reset) | -3.1 to 3.1 mV | 0.028 to 0.034 | -0.013 (slow_cold, 80 C, 1.62 V), 0.188 (slow_cold, 80 C, 1.98 V) | extracted core | met |
-| overload_recovery (16 fC 5 us after 320 fC) | 320 to 480 mV | 397.9 to 400.6 | 343.7 (slow_cold, -20 C, 1.98 V), 465.1 (fast_hot, 80 C, 1.98 V) | extracted core | met |
+| wait_error (4 fC 20 us against 0.7 us after reset) | -3.1 to 3.1 mV | 0.024 to 0.030 | -0.019 (slow_cold, 80 C, 1.98 V), 0.077 (fast_hot, -20 C, 1.98 V) | extracted core | met |
+| overload_recovery (16 fC 5 us after 320 fC) | 320 to 480 mV | 397.2 to 402.8 | 342.7 (slow_cold, -20 C, 1.98 V), 466.9 (fast_hot, 80 C, 1.98 V) | extracted core | met |
 | comparator_fires_mismatch | 1 event, 30 samples | 1 in every sample | tt only | extracted core | met |
 | comparator_quiet_mismatch | 0 events, 30 samples | 0 in every sample | tt only | extracted core | met |
-| gain_trimmed_mismatch | 24.25 to 25.75 mV/fC, 30 samples | 24.75 to 25.25 | tt only | extracted core | met |
-| inl_mismatch | at most 8 mV, 30 samples | 0.55 to 2.45 | tt only | extracted core | met |
-| gain_trimmed_corner_mismatch | 24.25 to 25.75 mV/fC, 10 samples | - | 24.35 (slow_cold, sample 9), 25.23 (fast_hot, sample 1) | extracted core | met |
-| trim_range_corner_mismatch | code 1 to 14, 10 samples | - | 13 and 14 (slow_cold), 1 (fast_hot) | extracted core | met |
-| inl_corner_mismatch | at most 8 mV, 10 samples | - | 6.41 (slow_cold, sample 3) | extracted core | met |
-| intercept_corner_mismatch | -3.1 to 3.1 mV, 10 samples | - | -3.05 (slow_cold, sample 5), 2.82 (fast_hot, sample 7) | extracted core | met |
+| gain_trimmed_mismatch | 24.25 to 25.75 mV/fC, 30 samples | 24.83 to 25.19 | tt only | extracted core | met |
+| inl_mismatch | at most 8 mV, 30 samples | 0.53 to 2.81 | tt only | extracted core | met |
+| gain_trimmed_corner_mismatch | 24.25 to 25.75 mV/fC, 10 samples | - | 24.31 (slow_cold, sample 1), 25.23 (fast_hot, sample 1) | extracted core | met |
+| trim_range_corner_mismatch | code 1 to 14, 10 samples | - | 14 (slow_cold, every sample), 1 (fast_hot, every sample) | extracted core | met |
+| inl_corner_mismatch | at most 8 mV, 10 samples | - | 7.16 (slow_cold, sample 9) | extracted core | met |
+| intercept_corner_mismatch | -3.1 to 3.1 mV, 10 samples | - | -2.68 (fast_hot, sample 1), 5.47 (slow_cold, sample 5), 3 of 20 points outside | extracted core | missed, pending |
 | comparator_fires_corner_mismatch | 1 event, 10 samples | - | 1 in every sample | extracted core | met |
 | comparator_quiet_corner_mismatch | 0 events, 10 samples | - | 0 in every sample | extracted core | met |
+| crosstalk_held (quad) | at most 3.1 mV | 0.084 to 0.154 | 0.230 (fast_hot, 80 C, 1.62 V) | extracted core | met |
+| crosstalk_held_tt (quad) | at most 3.1 mV | 0.091 | tt only | extracted core | met |
+| crosstalk_quiet_32fc (quad) | 0 events | 0 | 0 | extracted core | met |
+| crosstalk_quiet_320fc (quad) | 0 events | 0 | 0 | extracted core | met |
+| crosstalk_coincident (quad) | -1 to 1% | -0.107 to -0.102 | -0.107 (tt, 80 C, 1.98 V), 0.080 (slow_cold, 80 C, 1.62 V) | extracted core | met |
 | open_loop_gain (core alone) | at least 86 dB | 89.0 to 95.0 | 86.8 (fast_hot, 80 C, 1.62 V) | extracted core | met |
 | cascode_headroom (core alone) | at least 50 mV | 167.8 to 404.1 | 57.8 (fast_hot, 80 C, 1.98 V) | extracted core | met |
-| model_agreement | -2 to 2% | -0.17 | -0.17 (tt), -0.08 (fast_hot) | model against extracted core | met |
-| model_gain_trimmed | 24.25 to 25.75 mV/fC | 24.99 | 24.78 (slow_cold), 25.03 (fast_hot) | model | met |
+| model_agreement | -2 to 2% | +0.06 | +0.06 (tt), -0.05 (fast_hot) | model against extracted core | met |
+| model_gain_trimmed | 24.25 to 25.75 mV/fC | 25.01 | 24.70 (slow_cold), 25.14 (fast_hot) | model | met |
 
-Every row is met but the stretch row enc_stretch, which gates nothing. signoff/pending holds
-two rows of the project's own from the crossings run outside CI (`make crossings` on commit
-702150e): the intercept reaches -6.07 mV at ff with the passives high and +5.20 mV at ss with the
-passives low, and the trimmed gain falls to 24.00 mV/fC at ss with the passives low, 80 C and
-1.62 V. Neither is mended yet. The thinnest margins are the intercept under mismatch (-3.05 mV in slow_cold sample 5) and
-the cascodes' headroom at fast_hot, 80 C and 1.98 V. The three circuit faults are caught: a Cf
+Every row is met but two, so the channel's verdict in that run is SIGNOFF OPEN. The stretch row
+enc_stretch gates nothing. The intercept under mismatch at the corners reaches 5.47 mV in
+slow_cold sample 5 and stands in signoff/pending with its reason; three attempts at it are
+recorded in the design notes ("Intercept under mismatch"). signoff/pending also holds two rows of
+the project's own from the crossings run outside CI (`make crossings` on commit 702150e): the
+intercept reaches -6.07 mV at ff with the passives high and +5.20 mV at ss with the passives low,
+and the trimmed gain falls to 24.00 mV/fC at ss with the passives low, 80 C and 1.62 V. Neither
+is mended yet. The thinnest margins among the rows met are the trimmed gain under mismatch
+(24.31 mV/fC in slow_cold sample 1), the INL under mismatch (7.16 mV in slow_cold sample 9) and
+the cascodes' headroom at fast_hot, 80 C and 1.98 V. The four circuit faults are caught: a Cf
 unit lost from the preamplifier's feedback, a C2 unit lost from S1, which moves the model's gain
-out of its window at fast_hot, and the follow-phase discharge's enables swapped, which the wait
-row catches. The drawn core's own configuration gives SIGNOFF PASS: zero DRC errors in Magic's
-full rules and the kit's KLayout deck, an LVS match, its rows at every corner, and the layout
-fault (a missing via3 on the Miller capacitor's top plate) caught by LVS. The rows named mismatch
-and corner_mismatch, intercept, wait_error, overload_recovery, loops_phase_margin_cdet and
-cascode_headroom belong to the project's own configurations. Every testbench of the channel
-integrates with gear. The runs outside CI, at the crossings of the specification's ranges and in
-the long sweeps, are in the design review ("Runs outside CI") and the design notes ("Long
-sweeps"). The noise pedestal of the two-phase detector, an estimate from seeded input noise, is in
-the design notes ("Noise pedestal").
+out of its window at fast_hot, the follow-phase discharge's enables swapped, which the wait row
+catches, and VIN0's filter returned to vss instead of detector_return, which the quad's
+crosstalk row catches. The drawn core's own configuration gives SIGNOFF PASS: zero DRC errors in
+Magic's full rules and the kit's KLayout deck, an LVS match, its rows at every corner, and the
+layout fault (a missing via3 on the Miller capacitor's top plate) caught by LVS. The rows named
+mismatch and corner_mismatch, intercept, wait_error, overload_recovery, loops_phase_margin_cdet,
+the crosstalk rows and cascode_headroom belong to the project's own configurations. Every
+testbench of the channel integrates with gear. The runs outside CI, at the crossings of the
+specification's ranges and in the long sweeps, are in the design review ("Runs outside CI") and
+the design notes ("Long sweeps"). The noise pedestal of the two-phase detector, an estimate from
+seeded input noise, is in the design notes ("Noise pedestal").
 
 ## Ports
 

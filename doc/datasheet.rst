@@ -474,13 +474,13 @@ A cycle that asserts HOLD 300 ns after the charge and resets for 650 ns meets se
 two-phase detector (cells of commit 990ca26).
 
 After power-up the bias currents stay within 2% from at most 0.203 us after the end of the supply
-ramp (startup row of the tsukra run, the CI run of commit 2c163e3, at slow_cold, -20 C and 1.62 V).
-The startup testbench also prints the settling of the references to within 1 mV (ref_settle_us),
-which is no row of the specification. In the tsukra run the references settle 108 to 165 us after
-the end of the 1 ms ramp, because VIN0's filter holds 40 pF. The run after the 1 us ramp ends 40 us
-after it, while VIN0 is still moving, so it gives no settling time. Until the references have
-settled, the held peak is read against a moving baseline. The first event should therefore follow
-the end of the supply ramp by at least 165 us, after a RESET (Peak detector).
+ramp (startup row of the tsukra run, at slow_cold, -20 C and 1.62 V). The startup testbench also
+prints the settling of the references to within 1 mV (ref_settle_us), which is no row of the
+specification. In the tsukra run the references settle 108 to 165 us after the end of the 1 ms
+ramp, because VIN0's filter holds 40 pF. The run after the 1 us ramp ends 40 us after it, while
+VIN0 is still moving, so it gives no settling time. Until the references have settled, the held
+peak is read against a moving baseline. The first event should therefore follow the end of the
+supply ramp by at least 165 us, after a RESET (Peak detector).
 
 .. figure:: sh_pulse.png
    :alt: SH above its baseline for 16 fC at tt, slow_cold and fast_hot
